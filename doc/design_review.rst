@@ -1,0 +1,123 @@
+Design review findings
+======================
+
+The document Design review of the architecture gives fifteen findings in three groups. The table gives each finding with the case that failed, its severity, the fix that the design carries and the run or test that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Junction current of a forward-biased body falls as temperature rises, so a bias chosen at ff 100 C flips a cold read.
+     - high
+     - The bias derivation sweeps every corner at -40, 27 and 100 C and takes the worst, and compares the MOS junction current with the kit's p-well diode model.
+     - sizing/body_bias.tcl and doc/body_bias.rst, and the read_snm_corners row at -40 C.
+   * - O2
+     - The falling clock edge ends the access and opens the input latches together, so new data reaches the bitlines while the old wordline falls.
+     - high
+     - Rising-edge input flip-flops and a self-timed reset.
+     - Not built yet, held by unbuilt:bench:pattern and unbuilt:array:sram16x16.
+   * - O3
+     - Write margin at ss 1.62 V 100 C is 280 mV against 300 mV with the early sizes.
+     - medium
+     - The column write assist of L1.
+     - sizing/cell_ratio.tcl over every corner and temperature, and the write_margin row on the extracted tile.
+   * - O4
+     - Predischarge leaves 50 mV between the bitlines and never discharges the data lines behind the mux.
+     - medium
+     - An equalizing NFET and data-line discharge, sized for under 10 mV at ss.
+     - Not built yet, held by unbuilt:sizing:predischarge, unbuilt:primitive:predischarge and unbuilt:bench:access.
+   * - O5
+     - The extracted netlist has no parasitic NPN, so the body current of an accessed row reads near zero.
+     - medium
+     - npn_05v5 instances scaled to each access diffusion in the body-current and access benches.
+     - The NPN current is part of the sweep in sizing/body_bias.tcl. The bench is not built yet, held by unbuilt:bench:body_current.
+   * - L1
+     - No cell sizing meets read SNM at sf and write margin at fs at 1.62 V.
+     - high
+     - A per-column supply VDDC lowered by the write_assist header during a write.
+     - sizing/cell_ratio.tcl, whose test keeps the early point as a failing case, and the write_margin row on the extracted tile with the header acting.
+   * - L2
+     - The narrowed pull-up fault named a row that would still pass.
+     - high
+     - The fault names spec:read_snm_corners and is sized from the final table.
+     - Not built yet, held by unbuilt:fault:narrowed_pullup.
+   * - L3
+     - A signed offset against a lone max fails half the clean samples, and a sigma statistic hides the fault's systematic offset.
+     - high
+     - The locked limits judge the offset with min and max on every sample and the read SNM mismatch row as sigma/mean.
+     - The locked limits file. The rows run in later issues, held by unbuilt:bench:offset and sram16x16:spec:read_snm_mc.
+   * - L4
+     - The body-current bench misses the bipolar, and VBB was checked at the flattering corner.
+     - medium
+     - VBB is chosen with the NPN collector current counted at ss 100 C as well as the cold corners.
+     - sizing/body_bias.tcl.
+   * - L5
+     - Reading back the word just written does not make Q toggle against the residual.
+     - medium
+     - The access bench writes a word and its complement to two rows of one column and reads them crosswise.
+     - Not built yet, held by unbuilt:bench:access.
+   * - B1
+     - The stated cell fails both rows at the skewed corners and no pull-up width fixes both.
+     - high
+     - The write assist of L1, with the pull-up sized at sf -40 C first.
+     - sizing/cell_ratio.tcl, which searches sf -40 C read and fs 100 C write first.
+   * - B2
+     - The first budget could not finish CI in 60 minutes on two cores.
+     - high
+     - Fewer mismatch corners, a shorter pattern and a measured budget.
+     - doc/ci_budget.rst and the wall time that .ci/run prints.
+   * - B3
+     - A 50 mV predischarge residual uses up the sense split.
+     - high
+     - The equalizer of O4 and a split budget of twice the offset limit plus the residual.
+     - Not built yet, held by unbuilt:sizing:sense and unbuilt:bench:access.
+   * - B4
+     - The stated VBB rule picks a level that fails read SNM at tt.
+     - medium
+     - VBB is chosen for the best worst-corner read SNM and read current within the junction and bipolar limits.
+     - sizing/body_bias.tcl, whose table carries the read SNM at each level.
+   * - B5
+     - Liberty characterisation cannot fit in CI.
+     - medium
+     - make release runs it outside the landing CI.
+     - Not built yet, held by unbuilt:view:liberty and unbuilt:test:liberty_against_ngspice.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan, by reading alone, gave five more cases (Cases from a second review of the plan). Each is entered below with the run that shows it or the pending row that holds it until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The assist level had no lower bound. A write lowers VDDC for the whole column, so the unselected cells of that column hold their data at the assist level with the n-well at VDD and one bitline at VDD.
+     - sizing/cell_ratio.tcl requires a positive hold SNM of an unselected cell at the assist level, bitlines at write levels in both orders, at every corner and temperature, and checks it over fixed-seed mismatch samples.
+     - The project's own row assist_hold on the extracted tile at every corner and temperature, and the mismatch table in doc/cell_ratio.rst.
+   * - R2
+     - The bitline split at sense enable is sized before the layout and never measured on the extracted macro, so a late sense enable with a nominal amplifier passes every row.
+     - The access bench prints the split at sense enable at all five corners on the extracted macro and fails below twice the offset limit plus the measured residual.
+     - Not built yet, held by unbuilt:bench:access and unbuilt:sizing:sense.
+   * - R3
+     - The corner words use only two codes of each predecoder, so a miswired row of the decoder passes LVS and every bench.
+     - A bench on the extracted row decoder steps through all sixteen row addresses and checks that exactly the expected wordline rises, and none while disabled.
+     - Not built yet, held by unbuilt:primitive:row_decoder.
+   * - R4
+     - No minimum clock period is stated, so recovery of the bitlines and of VDDC after a write is bounded by nothing.
+     - A minimum CLK period for each corner, predischarge and VDDC recovery sized for it, the access and pattern benches run at it, and the period published in the datasheet and Liberty files.
+     - Not built yet, held by unbuilt:sizing:predischarge, unbuilt:bench:access and unbuilt:view:datasheet.
+   * - R5
+     - Nothing ties the length of the write pulse to the time a write needs, and the static write margin allows unlimited time.
+     - A write timing reference covering the VDDC fall and the cell flip with margin, and macro writes checked at fs and ss 100 C with a mismatched slow-writing cell.
+     - Not built yet, held by unbuilt:primitive:replica and unbuilt:bench:pattern.

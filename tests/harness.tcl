@@ -1,0 +1,47 @@
+set test_root [file normalize [file dirname [info script]]]
+set project_root [file dirname $test_root]
+
+array set listed_miss {}
+set miss_file [file join $test_root misses.txt]
+if {[file exists $miss_file]} {
+    set handle [open $miss_file]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set listed_miss([lindex $line 0]) [lrange $line 1 end]
+    }
+    close $handle
+}
+
+set passed 0
+set failed 0
+set missed 0
+
+# a body returns true for a pass; an error inside it is a failure, never a pass
+proc check {name body} {
+    global passed failed missed listed_miss
+    if {[catch {uplevel 1 $body} result]} {
+        set ok 0
+        set detail "error: $result"
+    } elseif {![string is boolean -strict $result]} {
+        set ok 0
+        set detail "not a truth value: $result"
+    } else {
+        set ok [string is true $result]
+        set detail ""
+    }
+
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } elseif {[info exists listed_miss($name)]} {
+        incr missed
+        puts "miss  $name  (listed: $listed_miss($name)) $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name  $detail"
+    }
+}
+
+proc fails {body} {
+    expr {[catch {uplevel 1 $body}] != 0}
+}

@@ -1,0 +1,21 @@
+# nyala-cells
+
+nyala-cells is a library of SRAM layout primitives for SKY130 at 1.8 V, drawn with the kit's nfet_01v8 and pfet_01v8 devices by Magic Tcl generators. Its first block is sram16x16, a 256-bit single-port macro of 16 rows by 16 columns.
+
+The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic Threshold Voltage Wordline Transistors. Its two access NMOS devices sit in a row-long isolated p-well inside deep n-well. That p-well is forward-biased to VBB while its row is accessed and held at ground otherwise. The bitlines rest at ground, so the pull-up is the strongest device of the cell, and each column's pull-ups run on their own supply VDDC, which a write-assist header lowers during a write.
+
+The sizing scripts under sizing/ write the sizing table sizing/sizing.tcl, which the schematics under xschem/ and the generators under layout/ both read. The benches under bench/ are exported from the testbenches under xschem/bench/. The design notes are in doc/.
+
+## Tools
+
+The project needs Magic, netgen, KLayout, xschem, ngspice, tclsh with tcllib, GNU make and the sky130A PDK under $PDK_ROOT. It also needs `signoff`, the sign-off command, which judges every layout, extraction and specification row. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds the layouts and netlists of the tile and prints its read SNM and write margin at tt |
+| `make test` | runs the unit tests and `signoff run signoff/sram16x16.toml` |
+| `make sizing` | reruns the sizing scripts, outside CI, and rewrites sizing/sizing.tcl |
+
+CI runs `.ci/run`, which checks the tools, prints signoff/pending and its wall time, and calls `make test`.

@@ -88,10 +88,10 @@ The document Design review of the architecture gives fifteen findings in three g
      - make release runs it outside the landing CI.
      - Not built yet, held by unbuilt:view:liberty and unbuilt:test:liberty_against_ngspice.
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-A second review of the plan, by reading alone, gave five more cases (Cases from a second review of the plan). Each is entered below with the run that shows it or the pending row that holds it until its part is built.
+A second reading of the architecture and the specification gave five more cases, filed as an issue and found without simulation. Each is entered below with the run that shows it or the pending row that holds it until its part is built.
 
 .. list-table::
    :header-rows: 1

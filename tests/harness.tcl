@@ -12,13 +12,16 @@ if {[file exists $miss_file]} {
     close $handle
 }
 
-set passed 0
-set failed 0
-set missed 0
+# test files run at global level, so the counts live in their own namespace
+namespace eval tally {
+    variable passed 0
+    variable failed 0
+    variable missed 0
+}
 
 # a body returns true for a pass; an error inside it is a failure, never a pass
 proc check {name body} {
-    global passed failed missed listed_miss
+    global listed_miss
     if {[catch {uplevel 1 $body} result]} {
         set ok 0
         set detail "error: $result"
@@ -31,13 +34,13 @@ proc check {name body} {
     }
 
     if {$ok} {
-        incr passed
+        incr tally::passed
         puts "pass  $name"
     } elseif {[info exists listed_miss($name)]} {
-        incr missed
+        incr tally::missed
         puts "miss  $name  (listed: $listed_miss($name)) $detail"
     } else {
-        incr failed
+        incr tally::failed
         puts "FAIL  $name  $detail"
     }
 }

@@ -3,10 +3,10 @@ source [file join [file dirname [info script]] harness.tcl]
 foreach test [lsort [glob -nocomplain -directory $test_root test_*.tcl]] {
     puts "# [file tail $test]"
     if {[catch {source $test} message]} {
-        incr failed
+        incr tally::failed
         puts "FAIL  [file tail $test]  crashed: $message"
     }
 }
 
-puts "$passed passed, $failed failed, $missed listed misses"
-exit [expr {$failed > 0}]
+puts "$tally::passed passed, $tally::failed failed, $tally::missed listed misses"
+exit [expr {$tally::failed > 0}]

@@ -1,0 +1,568 @@
+Bitcell tile
+============
+
+bitcell_tile is the sign-off block of the SRAM cell. It holds a 2x2 block of bitcells, the strap column of its two rows, the write-assist header of each column and the guard ring around them. The storage nodes of one cell are brought out as pins so that the benches can read them. Every part is drawn by a Magic Tcl generator under layout/ and has an xschem schematic under xschem/, and both read their device sizes from the sizing table sizing/sizing.tcl.
+
+Design
+------
+
+The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic Threshold Voltage Wordline Transistors. Two cross-coupled inverters hold the data, and two access NFETs gated by the wordline join the storage nodes to the bitlines. The bitlines rest at ground, so a read pulls the high node down through its access device and the pull-up has to win. The pull-up is therefore the strongest device of the cell and the pull-down is long and weak.
+
+.. list-table:: Devices of one cell, at the sizes of the current sizing table
+   :header-rows: 1
+   :widths: 12 12 10 16 50
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Terminals (d g s b)
+     - Drawing
+   * - MPL, MPR
+     - pfet_01v8
+     - 3.1/0.15
+     - Q QB VDDC VDD, QB Q VDDC VDD
+     - Two fingers of 1.55 um each, with the storage node between them and VDDC contacts outside
+   * - MNL, MNR
+     - nfet_01v8
+     - 0.42/0.5
+     - Q QB VSS VSS, QB Q VSS VSS
+     - One gate, joined in poly to the pull-up gate of the same inverter
+   * - MAL, MAR
+     - nfet_01v8
+     - 0.42/0.15
+     - BL WL Q BODY, BLB WL QB BODY
+     - Vertical diffusion crossed by the wordline poly, drain on the storage node, source under the bitline
+
+The access devices sit in a row-long p-well strip that is isolated from the substrate by deep n-well. The strip is the BODY net of its row. It is raised to the body-bias level VBB while the row is accessed and held at ground otherwise. The sizing table holds VBB as size(vbb), 0.45 V at present. The pull-downs sit in a separate p-well that is tied to VSS. Every n-well inside the deep n-well is at VDD, including the pull-up n-well, so the pull-up bodies stay at VDD when the column supply moves.
+
+The pull-up sources of each column run on their own supply VDDC. The column's write_assist cell holds VDDC at VDD for reads and standby and lowers it while the column is written. WA is asserted high during a write.
+
+.. list-table:: Devices of one write_assist cell, at the sizes of the current sizing table
+   :header-rows: 1
+   :widths: 12 12 14 16 46
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Terminals (d g s b)
+     - Role
+   * - MHDR
+     - pfet_01v8
+     - 22/0.15
+     - VDDC WA VDD VDD
+     - Header, on in standby and read, off during a write
+   * - MCLAMP
+     - pfet_01v8
+     - 20/0.15
+     - VDDC VDDC VDD VDD
+     - Diode clamp that holds VDDC near VDD - abs(Vtp) during a write
+   * - MPULL
+     - nfet_01v8
+     - 0.84/6
+     - VDDC WA VSS VSS
+     - Pulls VDDC down to the clamp level during a write
+
+The write-assist level that the sizing script chose is size(vddc_write), 1.248 V at present. The strap and guard ring have no devices. Their schematics only carry their ports, and LVS treats the taps as wires.
+
+Wells
+~~~~~
+
+Wells run along the row. From its bottom edge to its top edge a cell holds half of the grounded pull-down p-well, the pull-up n-well, the access strip and half of the n-well separator. Rows are mirrored in pairs, so two neighbouring rows share either a pull-down p-well or a separator that keeps their access strips apart. The guard ring's deep n-well lies under the whole core, so the pull-down p-well is isolated as well and is tied to VSS by its own taps.
+
+.. list-table:: Well bands of a bitcell, from its origin on the pull-down centre line
+   :header-rows: 1
+   :widths: 24 20 16 40
+
+   * - Band
+     - y (um)
+     - Net
+     - Tapped in
+   * - Pull-down p-well, half
+     - 0 to 0.995
+     - VSS
+     - strap (centre-line tap), write_assist (VSS rail)
+   * - Pull-up n-well
+     - 0.995 to 3.565
+     - VDD
+     - strap (one column of n-tap contacts)
+   * - Access strip, isolated p-well
+     - 3.565 to 4.965
+     - BODY
+     - strap (tap between the wordline and the separator)
+   * - n-well separator, half
+     - 4.965 to 5.385
+     - VDD
+     - strap (n-tap on the shared row edge)
+
+The separator is 0.84 um wide over the two rows that share it.
+
+Floorplan
+---------
+
+The dimensions below come from the generators at the bitcell sizes of the device table above, with the write-assist devices of the size-sweep table pu3.1_pd0.5 (header 2.0/0.15, clamp 1.0/0.15, pull-down 0.42/0.5). The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, printed by the tile generator into build/mag/bitcell_tile.out. The bounding boxes were read with Magic's `box` on each built cell in build/mag on 2026-12-24, and for write_assist, the guard ring and the tile again after the write-assist cell changed, on 2026-12-25 from ``make SIZING=tests/cases/layout_sizes_pu3.1_pd0.5.tcl layout`` in a copy of the tree.
+
+.. list-table:: Cell dimensions, um
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - Cell
+     - Pitch (w x h)
+     - Bounding box
+     - Beyond the pitch
+   * - bitcell
+     - 2.240 x 5.385, 12.06 um2
+     - (-0.045, -0.115) to (2.285, 5.385)
+     - Pull-up n-well 0.045 past each side, VSS rail half below the edge
+   * - strap
+     - 1.360 x 5.385
+     - (0, -0.205) to (1.360, 5.805)
+     - Separator drawn whole, VSS tap half below the edge
+   * - write_assist
+     - 2.240 x 5.185
+     - (0, 0) to (2.240, 5.185)
+     - none
+   * - guard ring
+     - core 6.250 x 16.290
+     - (-2.015, -2.015) to (8.265, 18.305)
+     - 2.015 on every side of the core
+   * - bitcell_tile
+     - 10.280 x 20.320, 208.89 um2
+     - (-2.015, -2.015) to (8.265, 18.305)
+     - none
+
+The sign-off figure bitcell_tile.area_um2 is 213.81 um2 in the size sweep below, because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring (10.44 x 20.48 um). The pitch area of 12.06 um2 is above the 10 um2 of the stretch row bitcell_area, which is not measured yet.
+
+The width of the bitcell follows the pull-up and pull-down lengths and the access width. A pull-down longer than 0.58 um at pull-up length 0.15 um no longer fits under the outer pull-up finger and widens the cell. The height follows the pull-down width, half the pull-up width and the access length.
+
+Bitcell
+~~~~~~~
+
+Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 4.19 to 4.34 and is contacted to its metal1 strap once per cell, beside the BLB access device.
+
+Strap
+~~~~~
+
+The strap column sits to the right of the bitcells of its rows and carries every tap of a row. It holds a row of p-tap contacts in the access strip for BODY, a row of p-tap contacts on the pull-down centre line for VSS, one column of n-tap contacts in the pull-up n-well and one n-tap on the separator. It also carries VDD on metal2 at x = 0.48 and VSS on metal2 at x = 0.88 along the column.
+
+Write assist
+~~~~~~~~~~~~
+
+One write_assist cell sits under each bitcell column, at the bitcell's width. Each device is a stack of fingers whose gates run across the cell, so a wider device makes the cell taller and never wider, and a longer gate lengthens only its own finger. From its bottom edge the cell holds the header, the VDD rail with its n-taps, the clamp, the pull-down and the VSS rail with its p-taps. The n-well covers the header, the VDD rail and the clamp and ends 0.18 um above the clamp's diffusion. The p-well above it joins the pull-down p-well of the row above.
+
+The contact rows between the gates alternate between source and drain, and the row next to a rail is always a source. Every drain row carries a via1 to VDDC on metal2 under the column's VDDC line. Every source row carries metal1 contacts under a bus on the right of the cell, which runs to the device's rail. The gates of the header and of the pull-down end in a poly spine at the left edge, which is contacted to WA on metal2 at each of their drain rows. The clamp has a spine of its own, joined in li to each of its drain rows, so that it is a diode. WA enters on metal2 at the left of the bottom edge and runs up to the pull-down's gate contact. VDDC leaves on metal2 at the top edge under the column's VDDC line.
+
+assist_plan in layout/common.tcl sets the fingers and the rows, and write_assist.tcl draws them.
+
+.. list-table:: Finger plan of a write-assist device, um
+   :header-rows: 1
+   :widths: 24 32 44
+
+   * - Quantity
+     - Value
+     - Set by
+   * - Widest finger
+     - bitcell width - 0.795, 1.445 at 2.24
+     - diffusion from x = 0.56, which keeps the p-diffusion 0.235 from the spine's poly contact, to 0.235 from the right edge, the gate overhang of 0.13 and half the poly spacing
+   * - Fingers
+     - fewest that stay within the widest finger
+     - device width over the widest finger, rounded up
+   * - Finger widths
+     - device width split on the 5 nm grid
+     - where it does not divide evenly, the first fingers are one grid step wider than the rest
+   * - Finger pitch
+     - L + 0.28
+     - a contact row of 0.17 and 0.055 to the gate on each side
+   * - Stack height
+     - 0.25 + n (L + 0.28)
+     - contact rows at both ends with 0.04 of diffusion beyond them
+
+Where fingers of two widths meet, the diffusion steps in by 5 nm. The step lies 0.25 um past the wider gate below it, the diffusion extension past a gate, and 0.075 um under the narrower gate above it, the poly to diffusion spacing. That one contact row is therefore 0.045 um taller than the others. The generator stops with a message when a size is missing, not a positive number, off the 5 nm grid, narrower than 0.42 um or shorter than 0.15 um, when the column is narrower than 1.215 um and holds no finger of 0.42 um, and when the column's VDDC line leaves no room for WA on its left or for the source bus on its right.
+
+.. list-table:: Write-assist plan of assist_plan at the current sizing table
+   :header-rows: 1
+   :widths: 16 14 40 30
+
+   * - Device
+     - W/L (um)
+     - Fingers
+     - Stack height (um)
+   * - MHDR
+     - 22/0.15
+     - 16 of 1.375
+     - 7.130
+   * - MCLAMP
+     - 20/0.15
+     - 10 of 1.43 and 4 of 1.425
+     - 6.315, with the taller row
+   * - MPULL
+     - 0.84/6
+     - 1 of 0.84
+     - 6.530
+
+At these sizes the cell is 2.240 x 22.340 um, its n-well covers y = 0 to 14.755 and its p-well y = 14.755 to 22.340. The tile is 10.280 x 36.875 um, and bitcell_tile.area_um2 is 386.65 um2. These figures come from ``make layout netlists`` followed by ``signoff run signoff/sram16x16.toml --only drc,lvs,pex`` in a copy of the tree, started on 2026-12-25 at 00:11:02 UTC, in which drc, lvs and pex passed. At the smallest sizes of the sweep, header 2.0, clamp 1.0 and pull-down 0.42/0.5 um, the cell is 5.185 um tall, 0.28 um taller than the earlier cell that drew each device as one row of fingers along the column. At the largest sizes that the cell-ratio search may choose, header 40, clamp 24 and pull-down 0.84/12 um, it is 34.835 um tall.
+
+Guard ring
+~~~~~~~~~~
+
+The guard ring is sized by the core box that it encloses. Every offset is measured outward from the core box and is the same on all four sides.
+
+.. list-table:: Guard ring bands, um outward from the core box
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Band
+     - Offset
+     - Net
+   * - Deep n-well
+     - to 1.03
+     - VDD
+   * - n-well edge band
+     - 0 to 1.43
+     - VDD
+   * - n-tap ring, metal1 0.795 to 1.295
+     - 0.84 to 1.25
+     - VDD
+   * - Substrate p-tap ring, metal1 1.515 to 2.015
+     - 1.56 to 1.97
+     - VSS
+
+Periphery n-well must stay 5.53 um from the core box, the deep n-well offset plus the kit's 4.5 um spacing.
+
+Tile
+~~~~
+
+The tile's origin is the lower left corner of the core box. Row 0 sits on the write-assist row, and row 1 is mirrored onto it, so that the two access strips meet at the separator in the middle and the pull-down p-wells lie on the bottom and top edges of the cell rows. The side margins carry the row wells out to the guard ring.
+
+.. list-table:: Tile floorplan, um
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - x
+     - y
+   * - Side margin, left
+     - 0 to 0.205
+     - 5.185 to 15.955
+   * - Column 0 (assist_0, cell_0_0, cell_1_0)
+     - 0.205 to 2.445
+     - 0 to 15.955
+   * - Column 1 (assist_1, cell_0_1, cell_1_1)
+     - 2.445 to 4.685
+     - 0 to 15.955
+   * - Strap column (strap_0, strap_1)
+     - 4.685 to 6.045
+     - 5.185 to 15.955
+   * - Side margin, right
+     - 6.045 to 6.250
+     - 5.185 to 15.955
+   * - Write-assist row
+     - 0.205 to 4.685
+     - 0 to 5.185
+   * - Row 0
+     - 0.205 to 6.045
+     - 5.185 to 10.570
+   * - Row 1, mirrored
+     - 0.205 to 6.045
+     - 10.570 to 15.955
+   * - Top margin
+     - 0 to 6.250
+     - 15.955 to 16.290
+
+The tile generator continues the assist row's VDD and VSS rails under the strap column and runs the strap's VDD and VSS metal2 lines out to the n-tap and substrate rings at the top and bottom.
+
+Pins
+----
+
+The symbol declares every pin inout. The direction below gives the pin's use. All places are in um in tile coordinates.
+
+.. list-table:: Pins of bitcell_tile, in port order
+   :header-rows: 1
+   :widths: 10 10 10 28 42
+
+   * - Pin
+     - Direction
+     - Layer
+     - Place
+     - Description
+   * - BL0
+     - inout
+     - metal2
+     - top of row 1, x 0.765 to 1.025
+     - Bitline of column 0, at ground between accesses
+   * - BLB0
+     - inout
+     - metal2
+     - top of row 1, x 1.625 to 1.885
+     - Complement bitline of column 0
+   * - BL1
+     - inout
+     - metal2
+     - top of row 1, x 3.005 to 3.265
+     - Bitline of column 1
+   * - BLB1
+     - inout
+     - metal2
+     - top of row 1, x 3.865 to 4.125
+     - Complement bitline of column 1
+   * - WL0
+     - input
+     - metal1
+     - left margin, y 9.120 to 9.350
+     - Wordline of row 0
+   * - WL1
+     - input
+     - metal1
+     - left margin, y 11.790 to 12.020
+     - Wordline of row 1
+   * - BODY0
+     - input
+     - metal1
+     - left margin, y 9.965 to 10.195
+     - Access strip of row 0, at VBB while accessed, ground otherwise
+   * - BODY1
+     - input
+     - metal1
+     - left margin, y 10.945 to 11.175
+     - Access strip of row 1, a net distinct from BODY0
+   * - WA0
+     - input
+     - metal2
+     - bottom edge, x 0.315 to 0.575
+     - Write assist of column 0, high during a write
+   * - WA1
+     - input
+     - metal2
+     - bottom edge, x 2.555 to 2.815
+     - Write assist of column 1
+   * - VDDC0
+     - output
+     - metal2
+     - top of row 1, x 1.195 to 1.455
+     - Pull-up supply of column 0, from assist_0
+   * - VDDC1
+     - output
+     - metal2
+     - top of row 1, x 3.435 to 3.695
+     - Pull-up supply of column 1, from assist_1
+   * - Q
+     - inout
+     - metal1
+     - x 0.780 to 1.010, y 8.720 to 8.950
+     - Storage node of cell_0_0, BL side
+   * - QB
+     - inout
+     - metal1
+     - x 1.640 to 1.870, y 8.720 to 8.950
+     - Storage node of cell_0_0, BLB side
+   * - VDD
+     - supply
+     - metal1
+     - n-tap ring, bottom side
+     - Supply, n-wells and deep n-well
+   * - VSS
+     - supply
+     - metal1
+     - substrate ring, bottom side
+     - Ground, pull-down p-well and substrate
+
+Layers per signal
+-----------------
+
+Metal1 runs along the rows and metal2 along the columns. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
+
+.. list-table:: Routing of the bitcell and strap, y from the bitcell origin and x within the cell, um
+   :header-rows: 1
+   :widths: 14 22 32 32
+
+   * - Net
+     - Layer
+     - Track
+     - Joined to the devices by
+   * - VSS
+     - metal1 row
+     - y -0.115 to 0.115, shared with the mirrored row
+     - mcon and li to the pull-down sources
+   * - WL
+     - poly, metal1 row
+     - poly y 4.19 to 4.34, metal1 y 3.935 to 4.165
+     - one poly contact per cell
+   * - BODY
+     - metal1 row
+     - y 4.78 to 5.01
+     - p-taps in the strap only
+   * - BL
+     - metal2 column
+     - x 0.56 to 0.82
+     - via1 onto a metal1 pad over the access source
+   * - VDDC
+     - metal2 column
+     - x 0.99 to 1.25
+     - via1 onto a metal1 bar over the pull-up sources, y 2.25 to 2.51
+   * - BLB
+     - metal2 column
+     - x 1.42 to 1.68
+     - via1 onto a metal1 pad over the access source
+   * - Q, QB
+     - li, metal1 pad
+     - pads of 0.29 um at y 3.65, x 0.69 and 1.55
+     - li from the pull-down drain to the access drain
+   * - VDD
+     - metal2 in the strap
+     - strap x 0.35 to 0.61
+     - n-taps of the pull-up n-well and the separator
+   * - VSS
+     - metal2 in the strap
+     - strap x 0.75 to 1.01
+     - via1 onto the VSS row
+
+Building a tile
+---------------
+
+``make layout netlists`` builds the four layouts into build/mag and the five netlists into build/xschem. The generators run in Magic with SIZING_TABLE naming the sizing table, and the schematics are netlisted by xschem with the same table sourced first. A generator that meets a size it cannot draw stops with a message and exit status 1, and make stops with it. The tile generator prints its pitches into build/mag/bitcell_tile.out. The layout check is ``signoff run signoff/sram16x16.toml --only drc,lvs,pex``, which runs DRC in Magic and the kit's KLayout deck, LVS with BODY0 and BODY1 distinct, and RC extraction.
+
+The Makefile variable SIZING names another table, for a trial build:
+
+.. code-block:: sh
+
+   make SIZING=path/to/table.tcl layout netlists
+
+.. list-table:: Sizing table keys read by the layout generators
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Key
+     - Value
+     - Drawn as
+   * - pu_w, pu_l
+     - 3.1, 0.15
+     - two pull-up fingers of pu_w/2
+   * - pd_w, pd_l
+     - 0.42, 0.5
+     - one pull-down gate
+   * - ax_w, ax_l
+     - 0.42, 0.15
+     - one access gate under the wordline poly
+   * - wa_hdr_w, wa_hdr_l
+     - 2.0, 0.15
+     - header, 2 fingers of 1.0
+   * - wa_clamp_w, wa_clamp_l
+     - 1.0, 0.15
+     - clamp, 1 finger of 1.0
+   * - wa_pull_w, wa_pull_l
+     - 0.42, 0.5
+     - pull-down, 1 finger of 0.42
+
+The keys vbb and vddc_write are bias levels for the benches, and no generator reads them. The write_assist generator splits each device into the fewest fingers that fit the bitcell width and stacks them up the column, as described under Write assist.
+
+Size sweep
+----------
+
+``make size_sweep`` checks the layout generators over a set of sizing tables. Each table is a full sizing table in tests/cases/layout_sizes_NAME.tcl. For each one, the target copies the tree to build/sweep/tree, builds the layouts and netlists there with ``make SIZING=<table> layout netlists``, and runs ``signoff run signoff/size_sweep.toml --only drc,lvs,pex``. That configuration holds bitcell_tile alone with the project's locked limits and no benches. The shared build folder is not touched. The target prints one line per table with the bitcell pitch, the drawn tile and its area, the sign-off figure bitcell_tile.area_um2 and the verdicts of drc, lvs and pex. It leaves the build log, the tile generator's pitches, the sign-off output and report.json of each table in build/sweep, and make stops with an error after the last table if any table failed to build or any of the three checks did not pass. The sweep is not part of CI.
+
+Six tables sweep the pull-up width and the pull-down length with every other key at the value of an earlier sizing table, with header 2.0, clamp 1.0 and pull-down 0.42/0.5 um. The seventh, access_edge, places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables take the bitcell keys of the current sizing table and sweep the write-assist devices. assist_hdr22 holds the sizes of the current table, header 22, clamp 20 and pull-down 0.84/6 um. assist_hdr40 has header 40 and pull-down 0.84/8 um, and assist_largest header 40, clamp 24 and pull-down 0.84/12 um, the largest of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger. The run of ``make size_sweep`` on 2026-12-25, 00:08:55 to 00:10:10 UTC, gave the table below. Layout checks have no corner.
+
+.. list-table:: Size sweep, um and um2
+   :header-rows: 1
+   :widths: 14 18 16 10 16 10 10
+
+   * - Table
+     - Sizes changed
+     - Bitcell pitch
+     - Pitch area
+     - Tile, drawn
+     - area_um2
+     - drc lvs pex
+   * - pu3.1_pd0.5
+     - pu_w 3.1, pd_l 0.5
+     - 2.240 x 5.385
+     - 12.06
+     - 10.28 x 20.32
+     - 213.81
+     - pass
+   * - pu3.1_pd0.8
+     - pu_w 3.1, pd_l 0.8
+     - 2.680 x 5.385
+     - 14.43
+     - 11.16 x 20.32
+     - 231.83
+     - pass
+   * - pu3.6_pd0.5
+     - pu_w 3.6, pd_l 0.5
+     - 2.240 x 5.635
+     - 12.62
+     - 10.28 x 20.82
+     - 219.03
+     - pass
+   * - pu3.6_pd0.8
+     - pu_w 3.6, pd_l 0.8
+     - 2.680 x 5.635
+     - 15.10
+     - 11.16 x 20.82
+     - 237.49
+     - pass
+   * - pu4.2_pd0.5
+     - pu_w 4.2, pd_l 0.5
+     - 2.240 x 5.935
+     - 13.29
+     - 10.28 x 21.42
+     - 225.30
+     - pass
+   * - pu4.2_pd0.8
+     - pu_w 4.2, pd_l 0.8
+     - 2.680 x 5.935
+     - 15.91
+     - 11.16 x 21.42
+     - 244.29
+     - pass
+   * - access_edge
+     - pu_l 0.2, ax_w 0.69
+     - 2.440 x 5.385
+     - 13.14
+     - 10.75 x 20.32
+     - 223.44
+     - pass
+   * - assist_hdr22
+     - header 22, clamp 20, pull-down 0.84/6
+     - 2.240 x 5.085
+     - 11.39
+     - 10.28 x 36.875
+     - 386.65
+     - pass
+   * - assist_hdr40
+     - header 40, clamp 20, pull-down 0.84/8
+     - 2.240 x 5.085
+     - 11.39
+     - 10.28 x 44.08
+     - 461.87
+     - pass
+   * - assist_largest
+     - header 40, clamp 24, pull-down 0.84/12
+     - 2.240 x 5.085
+     - 11.39
+     - 10.28 x 49.37
+     - 517.09
+     - pass
+   * - assist_odd
+     - header 4.3, clamp 14.45, pull-down 0.42/0.5
+     - 2.240 x 5.085
+     - 11.39
+     - 10.28 x 24.065
+     - 252.91
+     - pass
+
+Every table passed drc, lvs and pex. The access_edge point is 0.2 um wider than pu3.1_pd0.5, since each of the four pull-up gates across the cell is 0.05 um longer. The write_assist cell alone was also clean under Magic's full rules at every table, built and checked in build/assist/lone on 2026-12-25 from 00:10:30 to 00:10:50 UTC.
+
+An earlier run of the six pull-up and pull-down points on 2026-12-24, 22:20:56 to 22:21:52 UTC, from a script outside the project and with the earlier write_assist cell, also checked each cell alone with Magic's full rules. The strap and that write_assist cell were clean alone at every point. A lone bitcell shows only the tap faults nwell.4, LU.2 and LU.3, since its taps are in the strap. A bitcell is therefore only placed in a row with a strap. ``make size_sweep`` does not repeat the lone-cell check.
+
+Hazards
+-------
+
+P-well rebuild near the separator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes no p-well into the GDS. When it reads a GDS, it rebuilds p-well from the p-taps, grown by the p-tap to n-well spacing of 0.13 um, and it closes gaps of up to the n-well width of 0.84 um. The separator between two access strips is exactly 0.84 um wide. A BODY tap at the least spacing from it would therefore bridge the separator in the rebuilt p-well and join BODY0 to BODY1, although the drawn layout keeps them apart. The strap keeps its BODY tap 0.02 um further from the separator (rule entry well_gap in layout/common.tcl), which leaves a gap of 0.88 um. Any new cell that taps an access strip, such as an array strap or a body driver at the array edge, has to keep the same 0.15 um from the separator, or widen the separator.
+
+Access width limit
+~~~~~~~~~~~~~~~~~~
+
+The two access devices of a cell are centred 2 (pu_l + 0.28) um apart, 0.86 um at pu_l 0.15, and their diffusions have to keep the 0.27 um diffusion spacing. The widest access device is therefore 2 pu_l + 0.29 um, 0.59 um at pu_l 0.15. bitcell_plan stops the build above it with the message that the access devices are closer than the diffusion spacing. The check compares whole 5 nm grid steps, so a width exactly at the limit builds, as 0.69 um at pu_l 0.2 does in the sweep. A wider access device needs a longer pull-up or a change of the cell's floorplan.

@@ -274,16 +274,16 @@ check "cell_ratio output: an operating point with two rows fails" {
 }
 
 check "cell_ratio output: an ngspice log with an error and no end fails" {
-    set found [cell_ratio::log_errors [ratio_case cell_ratio_error.log]]
+    set found [cell_ratio::log_errors [ratio_case cell_ratio_error.out]]
     expr {[llength $found] == 3 && [lindex $found end] eq "the control section did not finish"}
 }
 
 check "cell_ratio output: a clean ngspice log passes" {
-    expr {[cell_ratio::log_errors [ratio_fixture cell_ratio_run.log]] eq ""}
+    expr {[cell_ratio::log_errors [ratio_fixture cell_ratio_run.out]] eq ""}
 }
 
 check "cell_ratio output: a missing log fails" {
-    expr {[llength [cell_ratio::log_errors [ratio_case cell_ratio_no_such.log]]] == 1}
+    expr {[llength [cell_ratio::log_errors [ratio_case cell_ratio_no_such.out]]] == 1}
 }
 
 check "cell_ratio sizes: a missing sizing file fails" {

@@ -19,17 +19,17 @@ The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic T
      - Drawing
    * - MPL, MPR
      - pfet_01v8
-     - 3.1/0.15
+     - 2.0/0.15
      - Q QB VDDC VDD, QB Q VDDC VDD
-     - Two fingers of 1.55 um each, with the storage node between them and VDDC contacts outside
+     - Two fingers of 1.0 um each, with the storage node between them and VDDC contacts outside
    * - MNL, MNR
      - nfet_01v8
-     - 0.42/0.5
+     - 0.42/0.45
      - Q QB VSS VSS, QB Q VSS VSS
      - One gate, joined in poly to the pull-up gate of the same inverter
    * - MAL, MAR
      - nfet_01v8
-     - 0.42/0.15
+     - 0.42/0.4
      - BL WL Q BODY, BLB WL QB BODY
      - Vertical diffusion crossed by the wordline poly, drain on the storage node, source under the bitline
 
@@ -82,15 +82,15 @@ Wells run along the row. From its bottom edge to its top edge a cell holds half 
      - VSS
      - strap (centre-line tap), write_assist (VSS rail)
    * - Pull-up n-well
-     - 0.995 to 3.565
+     - 0.995 to 3.015
      - VDD
      - strap (one column of n-tap contacts)
    * - Access strip, isolated p-well
-     - 3.565 to 4.965
+     - 3.015 to 4.665
      - BODY
      - strap (tap between the wordline and the separator)
    * - n-well separator, half
-     - 4.965 to 5.385
+     - 4.665 to 5.085
      - VDD
      - strap (n-tap on the shared row edge)
 
@@ -99,7 +99,7 @@ The separator is 0.84 um wide over the two rows that share it.
 Floorplan
 ---------
 
-The dimensions below come from the generators at the bitcell sizes of the device table above, with the write-assist devices of the size-sweep table pu3.1_pd0.5 (header 2.0/0.15, clamp 1.0/0.15, pull-down 0.42/0.5). The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, printed by the tile generator into build/mag/bitcell_tile.out. The bounding boxes were read with Magic's `box` on each built cell in build/mag on 2026-12-24, and for write_assist, the guard ring and the tile again after the write-assist cell changed, on 2026-12-25 from ``make SIZING=tests/cases/layout_sizes_pu3.1_pd0.5.tcl layout`` in a copy of the tree.
+The dimensions below are those of the current sizing table, built by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC. The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, as the tile generator printed them into build/mag/bitcell_tile.out in that build. The bounding boxes were read with Magic's ``select top cell`` and ``box`` on copies of the cells of that build, on 2026-12-25 at 00:46:58 UTC. They agree with bitcell_plan, strap_plan and assist_plan evaluated in tclsh at 00:46:30 UTC.
 
 .. list-table:: Cell dimensions, um
    :header-rows: 1
@@ -110,34 +110,36 @@ The dimensions below come from the generators at the bitcell sizes of the device
      - Bounding box
      - Beyond the pitch
    * - bitcell
-     - 2.240 x 5.385, 12.06 um2
-     - (-0.045, -0.115) to (2.285, 5.385)
+     - 2.240 x 5.085, 11.39 um2
+     - (-0.045, -0.115) to (2.285, 5.085)
      - Pull-up n-well 0.045 past each side, VSS rail half below the edge
    * - strap
-     - 1.360 x 5.385
-     - (0, -0.205) to (1.360, 5.805)
+     - 1.360 x 5.085
+     - (0, -0.205) to (1.360, 5.505)
      - Separator drawn whole, VSS tap half below the edge
    * - write_assist
-     - 2.240 x 5.185
-     - (0, 0) to (2.240, 5.185)
+     - 2.240 x 22.340
+     - (0, 0) to (2.240, 22.340)
      - none
    * - guard ring
-     - core 6.250 x 16.290
-     - (-2.015, -2.015) to (8.265, 18.305)
+     - core 6.250 x 32.845
+     - (-2.015, -2.015) to (8.265, 34.860)
      - 2.015 on every side of the core
    * - bitcell_tile
-     - 10.280 x 20.320, 208.89 um2
-     - (-2.015, -2.015) to (8.265, 18.305)
+     - 10.280 x 36.875, 379.08 um2
+     - (-2.015, -2.015) to (8.265, 34.860)
      - none
 
-The sign-off figure bitcell_tile.area_um2 is 213.81 um2 in the size sweep below, because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring (10.44 x 20.48 um). The pitch area of 12.06 um2 is above the 10 um2 of the stretch row bitcell_area, which is not measured yet.
+The sign-off figure bitcell_tile.area_um2 is 386.65 um2 in the layout check ``signoff run signoff/sram16x16.toml --only drc,lvs,pex`` started on 2026-12-25 at 00:46:06 UTC, in which drc, lvs and pex passed. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS, as read with KLayout on 2026-12-25 at 00:47 UTC from the full sign-off run started at 00:46:49 UTC on the same build, is 10.44 x 37.035 um.
+
+The pitch area of 11.39 um2 is above the 10 um2 of the stretch row bitcell_area. That row is not measured yet. Its figure geometry.bitcell_um2 comes from the geometry bench of issue 3, and the pending row unbuilt:bench:geometry holds it until then.
 
 The width of the bitcell follows the pull-up and pull-down lengths and the access width. A pull-down longer than 0.58 um at pull-up length 0.15 um no longer fits under the outer pull-up finger and widens the cell. The height follows the pull-down width, half the pull-up width and the access length.
 
 Bitcell
 ~~~~~~~
 
-Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 4.19 to 4.34 and is contacted to its metal1 strap once per cell, beside the BLB access device.
+Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 3.64 to 4.04 and is contacted to its metal1 strap once per cell, beside the BLB access device.
 
 Strap
 ~~~~~
@@ -147,7 +149,7 @@ The strap column sits to the right of the bitcells of its rows and carries every
 Write assist
 ~~~~~~~~~~~~
 
-One write_assist cell sits under each bitcell column, at the bitcell's width. Each device is a stack of fingers whose gates run across the cell, so a wider device makes the cell taller and never wider, and a longer gate lengthens only its own finger. From its bottom edge the cell holds the header, the VDD rail with its n-taps, the clamp, the pull-down and the VSS rail with its p-taps. The n-well covers the header, the VDD rail and the clamp and ends 0.18 um above the clamp's diffusion. The p-well above it joins the pull-down p-well of the row above.
+One write_assist cell sits under each bitcell column, at the bitcell's width. Each device is a stack of fingers whose gates run across the cell, so a wider device makes the cell taller and never wider, and a longer gate lengthens only its own finger. From its bottom edge the cell holds the header, the VDD rail with its n-taps, the clamp, the pull-down and the VSS rail with its p-taps. The n-well covers the header, the VDD rail and the clamp and ends 0.18 um above the clamp's diffusion. The cell draws no p-well. The tile paints p-well above the n-well edge, which joins the pull-down p-well of row 0.
 
 The contact rows between the gates alternate between source and drain, and the row next to a rail is always a source. Every drain row carries a via1 to VDDC on metal2 under the column's VDDC line. Every source row carries metal1 contacts under a bus on the right of the cell, which runs to the device's rail. The gates of the header and of the pull-down end in a poly spine at the left edge, which is contacted to WA on metal2 at each of their drain rows. The clamp has a spine of its own, joined in li to each of its drain rows, so that it is a diode. WA enters on metal2 at the left of the bottom edge and runs up to the pull-down's gate contact. VDDC leaves on metal2 at the top edge under the column's VDDC line.
 
@@ -199,7 +201,7 @@ Where fingers of two widths meet, the diffusion steps in by 5 nm. The step lies 
      - 1 of 0.84
      - 6.530
 
-At these sizes the cell is 2.240 x 22.340 um, its n-well covers y = 0 to 14.755 and its p-well y = 14.755 to 22.340. The tile is 10.280 x 36.875 um, and bitcell_tile.area_um2 is 386.65 um2. These figures come from ``make layout netlists`` followed by ``signoff run signoff/sram16x16.toml --only drc,lvs,pex`` in a copy of the tree, started on 2026-12-25 at 00:11:02 UTC, in which drc, lvs and pex passed. At the smallest sizes of the sweep, header 2.0, clamp 1.0 and pull-down 0.42/0.5 um, the cell is 5.185 um tall, 0.28 um taller than the earlier cell that drew each device as one row of fingers along the column. At the largest sizes that the cell-ratio search may choose, header 40, clamp 24 and pull-down 0.84/12 um, it is 34.835 um tall.
+At these sizes the cell is 2.240 x 22.340 um and its n-well covers y = 0 to 14.755. The tile paints the p-well from y = 14.755 to 22.340 across the core. The finger counts and the cell size are those that write_assist.tcl printed into build/mag/write_assist.out in the build by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC. In the size sweep of 00:08:55 UTC, at its smallest sizes (header 2.0, clamp 1.0 and pull-down 0.42/0.5 um) the cell was 5.185 um tall. At the largest sizes that the cell-ratio search may choose (header 40, clamp 24 and pull-down 0.84/12 um) it was 34.835 um tall.
 
 Guard ring
 ~~~~~~~~~~
@@ -231,7 +233,7 @@ Periphery n-well must stay 5.53 um from the core box, the deep n-well offset plu
 Tile
 ~~~~
 
-The tile's origin is the lower left corner of the core box. Row 0 sits on the write-assist row, and row 1 is mirrored onto it, so that the two access strips meet at the separator in the middle and the pull-down p-wells lie on the bottom and top edges of the cell rows. The side margins carry the row wells out to the guard ring.
+The tile's origin is the lower left corner of the core box. Row 0 sits on the write-assist row, and row 1 is mirrored onto it, so that the two access strips meet at the separator in the middle and the pull-down p-wells lie on the bottom and top edges of the cell rows. The side margins carry the row wells out to the guard ring. Under the write-assist row the tile paints the assist cell's n-well and p-well across the whole core width.
 
 .. list-table:: Tile floorplan, um
    :header-rows: 1
@@ -242,40 +244,40 @@ The tile's origin is the lower left corner of the core box. Row 0 sits on the wr
      - y
    * - Side margin, left
      - 0 to 0.205
-     - 5.185 to 15.955
+     - 22.340 to 32.510
    * - Column 0 (assist_0, cell_0_0, cell_1_0)
      - 0.205 to 2.445
-     - 0 to 15.955
+     - 0 to 32.510
    * - Column 1 (assist_1, cell_0_1, cell_1_1)
      - 2.445 to 4.685
-     - 0 to 15.955
+     - 0 to 32.510
    * - Strap column (strap_0, strap_1)
      - 4.685 to 6.045
-     - 5.185 to 15.955
+     - 22.340 to 32.510
    * - Side margin, right
      - 6.045 to 6.250
-     - 5.185 to 15.955
+     - 22.340 to 32.510
    * - Write-assist row
      - 0.205 to 4.685
-     - 0 to 5.185
+     - 0 to 22.340
    * - Row 0
      - 0.205 to 6.045
-     - 5.185 to 10.570
+     - 22.340 to 27.425
    * - Row 1, mirrored
      - 0.205 to 6.045
-     - 10.570 to 15.955
+     - 27.425 to 32.510
    * - Top margin
      - 0 to 6.250
-     - 15.955 to 16.290
+     - 32.510 to 32.845
 
 The tile generator continues the assist row's VDD and VSS rails under the strap column and runs the strap's VDD and VSS metal2 lines out to the n-tap and substrate rings at the top and bottom.
 
 Pins
 ----
 
-The symbol declares every pin inout. The direction below gives the pin's use. All places are in um in tile coordinates.
+The symbol declares every pin inout. The direction below gives the pin's use. All places are in um in tile coordinates, read from the pin labels of the build by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC with Magic's ``findlabel`` and ``box`` at 00:46:58 UTC. The bitline and VDDC pins are 0.3 um tall at the top of row 1, y 32.210 to 32.510, and the WA pins 0.3 um tall at the bottom edge, y 0 to 0.300.
 
-.. list-table:: Pins of bitcell_tile, in port order
+.. list-table:: Pins of bitcell_tile, in the port order of the symbol and the sign-off configuration
    :header-rows: 1
    :widths: 10 10 10 28 42
 
@@ -307,22 +309,22 @@ The symbol declares every pin inout. The direction below gives the pin's use. Al
    * - WL0
      - input
      - metal1
-     - left margin, y 9.120 to 9.350
+     - left margin, y 25.725 to 25.955
      - Wordline of row 0
    * - WL1
      - input
      - metal1
-     - left margin, y 11.790 to 12.020
+     - left margin, y 28.895 to 29.125
      - Wordline of row 1
    * - BODY0
      - input
      - metal1
-     - left margin, y 9.965 to 10.195
+     - left margin, y 26.820 to 27.050
      - Access strip of row 0, at VBB while accessed, ground otherwise
    * - BODY1
      - input
      - metal1
-     - left margin, y 10.945 to 11.175
+     - left margin, y 27.800 to 28.030
      - Access strip of row 1, a net distinct from BODY0
    * - WA0
      - input
@@ -347,28 +349,30 @@ The symbol declares every pin inout. The direction below gives the pin's use. Al
    * - Q
      - inout
      - metal1
-     - x 0.780 to 1.010, y 8.720 to 8.950
+     - x 0.780 to 1.010, y 25.325 to 25.555
      - Storage node of cell_0_0, BL side
    * - QB
      - inout
      - metal1
-     - x 1.640 to 1.870, y 8.720 to 8.950
+     - x 1.640 to 1.870, y 25.325 to 25.555
      - Storage node of cell_0_0, BLB side
    * - VDD
      - supply
      - metal1
-     - n-tap ring, bottom side
+     - n-tap ring, bottom side, x 3.125 to 3.625, y -1.295 to -0.795
      - Supply, n-wells and deep n-well
    * - VSS
      - supply
      - metal1
-     - substrate ring, bottom side
+     - substrate ring, bottom side, x 3.125 to 3.625, y -2.015 to -1.515
      - Ground, pull-down p-well and substrate
+
+Magic numbers the layout's ports row by row, so WL0, BODY0, WL1 and BODY1 are its ports 5 to 8. The port-order item of the layout check started at 00:46:06 UTC passed with that numbering.
 
 Layers per signal
 -----------------
 
-Metal1 runs along the rows and metal2 along the columns. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
+Metal1 runs along the rows and metal2 along the columns. The tracks below are those of the bitcell and strap of the build by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
 
 .. list-table:: Routing of the bitcell and strap, y from the bitcell origin and x within the cell, um
    :header-rows: 1
@@ -384,11 +388,11 @@ Metal1 runs along the rows and metal2 along the columns. The bitcell draws its m
      - mcon and li to the pull-down sources
    * - WL
      - poly, metal1 row
-     - poly y 4.19 to 4.34, metal1 y 3.935 to 4.165
+     - poly y 3.64 to 4.04, metal1 y 3.385 to 3.615
      - one poly contact per cell
    * - BODY
      - metal1 row
-     - y 4.78 to 5.01
+     - y 4.48 to 4.71
      - p-taps in the strap only
    * - BL
      - metal2 column
@@ -397,14 +401,14 @@ Metal1 runs along the rows and metal2 along the columns. The bitcell draws its m
    * - VDDC
      - metal2 column
      - x 0.99 to 1.25
-     - via1 onto a metal1 bar over the pull-up sources, y 2.25 to 2.51
+     - via1 onto a metal1 bar over the pull-up sources, y 1.975 to 2.235
    * - BLB
      - metal2 column
      - x 1.42 to 1.68
      - via1 onto a metal1 pad over the access source
    * - Q, QB
      - li, metal1 pad
-     - pads of 0.29 um at y 3.65, x 0.69 and 1.55
+     - pads of 0.29 um at y 3.10, x 0.69 and 1.55
      - li from the pull-down drain to the access drain
    * - VDD
      - metal2 in the strap
@@ -426,7 +430,7 @@ The Makefile variable SIZING names another table, for a trial build:
 
    make SIZING=path/to/table.tcl layout netlists
 
-.. list-table:: Sizing table keys read by the layout generators
+.. list-table:: Sizing table keys read by the layout generators, at the current sizing table
    :header-rows: 1
    :widths: 22 14 64
 
@@ -434,23 +438,23 @@ The Makefile variable SIZING names another table, for a trial build:
      - Value
      - Drawn as
    * - pu_w, pu_l
-     - 3.1, 0.15
-     - two pull-up fingers of pu_w/2
+     - 2, 0.15
+     - two pull-up fingers of pu_w/2, 1.0 each
    * - pd_w, pd_l
-     - 0.42, 0.5
+     - 0.42, 0.45
      - one pull-down gate
    * - ax_w, ax_l
-     - 0.42, 0.15
+     - 0.42, 0.4
      - one access gate under the wordline poly
    * - wa_hdr_w, wa_hdr_l
-     - 2.0, 0.15
-     - header, 2 fingers of 1.0
+     - 22, 0.15
+     - header, 16 fingers of 1.375
    * - wa_clamp_w, wa_clamp_l
-     - 1.0, 0.15
-     - clamp, 1 finger of 1.0
+     - 20, 0.15
+     - clamp, 10 fingers of 1.43 and 4 of 1.425
    * - wa_pull_w, wa_pull_l
-     - 0.42, 0.5
-     - pull-down, 1 finger of 0.42
+     - 0.84, 6
+     - pull-down, 1 finger of 0.84
 
 The keys vbb and vddc_write are bias levels for the benches, and no generator reads them. The write_assist generator splits each device into the fewest fingers that fit the bitcell width and stacks them up the column, as described under Write assist.
 
@@ -459,9 +463,9 @@ Size sweep
 
 ``make size_sweep`` checks the layout generators over a set of sizing tables. Each table is a full sizing table in tests/cases/layout_sizes_NAME.tcl. For each one, the target copies the tree to build/sweep/tree, builds the layouts and netlists there with ``make SIZING=<table> layout netlists``, and runs ``signoff run signoff/size_sweep.toml --only drc,lvs,pex``. That configuration holds bitcell_tile alone with the project's locked limits and no benches. The shared build folder is not touched. The target prints one line per table with the bitcell pitch, the drawn tile and its area, the sign-off figure bitcell_tile.area_um2 and the verdicts of drc, lvs and pex. It leaves the build log, the tile generator's pitches, the sign-off output and report.json of each table in build/sweep, and make stops with an error after the last table if any table failed to build or any of the three checks did not pass. The sweep is not part of CI.
 
-Six tables sweep the pull-up width and the pull-down length with every other key at the value of an earlier sizing table, with header 2.0, clamp 1.0 and pull-down 0.42/0.5 um. The seventh, access_edge, places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables take the bitcell keys of the current sizing table and sweep the write-assist devices. assist_hdr22 holds the sizes of the current table, header 22, clamp 20 and pull-down 0.84/6 um. assist_hdr40 has header 40 and pull-down 0.84/8 um, and assist_largest header 40, clamp 24 and pull-down 0.84/12 um, the largest of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger. The run of ``make size_sweep`` on 2026-12-25, 00:08:55 to 00:10:10 UTC, gave the table below. Layout checks have no corner.
+Six tables sweep the pull-up width and the pull-down length with every other key at the value of an earlier sizing table, with header 2.0, clamp 1.0 and pull-down 0.42/0.5 um. The seventh, access_edge, places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables take the bitcell keys of the current sizing table and sweep the write-assist devices. assist_hdr22 holds the sizes of the current table, header 22, clamp 20 and pull-down 0.84/6 um. assist_hdr40 has header 40 and pull-down 0.84/8 um, and assist_largest header 40, clamp 24 and pull-down 0.84/12 um, the largest of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger. The run of ``make size_sweep`` on 2026-12-25, 00:08:55 to 00:10:10 UTC, gave the table below. The table records that run, and its first seven rows are of earlier bitcell sizes. The figures of assist_hdr22 equal those of the build by ``make layout netlists benches`` at 00:43 UTC and of the layout check at 00:46:06 UTC. Layout checks have no corner.
 
-.. list-table:: Size sweep, um and um2
+.. list-table:: Size sweep of 2026-12-25 00:08:55 UTC, um and um2
    :header-rows: 1
    :widths: 14 18 16 10 16 10 10
 

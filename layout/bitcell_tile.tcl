@@ -129,7 +129,7 @@ proc bitcell_tile {name} {
         paint_centered via1 $x [expr {$core_height + $ring}] $via $via
     }
 
-    # ports, in the order of the tile's schematic
+    # ports, numbered in the order drawn
     set top [expr {$foot + 2 * $height}]
     set pin 0.3
     foreach column {0 1} {

@@ -24,6 +24,22 @@ namespace eval bias {
 
     variable sweep_step 0.005
 
+    # figures of the design review at tt, the junction current of finding O1
+    # and the npn collector current per um2 of emitter
+    variable review_figures {
+        "two junctions, no area" -40 0.50 4.5e-6
+        "two junctions, no area" -40 0.60 120e-6
+        "two junctions, no area" 100 0.50 3e-9
+        "two junctions, no area" 100 0.60 37e-9
+        "two junctions, with area" -40 0.50 ""
+        "two junctions, with area" -40 0.60 ""
+        "two junctions, with area" 100 0.50 ""
+        "two junctions, with area" 100 0.60 ""
+        "npn collector per um2" 100 0.50 0.08e-6
+        "npn collector per um2" 100 0.60 1.6e-6
+        "npn collector per um2" 100 0.70 30e-6
+    }
+
     # largest difference allowed between the two SNM constructions
     variable snm_agreement 0.002
 
@@ -1094,7 +1110,7 @@ proc bias::document {data} {
 
     lappend page "Method" "------" ""
     set corner_supply [lmap corner $skewed {dict get $supply $corner}]
-    lappend page "The script writes one deck for the fit and one for each process corner ([join [dict keys $supply] {, }]) at each temperature ([join [dict get $options -temperatures] {, }] C). VDD is [dict get $supply tt] V at tt and [lindex $corner_supply 0] V at the other corners. Each corner deck steps the body from 0 to [lindex $levels end] V in [format %.0f [expr {1000 * $grid}]] mV steps and records the figures below. Every MOS device carries the drain and source areas and perimeters of the kit symbol, with $diffusion um of diffusion beside the gate, [format %.4g $area] um2 and [format %.4g $perimeter] um for an access diffusion. An extraction of bitcell_tile drawn with 0.42/0.15 access devices gives 0.1197 um2 and 1.41 um, or 0.285 um beside the gate, so the areas here are about 2% larger than those the benches see." ""
+    lappend page "The script writes one deck for the fit and one for each process corner ([join [dict keys $supply] {, }]) at each temperature ([join [dict get $options -temperatures] {, }] C). VDD is [dict get $supply tt] V at tt and [lindex $corner_supply 0] V at the other corners. Each corner deck steps the body from 0 to [lindex $levels end] V in [format %.0f [expr {1000 * $grid}]] mV steps and records the figures below. Every MOS device carries the drain and source areas and perimeters of the kit symbol, with $diffusion um of diffusion beside the gate, [format %.4g $area] um2 and [format %.4g $perimeter] um for an access diffusion. The extraction of bitcell_tile in the sign-off run started Fri Dec 25 00:46:49 UTC 2026, with 0.42/0.4 access devices, gives 0.1197 um2 and 1.41 um for each access diffusion, or 0.285 um beside the gate, so the areas here are about 2% larger than those the benches see." ""
     lappend page ".. list-table::" "   :header-rows: 1" "   :widths: 22 78" ""
     foreach {figure circuit} [list \
         Figure Circuit \
@@ -1265,19 +1281,8 @@ proc bias::document {data} {
 
     # junction and temperature
     lappend page "Junction current and temperature" "--------------------------------" ""
-    set review {
-        "two junctions, no area" -40 0.50 4.5e-6
-        "two junctions, no area" -40 0.60 120e-6
-        "two junctions, no area" 100 0.50 3e-9
-        "two junctions, no area" 100 0.60 37e-9
-        "two junctions, with area" -40 0.50 ""
-        "two junctions, with area" -40 0.60 ""
-        "two junctions, with area" 100 0.50 ""
-        "two junctions, with area" 100 0.60 ""
-        "npn collector per um2" 100 0.50 0.08e-6
-        "npn collector per um2" 100 0.60 1.6e-6
-        "npn collector per um2" 100 0.70 30e-6
-    }
+    variable review_figures
+    set review $review_figures
     set review_rows {}
     set review_error 0
     foreach {figure temperature at expected} $review {
@@ -1448,6 +1453,7 @@ proc bias::document {data} {
 proc bias::main {arguments} {
     global project_root
     variable shift_level
+    variable review_figures
     variable bjt_models
     variable fet_models
     variable current_per_square
@@ -1648,19 +1654,7 @@ proc bias::main {arguments} {
 
     lappend report "Figures of the design review against this run, tt" ""
     set review_rows {}
-    foreach {figure temperature level expected} {
-        "two junctions, no area" -40 0.50 4.5e-6
-        "two junctions, no area" -40 0.60 120e-6
-        "two junctions, no area" 100 0.50 3e-9
-        "two junctions, no area" 100 0.60 37e-9
-        "two junctions, with area" -40 0.50 ""
-        "two junctions, with area" -40 0.60 ""
-        "two junctions, with area" 100 0.50 ""
-        "two junctions, with area" 100 0.60 ""
-        "npn collector per um2" 100 0.50 0.08e-6
-        "npn collector per um2" 100 0.60 1.6e-6
-        "npn collector per um2" 100 0.70 30e-6
-    } {
+    foreach {figure temperature level expected} $review_figures {
         if {![dict exists $sweeps "tt $temperature"] || $level ni $levels} {
             continue
         }

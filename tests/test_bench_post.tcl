@@ -67,113 +67,207 @@ proc wrdata {scale vectors} {
 
 # write records
 #
-# The scale is time. The wordline, vector 0, stays at ground while WA rises,
-# which the sweep variable below zero stands for, and then follows it. Each
-# direction's Q - QB gap runs linearly through zero at its trip point, so that
-# the interpolated crossing is exact. The one direction starts with Q low.
-proc write_sweep {trip_one trip_zero {supply 1.8} {start 0}} {
+# write_margin_prep.dat is the transient with the wordline at ground, on a
+# time scale of 6 us: Q and QB of cell 00 in xone and in xzero, the same of
+# cell 10, and VDDC0 of both tiles. write_margin_one.dat and
+# write_margin_zero.dat are the DC sweeps of each tile's wordline in 64 steps,
+# with Q, QB and VDD, and the _fine files the sweeps in 1 mV steps from two
+# steps below the first point of the new state to one step above, with Q and
+# QB. Each direction's Q - QB gap runs linearly through zero at its trip
+# point, so that the interpolated crossing is exact. Cell 00 of xone starts
+# with Q low, and cell 10 of each tile holds the state opposite to the
+# written data.
+#
+# OPTIONS may set prep_flip (a vector of the prep record that swaps with its
+# partner from 3 us on), vddc (VDDC0 from 4 us and at the end), top (the last
+# wordline of the sweeps in 64 steps) and shift (added to the wordlines of
+# the sweeps in 1 mV steps, which still start in the old state).
+proc write_records {trip_one trip_zero {supply 1.8} {options {}}} {
+    set prep_flip [expr {[dict exists $options prep_flip] ? [dict get $options prep_flip] : -1}]
+    lassign [expr {[dict exists $options vddc] ? [dict get $options vddc] : {1.0 1.0}}] vddc_early vddc_end
+    set top [expr {[dict exists $options top] ? [dict get $options top] : $supply}]
+    set shift [expr {[dict exists $options shift] ? [dict get $options shift] : 0.0}]
+
+    set low 0.0
+    set high [expr {$supply * 0.6}]
     set times {}
-    set vectors {{} {} {} {} {} {}}
-    for {set step [expr {round($start * 100)}]} {$step <= 180} {incr step} {
-        set sweep [expr {$step * 0.01}]
-        lappend times [expr {[llength $times] * 1e-6}]
-        set one [expr {max(-0.8, min(0.8, $sweep - $trip_one))}]
-        set zero [expr {-max(-0.8, min(0.8, $sweep - $trip_zero))}]
-        lset vectors 0 end+1 [expr {max($sweep, 0.0)}]
-        lset vectors 1 end+1 [expr {0.9 + $one / 2}]
-        lset vectors 2 end+1 [expr {0.9 - $one / 2}]
-        lset vectors 3 end+1 [expr {0.9 + $zero / 2}]
-        lset vectors 4 end+1 [expr {0.9 - $zero / 2}]
-        lset vectors 5 end+1 $supply
+    set prep {{} {} {} {} {} {} {} {} {} {}}
+    for {set step 0} {$step <= 60} {incr step} {
+        lappend times [expr {$step * 1e-7}]
+        set levels [list $low $high $high $low $low $high $high $low]
+        if {$prep_flip >= 0 && $step >= 30} {
+            set partner [expr {$prep_flip ^ 1}]
+            set swapped [lindex $levels $partner]
+            lset levels $partner [lindex $levels $prep_flip]
+            lset levels $prep_flip $swapped
+        }
+        set vddc [expr {$step < 40 ? 1.8 : ($step < 60 ? $vddc_early : $vddc_end)}]
+        lappend levels $vddc $vddc
+        for {set vector 0} {$vector < 10} {incr vector} {
+            lset prep $vector end+1 [lindex $levels $vector]
+        }
     }
-    wrdata $times $vectors
+    set files [dict create write_margin_prep.dat [wrdata $times $prep]]
+
+    foreach name {one zero} trip [list $trip_one $trip_zero] sign {1 -1} {
+        set wordlines {}
+        set curves {{} {} {}}
+        set old 0
+        for {set step 0} {$step <= 64} {incr step} {
+            set wordline [expr {$top * $step / 64.0}]
+            set gap [expr {max(-0.8, min(0.8, $wordline - $trip))}]
+            if {$gap < 0} {
+                incr old
+            }
+            lappend wordlines $wordline
+            lset curves 0 end+1 [expr {0.9 + $sign * $gap / 2}]
+            lset curves 1 end+1 [expr {0.9 - $sign * $gap / 2}]
+            lset curves 2 end+1 $supply
+        }
+        dict set files write_margin_$name.dat [wrdata $wordlines $curves]
+
+        set first [expr {max(0.0, ($old - 2) * $supply / 64.0)}]
+        set last [expr {min($supply, $first + 3 * $supply / 64.0)}]
+        set wordlines {}
+        set curves {{} {}}
+        for {set step 0} {$first + $step * 0.001 <= $last + 1e-9} {incr step} {
+            set wordline [expr {$first + $step * 0.001 + $shift}]
+            set gap [expr {max(-0.8, min(0.8, $wordline - $shift - $trip))}]
+            lappend wordlines $wordline
+            lset curves 0 end+1 [expr {0.9 + $sign * $gap / 2}]
+            lset curves 1 end+1 [expr {0.9 - $sign * $gap / 2}]
+        }
+        dict set files write_margin_${name}_fine.dat [wrdata $wordlines $curves]
+    }
+    return $files
 }
 
-proc write_margin {name text} {
-    lassign [run_post write_margin [run_folder $name [dict create write_margin.dat $text]]] code figures
+proc write_margin {name files} {
+    lassign [run_post write_margin [run_folder $name $files]] code figures output
     if {$code} {
-        error "write_margin_post failed"
+        error "write_margin_post failed: $output"
     }
     return $figures
+}
+
+proc write_fails {name files} {
+    post_fails write_margin [run_folder $name $files]
+}
+
+# a record with one line changed by SCRIPT, which gets the line's fields
+proc write_edit {files file line script} {
+    set lines [split [string trimright [dict get $files $file] \n] \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines $line]]
+    set fields [apply [list fields $script] $fields]
+    lset lines $line " [join $fields {  }] "
+    dict set files $file "[join $lines \n]\n"
 }
 
 # the smaller margin of the two directions, each order
 foreach {name trip_one trip_zero} {one_later 1.45 1.40 zero_later 1.40 1.45} {
     check write_post_worst_direction_$name {
-        set figures [write_margin write_$name [write_sweep $trip_one $trip_zero]]
+        set figures [write_margin write_$name [write_records $trip_one $trip_zero]]
         expr {[near [dict get $figures margin_mv] 350 0.01]
               && [near [dict get $figures margin_one_mv] [expr {1000 * (1.8 - $trip_one)}] 0.01]
               && [near [dict get $figures margin_zero_mv] [expr {1000 * (1.8 - $trip_zero)}] 0.01]}
     }
 }
 
-# either side of the 300 mV row
-foreach {name trip passes} {above_limit 1.499 1 below_limit 1.501 0} {
+# either side of the 300 mV row, each printed for the row to judge
+foreach {name trip passes} {above_limit 1.4995 1 below_limit 1.5005 0} {
     check write_post_$name {
-        set figures [write_margin write_$name [write_sweep 1.2 $trip]]
+        set figures [write_margin write_$name [write_records 1.2 $trip]]
         set margin [dict get $figures margin_mv]
         expr {[near $margin [expr {1000 * (1.8 - $trip)}] 0.01] && ($margin >= 300) == $passes}
     }
 }
 
-# the supply comes from the sweep itself
 check write_post_supply_from_sweep {
-    set figures [write_margin write_low_supply [write_sweep 1.2 1.3 1.62]]
+    set figures [write_margin write_low_supply [write_records 1.2 1.3 1.62]]
     near [dict get $figures margin_mv] 320 0.01
 }
 
-check write_post_missing_fails {post_fails write_margin [run_folder write_missing {}]}
+# a trip within the first step is a trip, not a failure
+check write_post_trip_at_first_step {
+    set figures [write_margin write_first_step [write_records 0.0005 1.3]]
+    near [dict get $figures margin_one_mv] 1799.5 0.01
+}
+
+# the sweep in 1 mV steps must find the trip where the first sweep does
+check write_post_fine_sweep_elsewhere_fails {
+    write_fails write_elsewhere [write_records 1.2 1.3 1.8 {shift 0.06}]
+}
+
+foreach file {write_margin_prep.dat write_margin_one.dat write_margin_zero_fine.dat} {
+    check write_post_missing_${file}_fails {
+        write_fails write_missing_$file [dict remove [write_records 1.2 1.3] $file]
+    }
+    check write_post_garbled_${file}_fails {
+        set files [write_records 1.2 1.3]
+        set garbled [write_edit $files $file 3 {lreplace $fields 1 1 "[lindex $fields 1]x"}]
+        expr {[dict get $garbled $file] ne [dict get $files $file] && [write_fails write_garbled_$file $garbled]}
+    }
+}
 check write_post_no_run_folder_fails {post_fails write_margin ""}
-check write_post_garbled_fails {
-    set clean [write_sweep 1.2 1.3]
-    set text [string map {"1.0000000000e+00 " "1.0000000000e+00x "} $clean]
-    expr {$text ne $clean
-          && [post_fails write_margin [run_folder write_garbled [dict create write_margin.dat $text]]]}
+check write_post_short_line_fails {
+    write_fails write_short_line [write_edit [write_records 1.2 1.3] write_margin_one.dat 20 {lrange $fields 0 end-2}]
 }
-check write_post_no_supply_vector_fails {
-    set text [wrdata {0 0.1 0.2 0.3 0.4 0.5} {{0 0.1 0.2 0.3 0.4 0.5} {0 0 0 1 1 1} {1 1 1 0 0 0} {1 1 0 0 0 0} {0 0 1 1 1 1}}]
-    post_fails write_margin [run_folder write_four_vectors [dict create write_margin.dat $text]]
+check write_post_two_vectors_fails {
+    set files [write_records 1.2 1.3]
+    dict set files write_margin_zero.dat [wrdata {0 0.1 0.2 0.3 0.4 0.5} {{1 1 1 0 0 0} {0 0 0 1 1 1}}]
+    write_fails write_two_vectors $files
 }
-check write_post_never_written_fails {
-    post_fails write_margin [run_folder write_never [dict create write_margin.dat [write_sweep 1.2 1.85]]]
+
+check write_post_never_written_fails {write_fails write_never [write_records 1.2 1.85]}
+check write_post_never_written_one_fails {write_fails write_never_one [write_records 1.85 1.2]}
+check write_post_sweep_ends_early_fails {
+    write_fails write_ends_early [write_records 1.2 1.3 1.8 {top 1.5}]
 }
-check write_post_written_at_ground_fails {
-    post_fails write_margin [run_folder write_at_ground [dict create write_margin.dat [write_sweep -0.1 1.3]]]
+
+# a cell that already holds the new state when the sweep starts, each way
+check write_post_written_at_start_fails {write_fails write_at_start [write_records -0.1 1.3]}
+check write_post_written_at_start_zero_fails {write_fails write_at_start_zero [write_records 1.3 -0.1]}
+check write_post_written_at_start_message {
+    lassign [run_post write_margin [run_folder write_at_start_message [write_records -0.1 1.3]]] code figures output
+    expr {$code != 0 && ![dict size $figures] && [string match "*first point of the sweep, with the wordline at ground*" $output]}
 }
-# the sweep of the bench raises WA first, on a scale below zero
-check write_post_assist_ramp {
-    set figures [write_margin write_ramp [write_sweep 1.45 1.40 1.8 -1.8]]
-    expr {[near [dict get $figures margin_one_mv] 350 0.01] && [near [dict get $figures margin_zero_mv] 400 0.01]}
+
+# a flip in the prep record, with the wordline at ground, for each cell
+foreach {vector name} {0 one 2 zero 4 held_one 6 held_zero} {
+    check write_post_flips_at_ground_${name}_fails {
+        write_fails write_ground_$name [write_records 1.2 1.3 1.8 [dict create prep_flip $vector]]
+    }
 }
-check write_post_flips_with_assist_fails {
-    post_fails write_margin [run_folder write_flips_with_assist [dict create write_margin.dat [write_sweep -0.5 1.3 1.8 -1.8]]]
+check write_post_flip_at_ground_message {
+    set folder [run_folder write_ground_message [write_records 1.2 1.3 1.8 {prep_flip 0}]]
+    lassign [run_post write_margin $folder] code figures output
+    expr {$code != 0 && ![dict size $figures] && [string match "*flips with the wordline at ground*" $output]}
+}
+
+check write_post_vddc_unsettled_fails {
+    write_fails write_unsettled [write_records 1.2 1.3 1.8 {vddc {1.01 1.0}}]
+}
+check write_post_vddc_settled_within_a_millivolt {
+    set figures [write_margin write_settled [write_records 1.2 1.3 1.8 {vddc {1.0009 1.0}}]]
+    near [dict get $figures margin_mv] 500 0.01
 }
 
 # a jump to the new state and back, as after a point that failed to converge
-proc write_jump {name vector old new} {
-    set lines [split [string trimright [write_sweep 1.2 1.3] \n] \n]
-    set fields [regexp -all -inline {\S+} [lindex $lines 100]]
-    lset fields [expr {2 * $vector + 1}] $new
-    lset fields [expr {2 * $vector + 3}] $old
-    lset lines 100 " [join $fields {  }] "
-    post_fails write_margin [run_folder $name [dict create write_margin.dat "[join $lines \n]\n"]]
-}
-check write_post_jump_one_fails {write_jump write_jump_one 1 0.1 1.7}
-check write_post_jump_zero_fails {write_jump write_jump_zero 3 1.7 0.1}
-check write_post_jump_sweep_is_clean {
-    set figures [write_margin write_no_jump [write_sweep 1.2 1.3]]
-    near [dict get $figures margin_one_mv] 600 0.01
+foreach {name file line old new} {
+    one write_margin_one.dat 10 0.1 1.7
+    zero write_margin_zero.dat 10 1.7 0.1
+    one_fine write_margin_one_fine.dat 5 0.1 1.7
+} {
+    check write_post_jump_${name}_fails {
+        set files [write_edit [write_records 1.2 1.3] $file $line [list lreplace \$fields 1 3 [lindex \$fields 0] $new [lindex \$fields 0] $old]]
+        write_fails write_jump_$name $files
+    }
 }
 
+# written, and then back in the old state at the end of the sweep
 check write_post_flips_back_fails {
-    set text [write_sweep 1.2 1.3]
-    set lines [split [string trimright $text \n] \n]
-    set last [lindex $lines end]
-    set fields [regexp -all -inline {\S+} $last]
-    lset fields 3 0.0
-    lset fields 5 1.8
-    lset lines end " [join $fields {  }] "
-    post_fails write_margin [run_folder write_flips_back [dict create write_margin.dat "[join $lines \n]\n"]]
+    set files [write_edit [write_records 1.2 1.3] write_margin_one.dat end {lreplace $fields 1 1 0.0}]
+    write_fails write_flips_back [write_edit $files write_margin_one.dat end {lreplace $fields 3 3 1.8}]
 }
 
 # hold butterflies, four curves in two bitline orders
@@ -286,15 +380,18 @@ check read_post_monostable_reads_zero {
 
 # simulated runs at tt
 #
-# The fixtures are what ngspice-45 wrote for the three decks at tt 27 C on
-# 2026-12-25, as signoff assembles them with the schematic of bitcell_tile and
-# the sizing table of pull-up 2/0.15, pull-down 0.42/0.45, access 0.42/0.4,
-# header 22/0.15 and VBB 0.45 V, with the hold sweep at 10 mV and the write
-# record at 1 us to keep them small.
-# butterfly_write_tt.out is ngspice's output for the write deck, with its own
-# reading of the two trip points, the last crossing of Q and QB.
-# butterfly_write_tt_slow.out is its output for the same deck with the
-# wordline ramp ten times slower, a second simulation of the trip points.
+# The fixtures are what ngspice-45 wrote at tt 27 C on 2026-12-25, as signoff
+# assembles the decks with the schematic of bitcell_tile and the sizing table
+# of pull-up 2/0.15, pull-down 0.42/0.45, access 0.42/0.4, header 22/0.15 and
+# VBB 0.45 V. The read and hold fixtures come from sweeps at 10 mV.
+# bench_write_tt_*.dat and bench_write_tt.out are the records and the output
+# of the write_margin deck as it stands, the output with ngspice's own
+# reading of the two trip points in the sweeps in 1 mV steps, from the run of
+# signoff sim signoff/sram16x16.toml write_margin --corner tt --at temp=27
+# --samples 0 --schematic started at 01:12:36 UTC. bench_write_ramp_tt.out is
+# the output of the write_margin_ramp deck, a 200 us wordline ramp with VDDC0
+# left to the write assist, from the same command for write_margin_ramp
+# started at 01:03:13 UTC.
 proc read_text {path} {
     set handle [open $path]
     set text [read $handle]
@@ -332,39 +429,61 @@ check hold_fixture_methods_agree {
 proc write_fixture_margins {} {
     global fixtures
     set folder [run_folder write_fixture {}]
-    file copy [file join $fixtures butterfly_write_tt.dat] [file join $folder write_margin.dat]
-    lassign [run_post write_margin $folder] code figures
+    foreach name {prep one one_fine zero zero_fine} {
+        file copy [file join $fixtures bench_write_tt_$name.dat] [file join $folder write_margin_$name.dat]
+    }
+    lassign [run_post write_margin $folder] code figures output
     if {$code} {
-        error "write_margin_post failed on the fixture"
+        error "write_margin_post failed on the fixture: $output"
     }
     return $figures
 }
 
-check write_fixture_trip_points {
-    set log [read_text [file join $fixtures butterfly_write_tt.out]]
-    if {![regexp {trip_one_v\s+=\s+(\S+)} $log -> trip_one] || ![regexp {trip_zero_v\s+=\s+(\S+)} $log -> trip_zero]} {
-        error "no trip points in the log"
+proc log_value {file name} {
+    global fixtures
+    set log [read_text [file join $fixtures $file]]
+    if {![regexp "(?n)^$name\\s+=\\s+(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        error "no $name in $file"
     }
-    set figures [write_fixture_margins]
-    expr {[near [dict get $figures margin_one_mv] [expr {1000 * (1.8 - $trip_one)}] 1.0]
-          && [near [dict get $figures margin_zero_mv] [expr {1000 * (1.8 - $trip_zero)}] 1.0]}
+    return $value
 }
 
-# the ten times slower ramp flips each cell at nearly the same wordline
-check write_fixture_slow_ramp {
-    set log [read_text [file join $fixtures butterfly_write_tt_slow.out]]
-    if {![regexp {trip_one_v\s+=\s+(\S+)} $log -> slow_one] || ![regexp {trip_zero_v\s+=\s+(\S+)} $log -> slow_zero]} {
-        error "no trip points in the log"
-    }
+check write_fixture_trip_points {
+    set figures [write_fixture_margins]
+    expr {[near [dict get $figures margin_one_mv] [expr {1000 * (1.8 - [log_value bench_write_tt.out trip_one_v])}] 0.5]
+          && [near [dict get $figures margin_zero_mv] [expr {1000 * (1.8 - [log_value bench_write_tt.out trip_zero_v])}] 0.5]}
+}
+
+# The ramp lets VDDC0 sag with the contention current, from 1.075 V to about
+# 1.061 V at the trip, so its margin lies above the bench's, by about 20 mV
+# at this point. A factor of two or a margin read as the trip point lies far
+# out.
+check write_fixture_second_method {
     set figures [write_fixture_margins]
     set close 1
-    foreach direction {one zero} slow [list $slow_one $slow_zero] {
-        set trip [expr {1.8 - [dict get $figures margin_${direction}_mv] / 1000.0}]
-        if {abs($trip - $slow) > 0.01} {
+    foreach direction {one zero} {
+        set ramp [log_value bench_write_ramp_tt.out margin_${direction}_ramp_mv]
+        set trip [log_value bench_write_ramp_tt.out trip_${direction}_ramp_v]
+        set bench [dict get $figures margin_${direction}_mv]
+        if {!($ramp >= $bench && $ramp - $bench <= 40) || ![near $ramp [expr {1000 * (1.8 - $trip)}] 0.01]} {
             set close 0
         }
     }
-    set close
+    expr {$close && [near [dict get $figures margin_mv] 1043.44 0.01]}
+}
+
+# bench_write_vbb08_sf_*.dat come from the sf -40 C deck of the schematic
+# sweep started at 01:12:36 UTC with .param vbb raised from 0.45 to 0.8 V,
+# run at 01:24:46 UTC by ngspice-45 alone with ngbehavior=hsa as signoff runs
+# it. Cell 00 of both tiles then holds the written state at the first point
+# of its sweep, with the wordline at ground.
+check write_fixture_flip_at_ground_fails {
+    set folder [run_folder write_fixture_ground {}]
+    foreach name {prep one one_fine zero zero_fine} {
+        file copy [file join $fixtures bench_write_vbb08_sf_$name.dat] [file join $folder write_margin_$name.dat]
+    }
+    lassign [run_post write_margin $folder] code figures output
+    expr {$code != 0 && ![dict size $figures] && [string match "*with the wordline at ground*" $output]}
 }
 
 file delete -force $run_root

@@ -10,6 +10,11 @@ namespace eval cell_ratio {
     variable spinit [file join $pdk_root sky130A libs.tech combined spinit]
 
     # search grid and run settings, all replaceable from the command line
+    #
+    # wire_res stands in series with each read column's VDDC line for the
+    # extracted wiring. With WA low and 150 uA drawn from the tile's VDDC0 pin
+    # at sf -40 C, the pin sits 43.3 mV below VDD on the extracted tile and
+    # 32.5 mV on the schematic, which is 72 ohm more.
     variable settings [dict create \
         corners all \
         steps 345 \
@@ -18,7 +23,8 @@ namespace eval cell_ratio {
         pd_l {0.15 0.90} pd_steps 6 \
         keep 3 \
         level_step 0.04 level_low 0.48 hold_every 1 \
-        hdr_w {2.0 40.0} hdr_steps 20 \
+        hdr_w {2.0 24.0} hdr_steps 12 \
+        wire_res 72 \
         clamp_w {4.0 24.0} clamp_steps 6 \
         pull_w {0.42 0.84} pull_wsteps 2 \
         pull_l {2.0 12.0} pull_steps 6 \
@@ -90,6 +96,10 @@ proc cell_ratio::parse_arguments {arguments} {
         if {![string is double -strict $value] || $value <= 0} {
             error "cell_ratio: -$key must be a positive voltage, not '$value'"
         }
+    }
+    set value [dict get $settings wire_res]
+    if {![string is double -strict $value] || $value < 0} {
+        error "cell_ratio: -wire_res must be a resistance of 0 ohm or more, not '$value'"
     }
     if {[dict get $settings write] ni {0 1}} {
         error "cell_ratio: -write is 0 or 1"
@@ -341,12 +351,14 @@ proc cell_ratio::select_points {points wanted} {
 
 # netlists
 
+# diffusion areas, perimeters and squares as in the xschem symbols of the kit
 proc cell_ratio::device {name drain gate source body type width length} {
     set model [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set w "{$width}"
     set diffusion "{$width*0.29}"
     set perimeter "{2*($width+0.29)}"
-    return "$name $drain $gate $source $body $model w=$w l={$length} ad=$diffusion as=$diffusion pd=$perimeter ps=$perimeter"
+    set squares "{0.29/$width}"
+    return "$name $drain $gate $source $body $model w=$w l={$length} ad=$diffusion as=$diffusion pd=$perimeter ps=$perimeter nrd=$squares nrs=$squares"
 }
 
 # the cell and the write assist take their sizes from global parameters; the
@@ -455,6 +467,65 @@ proc cell_ratio::hold_vectors {prefix} {
     return "v(${prefix}aqb) v(${prefix}aq) v(${prefix}bqb) v(${prefix}bq)"
 }
 
+# read column: one cell whose VDDC line runs from a header with WA low
+# through the wiring resistance, with each storage node forced from the read
+# sweep source rs through a switched resistor and VDDC held through another
+proc cell_ratio::read_column {prefix header} {
+    list \
+        "x${prefix}header 0 ${prefix}hv vdd 0 $header" \
+        "r${prefix}wire ${prefix}hv ${prefix}v {wire_res}" \
+        "x${prefix}cell ${prefix}q ${prefix}qb 0 0 vdd body ${prefix}v vdd 0 core" \
+        "r${prefix}q rs ${prefix}q 1e12" \
+        "r${prefix}qb rs ${prefix}qb 1e12" \
+        "v${prefix}hold ${prefix}held 0 0" \
+        "r${prefix}hold ${prefix}held ${prefix}v 1e12"
+}
+
+# a trial header for a read column, whose clamp and pull stay off with WA low
+proc cell_ratio::trial_header {width} {
+    variable fixed
+    return "assist_try hdr_w=$width hdr_l=[dict get $fixed wa_hdr_l] clamp_w=1 clamp_l=0.15 pull_w=0.42 pull_l=0.5"
+}
+
+# ngspice takes no resistor of 0 ohm
+proc cell_ratio::wire_res {} {
+    variable settings
+    number [expr {max([dict get $settings wire_res], 1e-3)}]
+}
+
+# The read column follows bench/read_snm.spice. Two operating points, with Q
+# and then QB forced to ground, give the VDDC level while the cell drives its
+# read current through the header in either state, and VDDC is held at the
+# lower one for both sweeps. Left to the header, the forced node's pull-up
+# would draw far more than a read does. The file NAME_q.txt holds QB and
+# VDDC of each cell with Q forced, NAME_qb.txt Q and VDDC with QB forced.
+proc cell_ratio::read_column_control {prefixes vdd name} {
+    set lines {}
+    foreach prefix $prefixes {
+        lappend lines "alter r${prefix}hold = 1e12" "alter r${prefix}q = 1e-3" "alter r${prefix}qb = 1e12"
+    }
+    lappend lines "alter vread dc = 0" op
+    foreach prefix $prefixes {
+        lappend lines "let level = v(${prefix}v)" "set ${prefix}low = \$&level"
+        lappend lines "alter r${prefix}q = 1e12" "alter r${prefix}qb = 1e-3"
+    }
+    lappend lines op
+    foreach prefix $prefixes {
+        lappend lines "let level = v(${prefix}v)" \
+            "let held = (\$${prefix}low + level - abs(\$${prefix}low - level)) / 2" \
+            "alter v${prefix}hold dc = \$&held" "alter r${prefix}hold = 1e-3" \
+            "alter r${prefix}qb = 1e12" "alter r${prefix}q = 1e-3"
+    }
+    lappend lines [node_sweep vread $vdd]
+    lappend lines "wrdata ${name}_q.txt [join [lmap prefix $prefixes {string cat "v(${prefix}qb) v(${prefix}v)"}]]"
+    foreach prefix $prefixes {
+        lappend lines "alter r${prefix}q = 1e12" "alter r${prefix}qb = 1e-3"
+    }
+    lappend lines [node_sweep vread $vdd]
+    lappend lines "wrdata ${name}_qb.txt [join [lmap prefix $prefixes {string cat "v(${prefix}q) v(${prefix}v)"}]]"
+    return $lines
+}
+
 # cell deck, VDDC from an ideal source: the read butterfly with VDDC at VDD,
 # and at each assist level the write trip (BL at VDD, BLB at ground, Q low
 # at the start) and the hold butterfly of an unselected cell of the written
@@ -462,18 +533,23 @@ proc cell_ratio::hold_vectors {prefix} {
 #
 # A bench that a deck does not sweep still costs time at every point, so a
 # deck holds only the benches it is asked for.
-proc cell_ratio::cell_deck {point cells vbb benches {write_levels {}} {hold_levels {}}} {
+proc cell_ratio::cell_deck {point cells vbb benches {write_levels {}} {hold_levels {}} {header ""}} {
     set vdd [dict get $point vdd]
     set lines [header_lines $point "cell bench" 0 1]
-    lappend lines [param_line [dict create vdd $vdd vbb $vbb]]
+    lappend lines [param_line [dict create vdd $vdd vbb $vbb wire_res [wire_res]]]
     lappend lines [param_line [lindex $cells 0]]
     lappend lines [subcircuits]
     lappend lines "vdd vdd 0 {vdd}" "vbody body 0 {vbb}" "vlevel level 0 {vdd}"
 
-    if {"read" in $benches} {
+    if {"read" in $benches || "column_read" in $benches} {
         lappend lines "vread rs 0 0"
+    }
+    if {"read" in $benches} {
         lappend lines "xreadq rs rqb 0 0 vdd body vdd vdd 0 core"
         lappend lines "xreadqb rq rs 0 0 vdd body vdd vdd 0 core"
+    }
+    if {"column_read" in $benches} {
+        lappend lines {*}[read_column c [trial_header $header]]
     }
     if {"write" in $benches} {
         lappend lines "vwrite ww 0 0"
@@ -491,6 +567,9 @@ proc cell_ratio::cell_deck {point cells vbb benches {write_levels {}} {hold_leve
         lappend lines {*}[alter_lines $cell]
         if {"read" in $benches} {
             lappend lines [node_sweep vread $vdd] "wrdata read_$index.txt v(rqb) v(rq)"
+        }
+        if {"column_read" in $benches} {
+            lappend lines {*}[read_column_control c $vdd cread_$index]
         }
         foreach level $levels {
             lappend lines "alter vlevel dc = [number $level]"
@@ -543,13 +622,12 @@ proc cell_ratio::column {prefix bl blb wl body wa q qb cells {assist write_assis
 # as a DC sweep of the column itself jumps between states once the selected
 # cell loads the weakly driven VDDC line. The cell's own current lowers VDDC
 # a little as the word line rises, so a held level gives the smaller margin.
-# The read butterfly has the header on and each half cell on a VDDC line of
-# its own.
+# The read butterfly is that of a read column through the chosen assist.
 proc cell_ratio::column_deck {point cell assist vbb guess} {
     variable wire_cap
     set vdd [dict get $point vdd]
     set lines [header_lines $point "column bench" 0 1]
-    lappend lines [param_line [dict create vdd $vdd vbb $vbb wire_cap $wire_cap]]
+    lappend lines [param_line [dict create vdd $vdd vbb $vbb wire_cap $wire_cap wire_res [wire_res]]]
     lappend lines [param_line $cell]
     lappend lines [param_line $assist]
     lappend lines [subcircuits]
@@ -564,16 +642,14 @@ proc cell_ratio::column_deck {point cell assist vbb guess} {
     lappend lines ".nodeset v(tq)=0"
     lappend lines "vhold hs 0 0" {*}[hold_halves hs h level]
 
-    lappend lines "vread rs 0 0"
-    lappend lines {*}[column ra 0 0 vdd body 0 rs raqb 1]
-    lappend lines {*}[column rb 0 0 vdd body 0 rbq rs 1]
+    lappend lines "vread rs 0 0" {*}[read_column r write_assist]
 
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
     lappend lines "op" "wrdata clevel.txt v(wvddc) v(wq) v(wqb)"
     lappend lines "let written = v(wvddc)" "alter vlevel dc = \$&written"
     lappend lines [wordline_sweep vwrite $vdd] "wrdata cwrite.txt v(tq) v(tqb) v(level)"
     lappend lines [node_sweep vhold $vdd] "wrdata chold.txt [hold_vectors h] v(level)"
-    lappend lines [node_sweep vread $vdd] "wrdata cread.txt v(raqb) v(rbq)"
+    lappend lines {*}[read_column_control r $vdd cread]
     lappend lines .endc .end
     join $lines \n
 }
@@ -620,30 +696,23 @@ proc cell_ratio::assist_deck {point pulls} {
     join $lines \n
 }
 
-# header deck: the read butterfly of the cell, each half cell on its own
-# VDDC line through a trial header with WA low
+# header deck: a read column of the cell through every trial header
 proc cell_ratio::header_deck {point cell vbb widths} {
-    variable fixed
     set vdd [dict get $point vdd]
     set lines [header_lines $point "header bench" 0 1]
-    lappend lines [param_line [dict create vdd $vdd vbb $vbb]]
+    lappend lines [param_line [dict create vdd $vdd vbb $vbb wire_res [wire_res]]]
     lappend lines [param_line $cell]
     lappend lines [subcircuits]
     lappend lines "vdd vdd 0 {vdd}" "vbody body 0 {vbb}" "vread rs 0 0"
-    set vectors {}
+    set prefixes {}
     set index 0
     foreach width $widths {
-        foreach half {a b} {
-            lappend lines "xh${index}$half 0 h${index}${half}vddc vdd 0 assist_try hdr_w=$width\
-                hdr_l=[dict get $fixed wa_hdr_l] clamp_w=1 clamp_l=0.15 pull_w=0.42 pull_l=0.5"
-        }
-        lappend lines "xh${index}aq rs h${index}aqb 0 0 vdd body h${index}avddc vdd 0 core"
-        lappend lines "xh${index}bq h${index}bq rs 0 0 vdd body h${index}bvddc vdd 0 core"
-        lappend vectors "v(h${index}aqb)" "v(h${index}bq)"
+        lappend lines {*}[read_column h$index [trial_header $width]]
+        lappend prefixes h$index
         incr index
     }
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
-    lappend lines [node_sweep vread $vdd] "wrdata header.txt $vectors"
+    lappend lines {*}[read_column_control $prefixes $vdd header]
     lappend lines .endc .end
     join $lines \n
 }
@@ -905,6 +974,44 @@ proc cell_ratio::butterfly_snm {path {vectors 2}} {
     pair_snm [read_table $path $vectors] 1 2
 }
 
+# rows of the read columns in a file pair of read_column_control, the
+# output of cell i with Q forced in column 2i+1 and with QB forced in 2i+2,
+# and the VDDC level that each cell was held at
+proc cell_ratio::read_column_rows {folder name count} {
+    set forced_q [read_table [file join $folder ${name}_q.txt] [expr {2 * $count}]]
+    set forced_qb [read_table [file join $folder ${name}_qb.txt] [expr {2 * $count}]]
+    if {[llength $forced_q] != [llength $forced_qb]} {
+        error "cell_ratio: $folder: the two sweeps of $name hold [llength $forced_q] and [llength $forced_qb] rows"
+    }
+    set rows {}
+    foreach a $forced_q b $forced_qb {
+        if {abs([lindex $a 0] - [lindex $b 0]) > 1e-9} {
+            error "cell_ratio: $folder: the two sweeps of $name differ at [lindex $a 0] V"
+        }
+        set row [list [lindex $a 0]]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend row [lindex $a [expr {2 * $index + 1}]] [lindex $b [expr {2 * $index + 1}]]
+        }
+        lappend rows $row
+    }
+    set levels {}
+    for {set index 0} {$index < $count} {incr index} {
+        set column [expr {2 * $index + 2}]
+        set level [lindex $forced_q 0 $column]
+        foreach row [concat $forced_q $forced_qb] {
+            if {abs([lindex $row $column] - $level) > 1e-4} {
+                error "cell_ratio: $folder: VDDC of read column $index in $name moves from $level V to [lindex $row $column] V"
+            }
+        }
+        lappend levels $level
+    }
+    dict create rows $rows levels $levels
+}
+
+proc cell_ratio::column_read_snm {folder name} {
+    header_snm [dict get [read_column_rows $folder $name 1] rows] 0
+}
+
 # hold butterflies of both bitline orders, columns 1 and 2 for BL high and
 # 3 and 4 for BLB high; the worse one counts
 proc cell_ratio::hold_pair_least {rows} {
@@ -1019,7 +1126,7 @@ proc cell_ratio::shortfalls {point figures {guard 0.0}} {
         if {$limit eq "" || ![dict exists $figures $figure]} {
             continue
         }
-        set target [expr {$figure eq "column_read" ? $limit : $limit + $guard}]
+        set target [expr {$limit + $guard}]
         set value [dict get $figures $figure]
         if {$value eq "" || $value < $target} {
             set row [expr {$figure eq "column_read" ? "column read" : [dict get $point rows $kind]}]
@@ -1095,8 +1202,10 @@ proc cell_ratio::deck_name {stage point} {
     return [format %s_%s_%03d $stage [string map {" " _ - m} [dict get $point name]] $deck_count]
 }
 
-# read SNM of many cells at many points, a deck per point and share of cells
-proc cell_ratio::read_figures {points cells vbb stage {shares 1}} {
+# read SNM of many cells at many points, a deck per point and share of
+# cells, with VDDC at VDD or, given a header width, on a read column
+proc cell_ratio::read_figures {points cells vbb stage {shares 1} {header ""}} {
+    set bench [expr {$header eq "" ? "read" : "column_read"}]
     set decks {}
     set plan {}
     set size [expr {int(ceil([llength $cells] / double($shares)))}]
@@ -1104,7 +1213,7 @@ proc cell_ratio::read_figures {points cells vbb stage {shares 1}} {
         for {set first 0} {$first < [llength $cells]} {incr first $size} {
             set name [deck_name $stage $point]
             set part [lrange $cells $first [expr {$first + $size - 1}]]
-            lappend decks $name [cell_deck $point $part $vbb read]
+            lappend decks $name [cell_deck $point $part $vbb $bench {} {} $header]
             lappend plan [list [dict get $point name] $name [llength $part]]
         }
     }
@@ -1112,8 +1221,13 @@ proc cell_ratio::read_figures {points cells vbb stage {shares 1}} {
     set figures {}
     foreach item $plan {
         lassign $item point_name name count
+        set folder [dict get $folders $name]
         for {set index 0} {$index < $count} {incr index} {
-            dict lappend figures $point_name [butterfly_snm [file join [dict get $folders $name] read_$index.txt]]
+            if {$bench eq "read"} {
+                dict lappend figures $point_name [butterfly_snm [file join $folder read_$index.txt]]
+            } else {
+                dict lappend figures $point_name [header_snm [dict get [read_column_rows $folder cread_$index 1] rows] 0]
+            }
         }
     }
     return $figures
@@ -1234,7 +1348,7 @@ proc cell_ratio::header_figures {points cell vbb widths stage} {
     set figures {}
     foreach item $plan {
         lassign $item point name
-        set rows [read_table [file join [dict get $folders $name] header.txt] [expr {2 * [llength $widths]}]]
+        set rows [dict get [read_column_rows [dict get $folders $name] header [llength $widths]] rows]
         set values {}
         for {set index 0} {$index < [llength $widths]} {incr index} {
             lappend values [header_snm $rows $index]
@@ -1278,7 +1392,7 @@ proc cell_ratio::column_figures {points cell assist vbb stage} {
             write [margin_or_none [file join $folder cwrite.txt] $vdd 3] \
             level $lowest \
             hold [hold_pair_least $hold] \
-            column_read [butterfly_snm [file join $folder cread.txt]] \
+            column_read [column_read_snm $folder cread] \
             fall [fall_time [file join [dict get $folders $fall] cfall.txt] $vdd]]
     }
     return $figures
@@ -1355,17 +1469,23 @@ proc cell_ratio::cell_name {cell} {
     format "pu %s/%s pd %s/%s ax %s/%s" {*}[lmap key {pu_w pu_l pd_w pd_l ax_w ax_l} {dict get $cell $key}]
 }
 
+proc cell_ratio::meets {value target} {
+    expr {$value ne "" && $value >= $target}
+}
+
 # cells of the least pull-up width on the grid that meet the read target at
 # every read point, one for each access and pull-down length, smallest first
 #
-# Every cell of the grid is run at the first read point (sf at -40 C); the
-# least width of each length pair that meets the target there is then run
-# at the other read points and widened a grid step at a time until it meets
-# them all.
+# The read SNM is that of a read column through the widest header of the
+# header grid. Every cell of the grid is run at the first read point (sf at
+# -40 C); the least width of each length pair that meets the target there is
+# then run at the other read points and widened a grid step at a time until
+# it meets them all.
 proc cell_ratio::search_cells {points vbb log} {
     variable settings
     variable fixed
     variable read_guard
+    set header [lindex [size_grid [dict get $settings hdr_w] [dict get $settings hdr_steps]] end]
     set reads [read_points $points]
     set first [lindex $reads 0]
     set widths [size_grid [dict get $settings pu_w] [dict get $settings pu_steps]]
@@ -1383,9 +1503,9 @@ proc cell_ratio::search_cells {points vbb log} {
         }
     }
     set cells [lmap cell $cells {cell_sizes $cell}]
-    set values [dict get [read_figures [list $first] $cells $vbb read [dict get $settings jobs]] [dict get $first name]]
+    set values [dict get [read_figures [list $first] $cells $vbb read [dict get $settings jobs] $header] [dict get $first name]]
     set target [expr {[dict get $first read] + $read_guard}]
-    puts $log "read search at [dict get $first name] C: [llength $cells] cells, target [millivolts $target] mV"
+    puts $log "read search at [dict get $first name] C: [llength $cells] cells, header $header um, target [millivolts $target] mV"
 
     set chosen {}
     set index 0
@@ -1393,7 +1513,7 @@ proc cell_ratio::search_cells {points vbb log} {
         set found ""
         foreach width $widths {
             set value [lindex $values $index]
-            if {$found eq "" && $value >= $target} {
+            if {$found eq "" && [meets $value $target]} {
                 set found $index
             }
             incr index
@@ -1411,13 +1531,13 @@ proc cell_ratio::search_cells {points vbb log} {
     set passed {}
     while {[llength $open] && [llength $others]} {
         set cells [lmap item $open {lindex $item 0}]
-        set figures [read_figures $others $cells $vbb confirm]
+        set figures [read_figures $others $cells $vbb confirm 1 $header]
         set next {}
         set index 0
         foreach cell $cells {
             set short 0
             foreach point $others {
-                if {[lindex [dict get $figures [dict get $point name]] $index] < [dict get $point read] + $read_guard} {
+                if {![meets [lindex [dict get $figures [dict get $point name]] $index] [expr {[dict get $point read] + $read_guard}]]} {
                     set short 1
                 }
             }
@@ -1514,28 +1634,35 @@ proc cell_ratio::trials {} {
     return $trials
 }
 
-# least header width whose read SNM meets the read limit at every read point
+# least header width whose column read SNM meets the read target, the limit
+# and its guard, at every read point
 proc cell_ratio::search_header {points cell vbb log} {
     variable settings
     set reads [read_points $points]
     set widths [size_grid [dict get $settings hdr_w] [dict get $settings hdr_steps]]
     set figures [header_figures $reads $cell $vbb $widths header]
+    set width [least_header $reads $widths $figures]
+    puts $log "header: $width um, the least width whose column read SNM meets every read target"
+    return $width
+}
+
+proc cell_ratio::least_header {reads widths figures} {
+    variable read_guard
     set index 0
     foreach width $widths {
         set short 0
         foreach point $reads {
             set value [lindex [dict get $figures [dict get $point name]] $index]
-            if {$value eq "" || $value < [dict get $point read]} {
+            if {![meets $value [expr {[dict get $point read] + $read_guard}]]} {
                 set short 1
             }
         }
         if {!$short} {
-            puts $log "header: $width um, the least width whose read SNM meets every read limit"
             return $width
         }
         incr index
     }
-    error "cell_ratio: no header up to [lindex $widths end] um keeps the read SNM at its limits"
+    error "cell_ratio: no header up to [lindex $widths end] um keeps the column read SNM at its targets"
 }
 
 # mismatch figures of the assist hold at the VDDC level of each point

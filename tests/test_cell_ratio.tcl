@@ -204,10 +204,24 @@ check "cell_ratio judgement: the search target is the limit and its guard" {
         && [llength [cell_ratio::shortfalls $point {read 0.0951} 0.015]] == 0}
 }
 
-check "cell_ratio judgement: the column read SNM is held to the limit alone" {
+check "cell_ratio judgement: the column read target is the limit and its guard" {
     set point [ratio_point "ff -40"]
-    expr {[llength [cell_ratio::shortfalls $point {column_read 0.0799} 0.015]] == 1
-        && [llength [cell_ratio::shortfalls $point {column_read 0.0801} 0.015]] == 0}
+    expr {[llength [cell_ratio::shortfalls $point {column_read 0.0949} 0.015]] == 1
+        && [llength [cell_ratio::shortfalls $point {column_read 0.0951} 0.015]] == 0
+        && [llength [cell_ratio::shortfalls $point {column_read 0.0799}]] == 1
+        && [llength [cell_ratio::shortfalls $point {column_read 0.0801}]] == 0}
+}
+
+check "cell_ratio header: a column read just under the guarded target rules the header out, at either point" {
+    set reads [list [ratio_point "sf -40"] [ratio_point "ff -40"]]
+    set first [cell_ratio::least_header $reads {20 22} {"sf -40" {0.0949 0.0951} "ff -40" {0.2 0.2}}]
+    set second [cell_ratio::least_header $reads {20 22} {"sf -40" {0.2 0.2} "ff -40" {0.0949 0.0951}}]
+    expr {$first == 22 && $second == 22}
+}
+
+check "cell_ratio header: no header fails when every column read is under the guarded target" {
+    set reads [list [ratio_point "sf -40"]]
+    fails {cell_ratio::least_header $reads {20 22} {"sf -40" {0.0949 ""}}}
 }
 
 check "cell_ratio judgement: least hold mismatch sample just under and over 50 mV" {
@@ -349,6 +363,45 @@ check "cell_ratio header: a butterfly that jumps gives no figure, which is too n
 
 check "cell_ratio header: a header table with too few points fails" {
     fails {cell_ratio::header_snm [lrange [ratio_hold_rows {{0.7 0.9 0.5} {0.7 0.9 0.5}} {}] 0 1] 0}
+}
+
+# Curve A of the first case has the wide inverter and curve B the narrow
+# one, and the second case swaps them, so that its lobes swap too.
+check "cell_ratio column read: the smaller of two unequal lobes, in both orders" {
+    set values {}
+    foreach name {cell_ratio_lobes_wide_first cell_ratio_lobes_narrow_first} {
+        set rows [dict get [cell_ratio::read_column_rows [file join $test_root cases] $name 1] rows]
+        set lobes [snm::square_lobes [ratio_column $rows 1] [ratio_column $rows 2]]
+        lappend values [cell_ratio::column_read_snm [file join $test_root cases] $name] \
+            [dict get $lobes high] [dict get $lobes low] [snm::rotated_axis [ratio_column $rows 1] [ratio_column $rows 2]]
+    }
+    lassign $values first high1 low1 rotated1 second high2 low2 rotated2
+    expr {$high1 - $low1 > 0.2 && $low2 - $high2 > 0.2 && [ratio_near $first $low1 1e-9] && [ratio_near $second $high2 1e-9]
+        && [ratio_near $first $second 1e-6] && [ratio_near $first $rotated1 0.002] && [ratio_near $second $rotated2 0.002]}
+}
+
+check "cell_ratio column read: a missing sweep fails" {
+    fails {cell_ratio::read_column_rows [file join $test_root cases] cell_ratio_column_half 1}
+}
+
+check "cell_ratio column read: a VDDC that is not held fails" {
+    fails {cell_ratio::read_column_rows [file join $test_root cases] cell_ratio_moving_level 1}
+}
+
+# The fixture is the column read of the sizes of the run started 00:46:49 UTC
+# at sf -40 C with -wire_res 0, from the run of
+# tclsh sizing/cell_ratio.tcl -check sizing/sizing.tcl -corners sf:-40 -work build/ratio/cmp0 -wire_res 0 -jobs 1
+# started 01:03:35 UTC. The bench file is read_snm.dat of bench/read_snm.spice
+# on the schematic of the same sizes at sf -40 C, from the signoff sim run of
+# build/probe/tree at 00:55:14 UTC, which gave 74.11 mV and held VDDC0 at
+# 1594.63 mV.
+check "cell_ratio column read at sf -40 C agrees with the read_snm bench on the schematic" {
+    set folder [file join $test_root fixtures]
+    set script [cell_ratio::column_read_snm $folder cell_ratio_column_sf]
+    set level [lindex [dict get [cell_ratio::read_column_rows $folder cell_ratio_column_sf 1] levels] 0]
+    set path [file join $folder cell_ratio_bench_read_sf.dat]
+    set bench [snm::largest_square [snm::read_curve $path 0] [snm::read_curve $path 1]]
+    expr {[ratio_near $bench 0.07411 0.0001] && [ratio_near $script $bench 0.003] && [ratio_near $level 1.5946 0.003]}
 }
 
 check "cell_ratio statistics: mean, sample sigma and least, in both orders" {

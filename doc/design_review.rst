@@ -51,7 +51,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - A signed offset against a lone max fails half the clean samples, and a sigma statistic hides the fault's systematic offset.
      - high
      - The locked limits judge the offset with min and max on every sample and the read SNM mismatch row as sigma/mean.
-     - The locked limits file. The rows run in later issues, held by unbuilt:bench:offset and sram16x16:spec:read_snm_mc.
+     - The locked limits file. The read SNM mismatch row read_snm_mc runs on the extracted tile in every sign-off run. The offset row comes with the sense amplifier, held by unbuilt:bench:offset.
    * - L4
      - The body-current bench misses the bipolar, and VBB was checked at the flattering corner.
      - medium
@@ -71,7 +71,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - The first budget could not finish CI in 60 minutes on two cores.
      - high
      - Fewer mismatch corners, a shorter pattern and a measured budget.
-     - doc/ci_budget.rst and the wall time that .ci/run prints.
+     - doc/ci_budget.rst, which gives the measured time of each group on this machine and on two cores, and the wall time that .ci/run prints.
    * - B3
      - A 50 mV predischarge residual uses up the sense split.
      - high
@@ -104,7 +104,7 @@ A second reading of the architecture and the specification gave five more cases,
    * - R1
      - The assist level had no lower bound. A write lowers VDDC for the whole column, so the unselected cells of that column hold their data at the assist level with the n-well at VDD and one bitline at VDD.
      - sizing/cell_ratio.tcl requires a positive hold SNM of an unselected cell at the assist level, bitlines at write levels in both orders, at every corner and temperature, and checks it over fixed-seed mismatch samples.
-     - The project's own row assist_hold on the extracted tile at every corner and temperature, and the mismatch table in doc/cell_ratio.rst.
+     - The project's own row assist_hold on the extracted tile at every corner and temperature, and the mismatch table in doc/cell_ratio.rst. A mismatch bench on the extracted tile comes with the retention bench, held by unbuilt:bench:retention.
    * - R2
      - The bitline split at sense enable is sized before the layout and never measured on the extracted macro, so a late sense enable with a nominal amplifier passes every row.
      - The access bench prints the split at sense enable at all five corners on the extracted macro and fails below twice the offset limit plus the measured residual.

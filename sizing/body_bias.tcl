@@ -61,7 +61,7 @@ namespace eval bias {
         -steps 14 \
         -fit_steps 13 \
         -bound 0.01 \
-        -snm_guard 0.015 \
+        -snm_guard 0.025 \
         -jobs 2 \
         -table sizing/sizing.tcl \
         -folder build/bias/run \
@@ -1224,7 +1224,7 @@ proc bias::document {data} {
     foreach {condition rule} [list \
         Condition Bound \
         Injection "The injected current is at most [percent $bound]% of the pull-down's sink current. In a square-law estimate the low node then rises by about [format %.2g [expr {50 * $bound}]]% of the pull-down's gate overdrive, a few millivolts." \
-        "Read SNM" "The read SNM exceeds its limit by at least [millivolts $guard] mV, and the column read SNM meets the limit. These are the read conditions of sizing/cell_ratio.tcl, so that the sizes and the bias are chosen to the same rule." \
+        "Read SNM" "The read SNM exceeds its limit by at least [millivolts $guard] mV, the read guard of sizing/cell_ratio.tcl, and the column read SNM meets the limit. The column read here puts one half cell behind the header, a lighter test than the column read of sizing/cell_ratio.tcl, which sizes the pull-up for the extracted tile." \
         "Write margin" "The write margin is at least [format %.0f [expr {1000 * $write_limit}]] mV."] {
         lappend page "   * - $condition" "     - $rule"
     }

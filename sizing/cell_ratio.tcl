@@ -43,8 +43,12 @@ namespace eval cell_ratio {
 
     # targets of the search, above the rows' limits, so that the extracted
     # tile keeps its margin
-    variable read_guard 0.015
+    # The read guard adds 10 mV to 15 mV, since the extracted tile read 10.5 mV
+    # below this script's column read at sf -40 C with the same VDDC level, a
+    # loss inside the cell that the wire resistance does not model.
+    variable read_guard 0.025
     variable write_guard 0.015
+    variable hold_guard 0.015
 
     # column of the macro and the estimated capacitance of its VDDC line
     variable column_cells 16
@@ -1577,7 +1581,7 @@ proc cell_ratio::least_area {cells} {
 # the point's hold target, by default the hold limit and its guard
 proc cell_ratio::windows {points figures {targets {}}} {
     variable write_guard
-    variable read_guard
+    variable hold_guard
     set windows {}
     foreach point $points {
         set name [dict get $point name]
@@ -1585,7 +1589,7 @@ proc cell_ratio::windows {points figures {targets {}}} {
         if {[dict exists $targets $name]} {
             set floor [dict get $targets $name]
         } else {
-            set floor [expr {[dict get $point hold] eq "" ? 0.0 : [dict get $point hold] + $read_guard}]
+            set floor [expr {[dict get $point hold] eq "" ? 0.0 : [dict get $point hold] + $hold_guard}]
         }
         set low [lowest_level [dict get $figures $name hold] $floor]
         dict set windows $name [list $low $high]
@@ -1776,7 +1780,7 @@ proc cell_ratio::search_assist {points cell vbb figures log} {
 # limit: the limit and its guard, raised by the spread between the nominal
 # figure and the least sample
 proc cell_ratio::raised_targets {points columns holds} {
-    variable read_guard
+    variable hold_guard
     set raised {}
     foreach point $points {
         set name [dict get $point name]
@@ -1786,7 +1790,7 @@ proc cell_ratio::raised_targets {points columns holds} {
         }
         set least [dict get $holds $name least]
         if {$least < $limit} {
-            dict set raised $name [expr {$limit + $read_guard + [dict get $columns $name hold] - $least}]
+            dict set raised $name [expr {$limit + $hold_guard + [dict get $columns $name hold] - $least}]
         }
     }
     return $raised

@@ -214,14 +214,17 @@ check "cell_ratio judgement: the column read target is the limit and its guard" 
 
 check "cell_ratio header: a column read just under the guarded target rules the header out, at either point" {
     set reads [list [ratio_point "sf -40"] [ratio_point "ff -40"]]
-    set first [cell_ratio::least_header $reads {20 22} {"sf -40" {0.0949 0.0951} "ff -40" {0.2 0.2}}]
-    set second [cell_ratio::least_header $reads {20 22} {"sf -40" {0.2 0.2} "ff -40" {0.0949 0.0951}}]
+    set under [expr {0.08 + $cell_ratio::read_guard - 0.0001}]
+    set over [expr {0.08 + $cell_ratio::read_guard + 0.0001}]
+    set first [cell_ratio::least_header $reads {20 22} [list "sf -40" [list $under $over] "ff -40" {0.2 0.2}]]
+    set second [cell_ratio::least_header $reads {20 22} [list "sf -40" {0.2 0.2} "ff -40" [list $under $over]]]
     expr {$first == 22 && $second == 22}
 }
 
 check "cell_ratio header: no header fails when every column read is under the guarded target" {
     set reads [list [ratio_point "sf -40"]]
-    fails {cell_ratio::least_header $reads {20 22} {"sf -40" {0.0949 ""}}}
+    set under [expr {0.08 + $cell_ratio::read_guard - 0.0001}]
+    fails {cell_ratio::least_header $reads {20 22} [list "sf -40" [list $under ""]]}
 }
 
 check "cell_ratio judgement: least hold mismatch sample just under and over 50 mV" {
@@ -241,7 +244,7 @@ check "cell_ratio judgement: a hold target is raised by the mismatch spread, onl
     set points [list [ratio_point "ss -40"] [ratio_point "fs 100"]]
     set columns {"ss -40" {hold 0.2} "fs 100" {hold 0.3}}
     set raised [cell_ratio::raised_targets $points $columns {"ss -40" {least 0.0499} "fs 100" {least 0.0501}}]
-    expr {[dict keys $raised] eq {{ss -40}} && [ratio_near [dict get $raised "ss -40"] [expr {0.05 + 0.015 + 0.2 - 0.0499}] 1e-12]}
+    expr {[dict keys $raised] eq {{ss -40}} && [ratio_near [dict get $raised "ss -40"] [expr {0.05 + $cell_ratio::hold_guard + 0.2 - 0.0499}] 1e-12]}
 }
 
 check "cell_ratio judgement: read mismatch sigma/mean just over and under 0.25" {

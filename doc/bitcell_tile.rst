@@ -19,9 +19,9 @@ The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic T
      - Drawing
    * - MPL, MPR
      - pfet_01v8
-     - 2.0/0.15
+     - 2.4/0.15
      - Q QB VDDC VDD, QB Q VDDC VDD
-     - Two fingers of 1.0 um each, with the storage node between them and VDDC contacts outside
+     - Two fingers of 1.2 um each, with the storage node between them and VDDC contacts outside
    * - MNL, MNR
      - nfet_01v8
      - 0.42/0.45
@@ -33,7 +33,7 @@ The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic T
      - BL WL Q BODY, BLB WL QB BODY
      - Vertical diffusion crossed by the wordline poly, drain on the storage node, source under the bitline
 
-The access devices sit in a row-long p-well strip that is isolated from the substrate by deep n-well. The strip is the BODY net of its row. It is raised to the body-bias level VBB while the row is accessed and held at ground otherwise. The sizing table holds VBB as size(vbb), 0.45 V at present. The pull-downs sit in a separate p-well that is tied to VSS. Every n-well inside the deep n-well is at VDD, including the pull-up n-well, so the pull-up bodies stay at VDD when the column supply moves.
+The access devices sit in a row-long p-well strip that is isolated from the substrate by deep n-well. The strip is the BODY net of its row. It is raised to the body-bias level VBB while the row is accessed and held at ground otherwise. The sizing table holds VBB as size(vbb), 0.50 V at present. The pull-downs sit in a separate p-well that is tied to VSS. Every n-well inside the deep n-well is at VDD, including the pull-up n-well, so the pull-up bodies stay at VDD when the column supply moves.
 
 The pull-up sources of each column run on their own supply VDDC. The column's write_assist cell holds VDDC at VDD for reads and standby and lowers it while the column is written. WA is asserted high during a write.
 
@@ -48,7 +48,7 @@ The pull-up sources of each column run on their own supply VDDC. The column's wr
      - Role
    * - MHDR
      - pfet_01v8
-     - 22/0.15
+     - 18/0.15
      - VDDC WA VDD VDD
      - Header, on in standby and read, off during a write
    * - MCLAMP
@@ -58,11 +58,11 @@ The pull-up sources of each column run on their own supply VDDC. The column's wr
      - Diode clamp that holds VDDC near VDD - abs(Vtp) during a write
    * - MPULL
      - nfet_01v8
-     - 0.84/6
+     - 0.84/4
      - VDDC WA VSS VSS
      - Pulls VDDC down to the clamp level during a write
 
-The write-assist level that the sizing script chose is size(vddc_write), 1.248 V at present. The strap and guard ring have no devices. Their schematics only carry their ports, and LVS treats the taps as wires.
+The write-assist level that the sizing script chose is size(vddc_write), 1.219 V at present. The strap and guard ring have no devices. Their schematics only carry their ports, and LVS treats the taps as wires.
 
 Wells
 ~~~~~
@@ -82,15 +82,15 @@ Wells run along the row. From its bottom edge to its top edge a cell holds half 
      - VSS
      - strap (centre-line tap), write_assist (VSS rail)
    * - Pull-up n-well
-     - 0.995 to 3.015
+     - 0.995 to 3.215
      - VDD
      - strap (one column of n-tap contacts)
    * - Access strip, isolated p-well
-     - 3.015 to 4.665
+     - 3.215 to 4.865
      - BODY
      - strap (tap between the wordline and the separator)
    * - n-well separator, half
-     - 4.665 to 5.085
+     - 4.865 to 5.285
      - VDD
      - strap (n-tap on the shared row edge)
 
@@ -99,7 +99,7 @@ The separator is 0.84 um wide over the two rows that share it.
 Floorplan
 ---------
 
-The dimensions below are those of the current sizing table, built by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC. The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, as the tile generator printed them into build/mag/bitcell_tile.out in that build. The bounding boxes were read with Magic's ``select top cell`` and ``box`` on copies of the cells of that build, on 2026-12-25 at 00:46:58 UTC. They agree with bitcell_plan, strap_plan and assist_plan evaluated in tclsh at 00:46:30 UTC.
+The dimensions below are those of the current sizing table, built by ``make benches layout netlists``, which finished on 2026-12-25 at 02:27:39 UTC. The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, as the tile generator printed them into build/mag/bitcell_tile.out in that build. The bounding boxes were read with Magic's ``select top cell`` and ``box`` on copies of the cells of that build, on 2026-12-25 at 02:27:58 UTC. They agree with bitcell_plan, strap_plan and assist_plan evaluated in tclsh at 02:27:58 UTC.
 
 .. list-table:: Cell dimensions, um
    :header-rows: 1
@@ -110,36 +110,36 @@ The dimensions below are those of the current sizing table, built by ``make layo
      - Bounding box
      - Beyond the pitch
    * - bitcell
-     - 2.240 x 5.085, 11.39 um2
-     - (-0.045, -0.115) to (2.285, 5.085)
+     - 2.240 x 5.285, 11.84 um2
+     - (-0.045, -0.115) to (2.285, 5.285)
      - Pull-up n-well 0.045 past each side, VSS rail half below the edge
    * - strap
-     - 1.360 x 5.085
-     - (0, -0.205) to (1.360, 5.505)
+     - 1.360 x 5.285
+     - (0, -0.205) to (1.360, 5.705)
      - Separator drawn whole, VSS tap half below the edge
    * - write_assist
-     - 2.240 x 22.340
-     - (0, 0) to (2.240, 22.340)
+     - 2.240 x 19.095
+     - (0, 0) to (2.240, 19.095)
      - none
    * - guard ring
-     - core 6.250 x 32.845
-     - (-2.015, -2.015) to (8.265, 34.860)
+     - core 6.250 x 30.000
+     - (-2.015, -2.015) to (8.265, 32.015)
      - 2.015 on every side of the core
    * - bitcell_tile
-     - 10.280 x 36.875, 379.08 um2
-     - (-2.015, -2.015) to (8.265, 34.860)
+     - 10.280 x 34.030, 349.83 um2
+     - (-2.015, -2.015) to (8.265, 32.015)
      - none
 
-The sign-off figure bitcell_tile.area_um2 is 386.65 um2 in the layout check ``signoff run signoff/sram16x16.toml --only drc,lvs,pex`` started on 2026-12-25 at 00:46:06 UTC, in which drc, lvs and pex passed. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS, as read with KLayout on 2026-12-25 at 00:47 UTC from the full sign-off run started at 00:46:49 UTC on the same build, is 10.44 x 37.035 um.
+The sign-off figure bitcell_tile.area_um2 is 356.94 um2 in the sign-off run ``signoff run signoff/sram16x16.toml`` started on 2026-12-25 at 02:27:39 UTC on this build, in which drc, lvs and pex passed. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS, as read with KLayout on 2026-12-25 at 02:32:04 UTC, is 10.44 x 34.19 um, which is the drawn tile grown by 0.08 um on every side.
 
-The pitch area of 11.39 um2 is above the 10 um2 of the stretch row bitcell_area. That row is not measured yet. Its figure geometry.bitcell_um2 comes from the geometry bench of issue 3, and the pending row unbuilt:bench:geometry holds it until then.
+The pitch area of 11.84 um2 is above the 10 um2 of the stretch row bitcell_area, and the wider pull-up of the current table has raised it from the 11.39 um2 of the earlier pull-up of 2.0 um. That row is not measured yet, and the sign-off run of 02:27:39 UTC lists it as not measured. Its figure geometry.bitcell_um2 will come from the geometry bench, which the pending row unbuilt:bench:geometry holds until it is written.
 
 The width of the bitcell follows the pull-up and pull-down lengths and the access width. A pull-down longer than 0.58 um at pull-up length 0.15 um no longer fits under the outer pull-up finger and widens the cell. The height follows the pull-down width, half the pull-up width and the access length.
 
 Bitcell
 ~~~~~~~
 
-Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 3.64 to 4.04 and is contacted to its metal1 strap once per cell, beside the BLB access device.
+Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 3.84 to 4.24 and is contacted to its metal1 strap once per cell, beside the BLB access device.
 
 Strap
 ~~~~~
@@ -189,19 +189,19 @@ Where fingers of two widths meet, the diffusion steps in by 5 nm. The step lies 
      - Fingers
      - Stack height (um)
    * - MHDR
-     - 22/0.15
-     - 16 of 1.375
-     - 7.130
+     - 18/0.15
+     - 12 of 1.385 and 1 of 1.38
+     - 5.885, with the taller row
    * - MCLAMP
      - 20/0.15
      - 10 of 1.43 and 4 of 1.425
      - 6.315, with the taller row
    * - MPULL
-     - 0.84/6
+     - 0.84/4
      - 1 of 0.84
-     - 6.530
+     - 4.530
 
-At these sizes the cell is 2.240 x 22.340 um and its n-well covers y = 0 to 14.755. The tile paints the p-well from y = 14.755 to 22.340 across the core. The finger counts and the cell size are those that write_assist.tcl printed into build/mag/write_assist.out in the build by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC. In the size sweep of 00:08:55 UTC, at its smallest sizes (header 2.0, clamp 1.0 and pull-down 0.42/0.5 um) the cell was 5.185 um tall. At the largest sizes that the cell-ratio search may choose (header 40, clamp 24 and pull-down 0.84/12 um) it was 34.835 um tall.
+At these sizes the cell is 2.240 x 19.095 um and its n-well covers y = 0 to 13.510. The tile paints the p-well from y = 13.510 to 19.095 across the core. The header has an odd number of fingers, so its bottom contact row, at the bottom edge of the cell, is a drain. The finger counts and the cell size are those that write_assist.tcl printed into build/mag/write_assist.out in the build by ``make benches layout netlists`` that finished on 2026-12-25 at 02:27:39 UTC. In the size sweep of 00:08:55 UTC, at its smallest sizes (header 2.0, clamp 1.0 and pull-down 0.42/0.5 um) the cell was 5.185 um tall. At the largest sizes that the cell-ratio search may choose (header 40, clamp 24 and pull-down 0.84/12 um) it was 34.835 um tall.
 
 Guard ring
 ~~~~~~~~~~
@@ -244,38 +244,38 @@ The tile's origin is the lower left corner of the core box. Row 0 sits on the wr
      - y
    * - Side margin, left
      - 0 to 0.205
-     - 22.340 to 32.510
+     - 19.095 to 29.665
    * - Column 0 (assist_0, cell_0_0, cell_1_0)
      - 0.205 to 2.445
-     - 0 to 32.510
+     - 0 to 29.665
    * - Column 1 (assist_1, cell_0_1, cell_1_1)
      - 2.445 to 4.685
-     - 0 to 32.510
+     - 0 to 29.665
    * - Strap column (strap_0, strap_1)
      - 4.685 to 6.045
-     - 22.340 to 32.510
+     - 19.095 to 29.665
    * - Side margin, right
      - 6.045 to 6.250
-     - 22.340 to 32.510
+     - 19.095 to 29.665
    * - Write-assist row
      - 0.205 to 4.685
-     - 0 to 22.340
+     - 0 to 19.095
    * - Row 0
      - 0.205 to 6.045
-     - 22.340 to 27.425
+     - 19.095 to 24.380
    * - Row 1, mirrored
      - 0.205 to 6.045
-     - 27.425 to 32.510
+     - 24.380 to 29.665
    * - Top margin
      - 0 to 6.250
-     - 32.510 to 32.845
+     - 29.665 to 30.000
 
 The tile generator continues the assist row's VDD and VSS rails under the strap column and runs the strap's VDD and VSS metal2 lines out to the n-tap and substrate rings at the top and bottom.
 
 Pins
 ----
 
-The symbol declares every pin inout. The direction below gives the pin's use. All places are in um in tile coordinates, read from the pin labels of the build by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC with Magic's ``findlabel`` and ``box`` at 00:46:58 UTC. The bitline and VDDC pins are 0.3 um tall at the top of row 1, y 32.210 to 32.510, and the WA pins 0.3 um tall at the bottom edge, y 0 to 0.300.
+The symbol declares every pin inout. The direction below gives the pin's use. All places are in um in tile coordinates, read from the pin labels of the build by ``make benches layout netlists`` that finished on 2026-12-25 at 02:27:39 UTC, with Magic's ``findlabel`` and ``box`` at 02:27:58 UTC. The bitline and VDDC pins are 0.3 um tall at the top of row 1, y 29.365 to 29.665, and the WA pins 0.3 um tall at the bottom edge, y 0 to 0.300.
 
 .. list-table:: Pins of bitcell_tile, in the port order of the symbol and the sign-off configuration
    :header-rows: 1
@@ -309,22 +309,22 @@ The symbol declares every pin inout. The direction below gives the pin's use. Al
    * - WL0
      - input
      - metal1
-     - left margin, y 25.725 to 25.955
+     - left margin, y 22.680 to 22.910
      - Wordline of row 0
    * - WL1
      - input
      - metal1
-     - left margin, y 28.895 to 29.125
+     - left margin, y 25.850 to 26.080
      - Wordline of row 1
    * - BODY0
      - input
      - metal1
-     - left margin, y 26.820 to 27.050
+     - left margin, y 23.775 to 24.005
      - Access strip of row 0, at VBB while accessed, ground otherwise
    * - BODY1
      - input
      - metal1
-     - left margin, y 27.800 to 28.030
+     - left margin, y 24.755 to 24.985
      - Access strip of row 1, a net distinct from BODY0
    * - WA0
      - input
@@ -349,12 +349,12 @@ The symbol declares every pin inout. The direction below gives the pin's use. Al
    * - Q
      - inout
      - metal1
-     - x 0.780 to 1.010, y 25.325 to 25.555
+     - x 0.780 to 1.010, y 22.280 to 22.510
      - Storage node of cell_0_0, BL side
    * - QB
      - inout
      - metal1
-     - x 1.640 to 1.870, y 25.325 to 25.555
+     - x 1.640 to 1.870, y 22.280 to 22.510
      - Storage node of cell_0_0, BLB side
    * - VDD
      - supply
@@ -367,12 +367,12 @@ The symbol declares every pin inout. The direction below gives the pin's use. Al
      - substrate ring, bottom side, x 3.125 to 3.625, y -2.015 to -1.515
      - Ground, pull-down p-well and substrate
 
-Magic numbers the layout's ports row by row, so WL0, BODY0, WL1 and BODY1 are its ports 5 to 8. The port-order item of the layout check started at 00:46:06 UTC passed with that numbering.
+Magic numbers the layout's ports row by row, so WL0, BODY0, WL1 and BODY1 are its ports 5 to 8. The port-order item of the sign-off run started at 02:27:39 UTC passed with that numbering.
 
 Layers per signal
 -----------------
 
-Metal1 runs along the rows and metal2 along the columns. The tracks below are those of the bitcell and strap of the build by ``make layout netlists benches`` on 2026-12-25 at 00:43 UTC. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
+Metal1 runs along the rows and metal2 along the columns. The tracks below are those of the bitcell and strap of the build by ``make benches layout netlists`` that finished on 2026-12-25 at 02:27:39 UTC. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
 
 .. list-table:: Routing of the bitcell and strap, y from the bitcell origin and x within the cell, um
    :header-rows: 1
@@ -388,11 +388,11 @@ Metal1 runs along the rows and metal2 along the columns. The tracks below are th
      - mcon and li to the pull-down sources
    * - WL
      - poly, metal1 row
-     - poly y 3.64 to 4.04, metal1 y 3.385 to 3.615
+     - poly y 3.84 to 4.24, metal1 y 3.585 to 3.815
      - one poly contact per cell
    * - BODY
      - metal1 row
-     - y 4.48 to 4.71
+     - y 4.68 to 4.91
      - p-taps in the strap only
    * - BL
      - metal2 column
@@ -401,14 +401,14 @@ Metal1 runs along the rows and metal2 along the columns. The tracks below are th
    * - VDDC
      - metal2 column
      - x 0.99 to 1.25
-     - via1 onto a metal1 bar over the pull-up sources, y 1.975 to 2.235
+     - via1 onto a metal1 bar over the pull-up sources, y 2.075 to 2.335
    * - BLB
      - metal2 column
      - x 1.42 to 1.68
      - via1 onto a metal1 pad over the access source
    * - Q, QB
      - li, metal1 pad
-     - pads of 0.29 um at y 3.10, x 0.69 and 1.55
+     - pads of 0.29 um at y 3.30, x 0.69 and 1.55
      - li from the pull-down drain to the access drain
    * - VDD
      - metal2 in the strap
@@ -438,8 +438,8 @@ The Makefile variable SIZING names another table, for a trial build:
      - Value
      - Drawn as
    * - pu_w, pu_l
-     - 2, 0.15
-     - two pull-up fingers of pu_w/2, 1.0 each
+     - 2.4, 0.15
+     - two pull-up fingers of pu_w/2, 1.2 each
    * - pd_w, pd_l
      - 0.42, 0.45
      - one pull-down gate
@@ -447,13 +447,13 @@ The Makefile variable SIZING names another table, for a trial build:
      - 0.42, 0.4
      - one access gate under the wordline poly
    * - wa_hdr_w, wa_hdr_l
-     - 22, 0.15
-     - header, 16 fingers of 1.375
+     - 18, 0.15
+     - header, 12 fingers of 1.385 and 1 of 1.38
    * - wa_clamp_w, wa_clamp_l
      - 20, 0.15
      - clamp, 10 fingers of 1.43 and 4 of 1.425
    * - wa_pull_w, wa_pull_l
-     - 0.84, 6
+     - 0.84, 4
      - pull-down, 1 finger of 0.84
 
 The keys vbb and vddc_write are bias levels for the benches, and no generator reads them. The write_assist generator splits each device into the fewest fingers that fit the bitcell width and stacks them up the column, as described under Write assist.
@@ -463,7 +463,7 @@ Size sweep
 
 ``make size_sweep`` checks the layout generators over a set of sizing tables. Each table is a full sizing table in tests/cases/layout_sizes_NAME.tcl. For each one, the target copies the tree to build/sweep/tree, builds the layouts and netlists there with ``make SIZING=<table> layout netlists``, and runs ``signoff run signoff/size_sweep.toml --only drc,lvs,pex``. That configuration holds bitcell_tile alone with the project's locked limits and no benches. The shared build folder is not touched. The target prints one line per table with the bitcell pitch, the drawn tile and its area, the sign-off figure bitcell_tile.area_um2 and the verdicts of drc, lvs and pex. It leaves the build log, the tile generator's pitches, the sign-off output and report.json of each table in build/sweep, and make stops with an error after the last table if any table failed to build or any of the three checks did not pass. The sweep is not part of CI.
 
-Six tables sweep the pull-up width and the pull-down length with every other key at the value of an earlier sizing table, with header 2.0, clamp 1.0 and pull-down 0.42/0.5 um. The seventh, access_edge, places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables take the bitcell keys of the current sizing table and sweep the write-assist devices. assist_hdr22 holds the sizes of the current table, header 22, clamp 20 and pull-down 0.84/6 um. assist_hdr40 has header 40 and pull-down 0.84/8 um, and assist_largest header 40, clamp 24 and pull-down 0.84/12 um, the largest of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger. The run of ``make size_sweep`` on 2026-12-25, 00:08:55 to 00:10:10 UTC, gave the table below. The table records that run, and its first seven rows are of earlier bitcell sizes. The figures of assist_hdr22 equal those of the build by ``make layout netlists benches`` at 00:43 UTC and of the layout check at 00:46:06 UTC. Layout checks have no corner.
+Six tables sweep the pull-up width and the pull-down length with every other key at the value of an earlier sizing table, with header 2.0, clamp 1.0 and pull-down 0.42/0.5 um. The seventh, access_edge, places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables take the bitcell keys of an earlier sizing table, with pull-up 2.0/0.15 um, and sweep the write-assist devices. assist_hdr22 holds every size of that earlier table, header 22, clamp 20 and pull-down 0.84/6 um. assist_hdr40 has header 40 and pull-down 0.84/8 um, and assist_largest header 40, clamp 24 and pull-down 0.84/12 um, the largest of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger. The run of ``make size_sweep`` on 2026-12-25, 00:08:55 to 00:10:10 UTC, gave the table below. The table records that run. No row holds the sizes of the current sizing table, since every table has a pull-up other than 2.4 um and none has the header of 18 um or the pull-down of 0.84/4 um. The figures of assist_hdr22 equal those of the build by ``make layout netlists benches`` at 00:43 UTC and of the layout check started at 00:46:06 UTC, both made from the earlier table. Layout checks have no corner.
 
 .. list-table:: Size sweep of 2026-12-25 00:08:55 UTC, um and um2
    :header-rows: 1

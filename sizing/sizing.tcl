@@ -4,12 +4,12 @@ set size(ax_w) 0.42
 set size(pd_l) 0.45
 set size(pd_w) 0.42
 set size(pu_l) 0.15
-set size(pu_w) 2.3
+set size(pu_w) 2.4
 set size(vbb) 0.50
 set size(vddc_write) 1.219
 set size(wa_clamp_l) 0.15
 set size(wa_clamp_w) 20
 set size(wa_hdr_l) 0.15
-set size(wa_hdr_w) 22
+set size(wa_hdr_w) 18
 set size(wa_pull_l) 4
 set size(wa_pull_w) 0.84

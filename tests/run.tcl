@@ -8,5 +8,6 @@ foreach test [lsort [glob -nocomplain -directory $test_root test_*.tcl]] {
     }
 }
 
-puts "$tally::passed passed, $tally::failed failed, $tally::missed listed misses"
+puts "$tally::missed listed misses"
+puts "$tally::passed passed, $tally::failed failed"
 exit [expr {$tally::failed > 0}]

@@ -57,3 +57,140 @@ Checks of the measurements
 --------------------------
 
 The SNM extraction, the write trip and the post scripts are the project's own measurements and have unit tests in tests/test_snm.tcl and tests/test_bench_post.tcl, run by ``make test``. They cover a square just past a limit, unequal lobes in both orders, the worse of two write directions in both orders, a cell that never flips, one that flips twice, one that flips with the wordline at ground, and missing, short, garbled and unordered curve files, which must fail. The largest-square and rotated-axis constructions are compared on butterflies that ngspice wrote at tt 27 C, and the write trip of the bench is compared with the ramp deck and with ngspice's own reading of the crossing.
+
+Figures of the extracted tile
+-----------------------------
+
+The table gives each bench's figure at every point of its rows, from ``signoff run signoff/sram16x16.toml`` started Fri Dec 25 02:27:39 UTC 2026 on the tile built from the sizing table with pull-up 2.4/0.15, header 18/0.15 and VBB 0.50 V. That run ended SIGNOFF OPEN, with drc, lvs and pex passing and every row of this page met. The read SNM has no limit at tt -40 C and tt 100 C, and the read bench does not run there.
+
+.. list-table:: Figures in mV, with VDDC0 during the read
+   :header-rows: 1
+   :widths: 12 10 16 16 16 16
+
+   * - Corner
+     - T (C)
+     - Read SNM
+     - VDDC0 in read
+     - Write margin
+     - Assist hold
+   * - tt
+     - -40
+     -
+     -
+     - 1278.4
+     - 386.3
+   * - tt
+     - 27
+     - 334.4
+     - 1766.6
+     - 1018.3
+     - 472.4
+   * - tt
+     - 100
+     -
+     -
+     - 702.9
+     - 509.9
+   * - ss
+     - -40
+     - 189.8
+     - 1587.5
+     - 1294.1
+     - 278.5
+   * - ss
+     - 27
+     - 293.4
+     - 1593.2
+     - 1072.3
+     - 374.5
+   * - ss
+     - 100
+     - 356.3
+     - 1597.6
+     - 787.9
+     - 436.1
+   * - ff
+     - -40
+     - 174.0
+     - 1583.0
+     - 1160.2
+     - 350.7
+   * - ff
+     - 27
+     - 248.8
+     - 1588.6
+     - 906.1
+     - 422.0
+   * - ff
+     - 100
+     - 283.8
+     - 1592.8
+     - 602.5
+     - 439.5
+   * - sf
+     - -40
+     - 96.8
+     - 1577.9
+     - 1433.7
+     - 212.6
+   * - sf
+     - 27
+     - 202.9
+     - 1585.3
+     - 1219.2
+     - 317.0
+   * - sf
+     - 100
+     - 284.6
+     - 1591.1
+     - 932.5
+     - 420.5
+   * - fs
+     - -40
+     - 276.2
+     - 1590.9
+     - 1024.7
+     - 359.8
+   * - fs
+     - 27
+     - 331.4
+     - 1595.2
+     - 778.6
+     - 403.0
+   * - fs
+     - 100
+     - 344.7
+     - 1598.6
+     - 484.2
+     - 422.4
+
+.. list-table:: Rows
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - read_snm_tt
+     - at least 150 mV
+     - 334.4 mV
+     - tt 27 C
+   * - read_snm_corners
+     - at least 80 mV
+     - 96.8 mV
+     - sf -40 C, the least of 12 points
+   * - write_margin
+     - at least 300 mV
+     - 484.2 mV
+     - fs 100 C, the least of 15 points
+   * - read_snm_mc
+     - sigma/mean at most 0.25
+     - 0.028
+     - ss 100 C at 1.4 V, 50 samples with mean 281.5 mV, sigma 7.8 mV and least 257.6 mV
+   * - assist_hold
+     - at least 50 mV
+     - 212.6 mV
+     - sf -40 C, the least of 15 points
+
+The read SNM at sf -40 C has the least margin, 16.8 mV. The write margin and the assist hold lie well above their limits at every point.

@@ -3,9 +3,9 @@ Cell ratio
 
 The bitlines rest at ground, so a read pulls the high storage node down through its access device, and the pull-up has to hold it. A write pulls the same node down against the same pull-up. Read SNM therefore asks for a strong pull-up and write margin for a weak one, and at 1.62 V no single pull-up width serves both. Each column's pull-ups run on their own supply VDDC, which the column's write assist lowers while WA is asserted. The pull-up is sized for read with VDDC fed through the header, and the assist level is chosen for write. sizing/cell_ratio.tcl finds both from ngspice runs on the sky130 models and writes them to sizing/sizing.tcl, every key but vbb, which it reads from the table.
 
-.. |run| replace:: the run of ``tclsh sizing/cell_ratio.tcl -work build/ratio/run3`` started Fri Dec 25 01:34:00 UTC 2026
+.. |run| replace:: the run of ``tclsh sizing/cell_ratio.tcl -work build/ratio/run4`` started Fri Dec 25 02:02:48 UTC 2026
 
-.. |tile| replace:: the whole sign-off run in the tree copy build/probe/whole23 started Fri Dec 25 01:53:55 UTC 2026
+.. |tile| replace:: the sign-off run ``signoff run signoff/sram16x16.toml`` started Fri Dec 25 02:27:39 UTC 2026
 
 Run
 ---
@@ -19,19 +19,21 @@ Every figure on this page comes from |run|, unless a table names another run.
    * - Item
      - Value
    * - Command
-     - ``tclsh sizing/cell_ratio.tcl -work build/ratio/run3``, all other settings at their defaults
+     - ``tclsh sizing/cell_ratio.tcl -work build/ratio/run4``, all other settings at their defaults
    * - Started
-     - Fri Dec 25 01:34:00 UTC 2026
+     - Fri Dec 25 02:02:48 UTC 2026
    * - Output
-     - build/ratio/run3.out, run folders under build/ratio/run3
+     - build/ratio/run4.out, run folders under build/ratio/run4
    * - Simulator
      - ngspice-45 with the sky130A combined model library, one thread per run, two runs at a time
    * - VBB
-     - 0.45 V, read from sizing/sizing.tcl
+     - 0.50 V, read from sizing/sizing.tcl
    * - Wall time
-     - 1442 s for 133 ngspice runs
+     - 1255 s for 133 ngspice runs
    * - Result
      - exit 0, every row met with its guard, sizing/sizing.tcl written
+
+The run before it, ``tclsh sizing/cell_ratio.tcl -work build/ratio/run3`` started Fri Dec 25 01:34:00 UTC 2026, sized the cell at VBB 0.45 V and chose a pull-up of 2.3 um and a header of 22 um. The run of ``tclsh sizing/body_bias.tcl`` started Fri Dec 25 01:58:58 UTC 2026 on those sizes then chose 0.50 V, and refused the level above, 0.55 V, for its injected current at ss 100 C. An earlier body-bias run on a pull-up of 2.0 um had stopped at 0.45 V, because its column read refused 0.50 V. A higher VBB strengthens the access device against the pull-up in a read, so run4 searched the sizes again at 0.50 V. The run of ``tclsh sizing/body_bias.tcl`` started Fri Dec 25 02:25:05 UTC 2026 on the sizes of run4 kept 0.50 V, so the table is a fixed point of the two scripts. Both scripts now use the same read guard of 25 mV.
 
 Design
 ------
@@ -46,7 +48,7 @@ The script sizes the six devices of the cell and the three devices of the write 
      - Value
      - Device
    * - pu_w / pu_l
-     - 2.3 / 0.15 um
+     - 2.4 / 0.15 um
      - pull-up pfet_01v8, source on VDDC, n-well at VDD
    * - pd_w / pd_l
      - 0.42 / 0.45 um
@@ -55,7 +57,7 @@ The script sizes the six devices of the cell and the three devices of the write 
      - 0.42 / 0.4 um
      - access nfet_01v8 in the row's isolated p-well
    * - wa_hdr_w / wa_hdr_l
-     - 22 / 0.15 um
+     - 18 / 0.15 um
      - MHDR, pfet_01v8 from VDD to VDDC, gate WA
    * - wa_clamp_w / wa_clamp_l
      - 20 / 0.15 um
@@ -152,7 +154,7 @@ For the three smallest cells the write margin and hold SNM are swept over VDDC l
 
 The assist devices come from a grid of 72 trials, clamp widths from 4 to 24 um, pull widths of 0.42 and 0.84 um and pull lengths from 2 to 12 um. The VDDC level of each trial is found at every point, and the trial whose level lies farthest inside all windows is tried first. The header is the narrowest width from 2 to 24 um, in 2 um steps, whose column read SNM meets the read target at every read point. The header grid stops at 24 um, so that a wider pull-up and not a wider header carries the read margin. The chosen trial is then run on the column at every point, where each figure must clear its limit by the write guard, and a trial that misses is dropped. A trial that passes is run over 50 mismatch samples of the hold at every point. Where the least sample misses 50 mV, the hold target of that point becomes the limit and the hold guard plus the spread between the nominal figure and the least sample, and the trials are ranked again. The first cell whose assist meets every row is written to the table. The script exits non-zero, prints a FAIL line for each miss and writes no table when no cell and assist meet every row.
 
-The first cell, pull-up 2.3/0.15, pull-down 0.42/0.45 and access 0.42/0.4, had its assist at the first trial, clamp 20/0.15 and pull 0.84/4, with the header at 22 um. Its level windows were 0.50 V up to 1.30 V at fs 100 C, the tightest top, and the bottom of every window lay at the lowest level of the sweep.
+The first cell, pull-up 2.4/0.15, pull-down 0.42/0.45 and access 0.42/0.4, had its assist at the first trial, clamp 20/0.15 and pull 0.84/4, with the header at 18 um. No point needed its hold target raised. Its level windows were 0.50 V up to 1.30 V at fs 100 C, the tightest top, and the bottom of every window lay at the lowest level of the sweep.
 
 Figures
 -------
@@ -163,21 +165,21 @@ Figures of the chosen sizes at every point, from |run|. Read is the read SNM wit
 corner  T (C)  read (mV)  col. read  write (mV)   VDDC (V)   hold (mV)        least/mean
                           (mV)                                                (mV)
 ======  =====  =========  =========  ===========  =========  ===============  ==========
-sf      -40    134.2      105.4      1422.2       0.667      199.9            174.5/190.2
-fs      100    353.0      344.4      560.4        1.128      414.4            394.6/409.2
-tt      27     348.2      329.6      1057.0       1.051      452.1            432.6/445.6
-ss      -40    215.7      191.1      1309.2       0.678      242.8            211.3/225.8
-ss      27     309.6      290.7      1106.7       0.828      353.8            334.6/347.5
-ss      100    367.3      355.7      838.3        0.994      420.8            401.3/415.0
-ff      -40    197.0      172.5      1177.3       0.810      335.1            313.3/328.2
-ff      27     258.9      241.2      941.9        0.963      407.0            387.4/400.7
-ff      100    287.6      275.5      640.5        1.131      431.4            412.5/426.4
-sf      27     226.8      202.9      1219.7       0.820      305.4            283.7/299.1
-sf      100    296.1      280.1      951.3        0.989      407.3            388.4/401.3
-fs      -40    288.3      268.1      1073.7       0.806      342.1            320.6/335.7
-fs      27     340.3      327.1      843.0        0.959      387.2            364.8/381.8
-tt      -40    n/a        258.7      1297.7       0.900      366.1            343.8/359.5
-tt      100    n/a        363.5      753.5        1.219      498.5            479.6/493.4
+sf      -40    142.0      107.6      1445.8       0.667      200.4            175.2/190.8
+fs      100    357.2      347.2      565.1        1.128      413.7            394.1/408.5
+tt      27     356.2      334.5      1067.4       1.051      452.3            432.9/445.8
+ss      -40    222.0      192.8      1332.7       0.678      243.0            211.8/226.1
+ss      27     316.2      293.8      1120.8       0.828      354.0            335.0/347.7
+ss      100    373.1      359.5      847.7        0.994      420.4            401.0/414.6
+ff      -40    204.7      175.7      1191.5       0.810      335.5            313.7/328.6
+ff      27     265.6      244.9      951.3        0.963      406.8            387.3/400.6
+ff      100    292.7      278.7      649.9        1.131      430.5            411.7/425.6
+sf      27     234.7      206.3      1233.8       0.820      306.1            284.5/299.9
+sf      100    303.0      284.3      960.7        0.989      407.8            389.0/401.8
+fs      -40    294.1      270.2      1087.8       0.806      341.9            320.4/335.6
+fs      27     345.6      330.1      857.1        0.959      386.8            364.3/381.3
+tt      -40    n/a        263.0      1318.6       0.900      366.6            344.4/359.9
+tt      100    n/a        367.8      758.7        1.219      498.0            479.3/492.8
 ======  =====  =========  =========  ===========  =========  ===============  ==========
 
 .. list-table:: Least figures of the run
@@ -189,34 +191,36 @@ tt      100    n/a        363.5      753.5        1.219      498.5            47
      - Point
      - Target or limit
    * - Column read SNM
-     - 105.4 mV
+     - 107.6 mV
      - sf -40 C
      - 105 mV target, the limit and the read guard
    * - Read SNM, VDDC at VDD
-     - 134.2 mV
+     - 142.0 mV
      - sf -40 C
      - 80 mV limit
    * - Write margin
-     - 560.4 mV
+     - 565.1 mV
      - fs 100 C
      - 315 mV target, the limit and the write guard
    * - Hold SNM
-     - 199.9 mV
+     - 200.4 mV
      - sf -40 C
      - 65 mV target, the limit and the hold guard
    * - Least hold sample
-     - 174.5 mV
+     - 175.2 mV
      - sf -40 C
      - 50 mV limit
 
-The read mismatch row gives a mean of 288.8 mV, a sigma of 8.2 mV, a least sample of 267.3 mV and a sigma/mean of 0.028 at ss 100 C and 1.4 V, against a limit of 0.25. The script's mismatch deck holds VDDC at VDD.
+The read mismatch row gives a mean of 293.0 mV, a sigma of 7.9 mV, a least sample of 272.3 mV and a sigma/mean of 0.027 at ss 100 C and 1.4 V, against a limit of 0.25. The script's mismatch deck holds VDDC at VDD.
 
-VDDC takes 5.3 ns at tt -40 C to 10.1 ns at ss 100 C to settle within a tenth of its swing, since the pull is long and weak. A write must last that long before the word line rises, or the write margin above does not apply. No second run or hand calculation checks the fall time or the read SNM with VDDC at VDD.
+The read SNM with VDDC at VDD is also taken by the run of ``tclsh sizing/body_bias.tcl`` started Fri Dec 25 02:25:05 UTC 2026, on the same sizes at VBB 0.50 V. It gives 145.1 mV at sf -40 C against 142.0 mV here, and lies 2.7 to 8.9 mV above this page at the other read points. That script mirrors one transfer curve in 5 mV steps instead of sweeping two half cells, and these runs do not show which difference makes the gap.
+
+VDDC takes 5.3 ns at tt -40 C to 10.1 ns at ss 100 C to settle within a tenth of its swing, since the pull is long and weak. A write must last that long before the word line rises, or the write margin above does not apply. No second run or hand calculation checks the fall time.
 
 Extracted tile
 --------------
 
-The sizes of run3 went through |tile|. Its output is build/probe/whole23/whole.txt and its report build/probe/whole23/build/signoff/sram16x16/report.json, and each spec run folder under build/probe/whole23/build/signoff/sram16x16/spec holds its figures in post.log. DRC, LVS and extraction of bitcell_tile passed. The verdict is SIGNOFF OPEN, because the access, standby, retention, offset and pattern benches are not written yet. The rows that this page sizes for gave the following.
+The layout built from the table of run4 went through |tile|. Its output is build/final_run.txt and its report build/signoff/sram16x16/report.json, and each spec run folder under build/signoff/sram16x16/spec holds its figures in post.log. DRC, LVS and extraction of bitcell_tile passed. The verdict is SIGNOFF OPEN, because the access, standby, retention, offset and pattern benches are not written yet. The rows that this page sizes for gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -228,108 +232,108 @@ The sizes of run3 went through |tile|. Its output is build/probe/whole23/whole.t
      - Point
    * - read_snm_tt
      - 150 mV
-     - 330.24 mV
+     - 334.43 mV
      - tt 27 C
    * - read_snm_corners
      - 80 mV
-     - 95.20 mV
+     - 96.81 mV
      - sf -40 C
    * - write_margin
      - 300 mV
-     - 478.90 mV
+     - 484.20 mV
      - fs 100 C
    * - read_snm_mc
      - sigma/mean 0.25
-     - 0.0248
+     - 0.0277
      - ss 100 C at 1.4 V, 50 samples
    * - assist_hold
      - 50 mV
-     - 212.04 mV
+     - 212.59 mV
      - sf -40 C
 
-The column read of run3 at each read point is compared below with the snm_mv of the read_snm run folder of that point. The script's VDDC level comes from cread_q.txt in the column run folders of build/ratio/run3, and the tile's from the vddc_read_mv line of each read_snm run.log.
+The column read of run4 at each read point is compared below with the snm_mv of the read_snm run folder of that point. The script's VDDC level comes from cread_q.txt in the column run folders of build/ratio/run4, and the tile's from the vddc_read_mv line of each read_snm run.log.
 
 ======  =====  ===========  ==============  ==========  ============  ==============
 corner  T (C)  script (mV)  extracted (mV)  difference  script VDDC   extracted VDDC
                                             (mV)        (mV)          (mV)
 ======  =====  ===========  ==============  ==========  ============  ==============
-sf      -40    105.4        95.20           -10.2       1585.7        1585.5
-sf      27     202.9        200.15          -2.8        1591.2        1591.5
-sf      100    280.1        280.86          +0.8        1595.7        1596.2
-ss      -40    191.1        188.76          -2.3        1593.4        1593.3
-ss      27     290.7        290.70          0.0         1597.8        1598.0
-ss      100    355.7        352.45          -3.2        1601.4        1601.5
-ff      -40    172.5        171.47          -1.0        1588.4        1589.6
-ff      27     241.2        245.96          +4.8        1592.8        1594.1
-ff      100    275.5        281.26          +5.8        1596.4        1597.5
-fs      -40    268.1        274.74          +6.6        1595.1        1596.1
-fs      27     327.1        328.77          +1.7        1598.7        1599.6
-fs      100    344.4        341.99          -2.4        1601.6        1602.3
-tt      27     329.6        330.24          +0.6        1771.5        1772.4
+sf      -40    107.6        96.81           -10.8       1579.2        1577.9
+sf      27     206.3        202.92          -3.4        1585.9        1585.3
+sf      100    284.3        284.57          +0.3        1591.4        1591.1
+ss      -40    192.8        189.81          -3.0        1588.4        1587.5
+ss      27     293.8        293.44          -0.4        1593.7        1593.2
+ss      100    359.5        356.33          -3.2        1598.0        1597.6
+ff      -40    175.7        173.97          -1.7        1582.8        1583.0
+ff      27     244.9        248.78          +3.9        1588.0        1588.6
+ff      100    278.7        283.77          +5.1        1592.3        1592.8
+fs      -40    270.2        276.19          +6.0        1590.6        1590.9
+fs      27     330.1        331.35          +1.2        1594.9        1595.2
+fs      100    347.2        344.70          -2.5        1598.4        1598.6
+tt      27     334.5        334.43          -0.1        1766.6        1766.6
 ======  =====  ===========  ==============  ==========  ============  ==============
 
-At sf -40 C the extracted tile reads 10.2 mV below the script with the VDDC levels 0.2 mV apart, close to the 10.5 mV of run2, and meets the 80 mV limit by 15.2 mV. At the other twelve points the two lie within 6.6 mV. The 50 samples of the read mismatch row on the extracted tile, which take VDDC through the header, gave a mean of 278.67 mV, a sigma of 6.92 mV and a least sample of 260.55 mV, against 288.8, 8.2 and 267.3 mV from the script.
+At sf -40 C the extracted tile reads 10.8 mV below the script with the VDDC levels 1.3 mV apart, close to the 10.5 mV of run2 and to the 10.2 mV of run3 in the whole sign-off run of the tree copy build/probe/whole23 started Fri Dec 25 01:53:55 UTC 2026, and meets the 80 mV limit by 16.8 mV. At the other twelve points the two lie within 6.0 mV, and the VDDC levels agree within 1.3 mV at every point. The 50 samples of the read mismatch row on the extracted tile, which take VDDC through the header, gave a mean of 281.52 mV, a sigma of 7.81 mV and a least sample of 257.61 mV, against 293.0, 7.9 and 272.3 mV from the script.
 
-The write margin of run3 at each point is compared below with the margin_mv of the write_margin run folder of that point. The bench holds VDDC at the level that the tile's own write assist reaches at 6 us of a transient in which WA rises from 3 to 4 us, read here from the last row of write_margin_prep.dat.
+The write margin of run4 at each point is compared below with the margin_mv of the write_margin run folder of that point. The bench holds VDDC at the level that the tile's own write assist reaches at 6 us of a transient in which WA rises from 3 to 4 us, read here from the last row of write_margin_prep.dat.
 
 ======  =====  ===========  ==============  ==========  ===========  ==============
 corner  T (C)  script (mV)  extracted (mV)  difference  script VDDC  extracted VDDC
                                             (mV)        (V)          (V)
 ======  =====  ===========  ==============  ==========  ===========  ==============
-sf      -40    1422.2       1411.43         -10.8       0.667        0.681
-fs      100    560.4        478.90          -81.5       1.128        1.181
-tt      27     1057.0       1008.20         -48.8       1.051        1.085
-ss      -40    1309.2       1271.80         -37.4       0.678        0.709
-ss      27     1106.7       1058.97         -47.7       0.828        0.864
-ss      100    838.3        780.59          -57.7       0.994        1.035
-ff      -40    1177.3       1144.24         -33.1       0.810        0.836
-ff      27     941.9        896.14          -45.8       0.963        0.991
-ff      100    640.5        597.45          -43.0       1.131        1.162
-sf      27     1219.7       1204.90         -14.8       0.820        0.837
-sf      100    951.3        925.46          -25.8       0.989        1.009
-fs      -40    1073.7       1007.34         -66.4       0.806        0.856
-fs      27     843.0        767.57          -75.4       0.959        1.010
-tt      -40    1297.7       1262.32         -35.4       0.900        0.931
-tt      100    753.5        698.88          -54.6       1.219        1.255
+sf      -40    1445.8       1433.73         -12.1       0.667        0.681
+fs      100    565.1        484.20          -80.9       1.128        1.181
+tt      27     1067.4       1018.32         -49.1       1.051        1.085
+ss      -40    1332.7       1294.12         -38.6       0.678        0.709
+ss      27     1120.8       1072.29         -48.5       0.828        0.864
+ss      100    847.7        787.90          -59.8       0.994        1.035
+ff      -40    1191.5       1160.24         -31.3       0.810        0.836
+ff      27     951.3        906.14          -45.2       0.963        0.991
+ff      100    649.9        602.45          -47.4       1.131        1.162
+sf      27     1233.8       1219.20         -14.6       0.820        0.837
+sf      100    960.7        932.46          -28.2       0.989        1.009
+fs      -40    1087.8       1024.65         -63.1       0.806        0.856
+fs      27     857.1        778.57          -78.5       0.959        1.010
+tt      -40    1318.6       1278.43         -40.2       0.900        0.931
+tt      100    758.7        702.88          -55.8       1.219        1.255
 ======  =====  ===========  ==============  ==========  ===========  ==============
 
-The tile's assist settles 14 to 54 mV above the script's column level at every point, and its write margin lies 11 to 82 mV below the script's. Most of the gap comes from the level. The cell bench of run3 at fs 100 C, in build/ratio/run3/worker0/window_fs_100_015, gives 494.5 mV of write margin with VDDC held at 1.18 V, read from write_0_11.txt with the script's own margin procedure. The extracted tile gives 478.9 mV at 1.181 V. At the same level the extracted cell therefore loses about 15 mV, the size of the write guard, and the higher level accounts for the other 66 mV. These runs do not show why the tile's assist settles higher than the script's column. The vddc_write key of 1.219 V is the script's level at tt 100 C, where the tile reaches 1.255 V. The fs 100 C level of the tile still lies 119 mV below the top of that point's window.
+The tile's assist settles 14 to 54 mV above the script's column level at every point, and its write margin lies 12 to 81 mV below the script's. Most of the gap comes from the level. The cell bench of run4 at fs 100 C, in build/ratio/run4/worker0/window_fs_100_015, gives 499.2 mV of write margin with VDDC held at 1.18 V, read from write_0_11.txt with the script's own margin procedure. The extracted tile gives 484.2 mV at 1.181 V. At the same level the extracted cell therefore loses about 15 mV, the size of the write guard, and the higher level accounts for the other 66 mV. These runs do not show why the tile's assist settles higher than the script's column. The vddc_write key of 1.219 V is the script's level at tt 100 C, where the tile reaches 1.255 V. The fs 100 C level of the tile still lies 119 mV below the top of that point's window.
 
 Hold at the assist level
 ------------------------
 
-VDDC is shared by the 16 cells of a column, so each write puts the unselected cells of the written column at the assist level, with their n-well at VDD and one bitline at VDD. The write margin alone would accept any level low enough, so the hold SNM of such a cell sets the floor of each window, and the assist_hold row of signoff/sram16x16.toml judges it at 50 mV. The level of the chosen assist is lowest at sf -40 C, 0.667 V, where the nominal hold SNM is 199.9 mV and the least of 50 mismatch samples is 174.5 mV. No point needed its hold target raised. The assist_hold row of |tile| gave 212.04 mV at that point, with the tile's level at 0.681 V.
+VDDC is shared by the 16 cells of a column, so each write puts the unselected cells of the written column at the assist level, with their n-well at VDD and one bitline at VDD. The write margin alone would accept any level low enough, so the hold SNM of such a cell sets the floor of each window, and the assist_hold row of signoff/sram16x16.toml judges it at 50 mV. The level of the chosen assist is lowest at sf -40 C, 0.667 V, where the nominal hold SNM is 200.4 mV and the least of 50 mismatch samples is 175.2 mV. The assist_hold row of |tile| is also least at that point, 212.59 mV with the tile's level at 0.681 V.
 
 Cell area
 ---------
 
-The bitcell pitch is set by the bitcell generator, and its floor plan gives the area that ranks the cells. The pull-up is drawn as two fingers, so pu_w sets the cell height. The access and pull-down lengths add to it as well. The chosen cell is 2.24 um wide and 5.235 um high, 11.73 um2, and misses the 10 um2 of the stretch row bitcell_area. The bitcell_tile of |tile| measures 368.9 um2. Its extracted netlist draws the two 22 um headers as 32 fingers of 1.375 um and the two 20 um clamps as 28 fingers of 1.425 to 1.43 um.
+The bitcell pitch is set by the bitcell generator, and its floor plan gives the area that ranks the cells. The pull-up is drawn as two fingers, so pu_w sets the cell height. The access and pull-down lengths add to it as well. The chosen cell is 2.24 um wide and 5.285 um high, 11.84 um2, and misses the 10 um2 of the stretch row bitcell_area. The bitcell_tile of |tile| measures 356.9 um2. Its extracted netlist draws the two 18 um headers as 26 fingers of 1.38 to 1.385 um and the two 20 um clamps as 28 fingers of 1.425 to 1.43 um.
 
 Early point
 -----------
 
-The early point of the architecture, pull-up 2.0/0.15, pull-down 0.42/0.5 and access 0.42/0.15 without write assist, is kept in tests/cases/cell_ratio_early_point.tcl. ``tclsh sizing/cell_ratio.tcl -check tests/cases/cell_ratio_early_point.tcl`` runs it at every point with VDDC at VDD and judges it against the limits without guard. It fails read_snm_corners at sf and ff and write_margin at fs and at ss 100 C.
+The early point of the architecture, pull-up 2.0/0.15, pull-down 0.42/0.5 and access 0.42/0.15 without write assist, is kept in tests/cases/cell_ratio_early_point.tcl. ``tclsh sizing/cell_ratio.tcl -check tests/cases/cell_ratio_early_point.tcl`` runs it at every point with VDDC at VDD and judges it against the limits without guard. At VBB 0.50 V it fails read_snm_corners at sf and ff, read_snm_tt by 1.1 mV, and write_margin at fs and at ss 100 C.
 
-Early point, from the run of ``tclsh sizing/cell_ratio.tcl -check tests/cases/cell_ratio_early_point.tcl -work build/ratio/early2`` started Fri Dec 25 01:31:38 UTC 2026, with VBB 0.45 V. Figures below a limit are marked with an asterisk.
+Early point, from the run of ``tclsh sizing/cell_ratio.tcl -check tests/cases/cell_ratio_early_point.tcl -work build/ratio/early3`` started Fri Dec 25 02:48:42 UTC 2026, with VBB 0.50 V. Figures below a limit are marked with an asterisk.
 
 ======  =====  =========  ==========
 corner  T (C)  read (mV)  write (mV)
 ======  =====  =========  ==========
-sf      -40    0.0 *      607.5
-fs      100    230.2      179.0 *
-tt      27     155.7      402.9
-ss      -40    89.8       390.9
-ss      27     156.3      329.7
-ss      100    210.3      263.7 *
-ff      -40    17.7 *     475.6
-ff      27     61.3 *     433.3
-ff      100    94.7       409.7
-sf      27     9.5 *      546.3
-sf      100    63.2 *     494.5
-fs      -40    167.9      263.7 *
-fs      27     209.7      211.9 *
-tt      -40    107.7      455.2
-tt      100    189.5      366.3
+sf      -40    0.0 *      621.6
+fs      100    223.8      197.8 *
+tt      27     148.9 *    418.6
+ss      -40    82.0       409.7
+ss      27     148.4      343.8
+ss      100    203.0      282.6 *
+ff      -40    10.8 *     489.8
+ff      27     54.5 *     447.4
+ff      100    88.4       423.8
+sf      27     7.1 *      565.1
+sf      100    56.3 *     508.6
+fs      -40    160.1      277.8 *
+fs      27     202.3      226.0 *
+tt      -40    100.6      470.9
+tt      100    183.3      382.0
 ======  =====  =========  ==========
 
 The unit tests hold the result files of a check at sf -40 C, fs 100 C and tt 27 C, made with 101 points per sweep and VBB 0.45 V, and assert that the check fails read_snm_corners at sf -40 C and write_margin at fs 100 C and nothing else at those points. They also hold the column read files of the check without wiring started 01:03:35 UTC and the read_snm.dat of the schematic bench run started 00:55:14 UTC, and assert that the two SNMs at sf -40 C agree within 3 mV.

@@ -16,7 +16,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - Junction current of a forward-biased body falls as temperature rises, so a bias chosen at ff 100 C flips a cold read.
      - high
      - The bias derivation sweeps every corner at -40, 27 and 100 C and takes the worst, and compares the MOS junction current with the kit's p-well diode model.
-     - sizing/body_bias.tcl and doc/body_bias.rst, and the read_snm_corners row at -40 C.
+     - sizing/body_bias.tcl and doc/body_bias.rst, and the read_snm_corners row at -40 C, whose least figure on the extracted tile is 96.8 mV at sf -40 C in the sign-off run started Fri Dec 25 02:27:39 UTC 2026.
    * - O2
      - The falling clock edge ends the access and opens the input latches together, so new data reaches the bitlines while the old wordline falls.
      - high
@@ -26,7 +26,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - Write margin at ss 1.62 V 100 C is 280 mV against 300 mV with the early sizes.
      - medium
      - The column write assist of L1.
-     - sizing/cell_ratio.tcl over every corner and temperature, and the write_margin row on the extracted tile.
+     - sizing/cell_ratio.tcl over every corner and temperature, and the write_margin row on the extracted tile, whose least figure is 484.2 mV at fs 100 C and 787.9 mV at ss 100 C in the sign-off run started Fri Dec 25 02:27:39 UTC 2026.
    * - O4
      - Predischarge leaves 50 mV between the bitlines and never discharges the data lines behind the mux.
      - medium
@@ -66,7 +66,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - The stated cell fails both rows at the skewed corners and no pull-up width fixes both.
      - high
      - The write assist of L1, with the pull-up sized at sf -40 C first.
-     - sizing/cell_ratio.tcl, which searches sf -40 C read and fs 100 C write first.
+     - sizing/cell_ratio.tcl, which searches sf -40 C read and fs 100 C write first. The extracted tile meets both rows at every corner, with 96.8 mV read SNM at sf -40 C and 484.2 mV write margin at fs 100 C in the sign-off run started Fri Dec 25 02:27:39 UTC 2026.
    * - B2
      - The first budget could not finish CI in 60 minutes on two cores.
      - high

@@ -119,27 +119,18 @@ proc bias::levels {steps} {
 }
 
 proc bias::read_sizes {path} {
-    if {![file isfile $path]} {
-        error "body_bias: no sizing table $path"
-    }
+    set table [table_read $path body_bias]
     set size [dict create]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set interpreter [interp create -safe]
-    $interpreter eval $text
     foreach key {pu_w pu_l pd_w pd_l ax_w ax_l vddc_write wa_hdr_w wa_hdr_l wa_clamp_w wa_clamp_l wa_pull_w wa_pull_l} {
-        if {[catch {$interpreter eval [list set size($key)]} value]} {
-            interp delete $interpreter
+        if {![dict exists $table $key]} {
             error "body_bias: the sizing table has no $key"
         }
+        set value [dict get $table $key]
         if {![string is double -strict $value] || $value <= 0} {
-            interp delete $interpreter
             error "body_bias: size $key = '$value' is not a positive number"
         }
         dict set size $key $value
     }
-    interp delete $interpreter
     return $size
 }
 

@@ -147,22 +147,7 @@ proc cell_ratio::level_grid {vdd} {
 
 # sizing table and case files: lines of set size(KEY) VALUE
 proc cell_ratio::read_sizes {path} {
-    if {![file isfile $path]} {
-        error "cell_ratio: no sizing file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set interpreter [interp create -safe]
-    set failed [catch {
-        $interpreter eval $text
-        $interpreter eval {array get size}
-    } pairs]
-    interp delete $interpreter
-    if {$failed} {
-        error "cell_ratio: $path is not a sizing table: $pairs"
-    }
-    set sizes [dict create {*}$pairs]
+    set sizes [table_read $path cell_ratio]
     dict for {key value} $sizes {
         if {![string is double -strict $value] || $value <= 0} {
             error "cell_ratio: $path gives $key = '$value', not a positive number"

@@ -1,3 +1,24 @@
+# keys and values of a sizing table, read in a safe interpreter; WHO names
+# the script in the messages
+proc table_read {path who} {
+    if {![file isfile $path]} {
+        error "$who: no sizing table $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set interpreter [interp create -safe]
+    set failed [catch {
+        $interpreter eval $text
+        $interpreter eval {array get size}
+    } pairs]
+    interp delete $interpreter
+    if {$failed} {
+        error "$who: $path is not a sizing table: $pairs"
+    }
+    dict create {*}$pairs
+}
+
 proc table_write {path values} {
     array set size {}
     if {[file exists $path]} {

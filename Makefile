@@ -121,6 +121,25 @@ size_sweep:
 	done; \
 	exit $$status
 
+# mismatch rows with 500 samples, outside CI
+# Each entry is a row, its bench and the figure that the row takes.
+MC500 = build/mc500
+MC500_ROWS = read_snm_mc read_snm snm_mv
+MC500_BENCHES = $(sort $(foreach index,$(shell seq 2 3 $(words $(MC500_ROWS))),$(word $(index),$(MC500_ROWS))))
+
+.PHONY: mc500
+
+mc500: layout netlists benches
+	rm -rf $(MC500)
+	mkdir -p $(MC500)
+	started="$$(date -u '+%a %b %d %H:%M:%S UTC %Y')"; commit=$$(git rev-parse --short HEAD); \
+	signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500 --out $(MC500)/run > $(MC500)/sim.out 2>&1 \
+		|| { tail -20 $(MC500)/sim.out; exit 1; }; \
+	tclsh bench/mc_report.tcl $(MC500)/sim.out $(MC500)/run/spec \
+		"The figures come from run mc500, \`\`signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500\`\`, started $$started on commit $$commit on $$(nproc) cores." \
+		$(MC500_ROWS) > $(MC500)/report.rst
+	mv $(MC500)/report.rst doc/mc500.rst
+
 test: unit signoff
 
 unit:

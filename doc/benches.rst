@@ -1,7 +1,7 @@
 Benches of bitcell_tile
 =======================
 
-Each bench is an xschem testbench under xschem/bench/, exported by ``make benches`` to a plain ngspice deck under bench/. ``signoff run signoff/sram16x16.toml`` runs each deck on the extracted tile at every corner and temperature of the rows that use its figures, and a Tcl script under bench/ then reads the curves that the deck wrote and prints the figures. The decks instantiate bitcell_tile through its pins and probe no inner net of the extracted netlist except to set the starting state of the other cells.
+Each bench is an xschem testbench under xschem/bench/, exported by ``make benches`` to a plain ngspice deck under bench/. ``signoff run signoff/sram16x16.toml`` runs each deck on the extracted tile at every corner and temperature of the rows that use its figures, and a Tcl script under bench/ then reads the curves that the deck wrote and prints the figures. The decks instantiate bitcell_tile through its pins and probe no inner net of the extracted netlist except to set the starting state of the other cells. The geometry bench is a Tcl command that reads the tile's layout and simulates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,35 @@ Each bench is an xschem testbench under xschem/bench/, exported by ``make benche
      - hold_mv, hold_bl_mv, hold_blb_mv, vddc_bl_mv, vddc_blb_mv
      - assist_hold
      - WL1 at VDD and BODY1 at VBB with WA0 asserted, WL0 and BODY0 at ground
+   * - read_current
+     - gain_pct, current_0_ua, current_vbb_ua, q_0_v, q_vbb_v, vddc_vbb_v
+     - read_current_gain
+     - WL0 at VDD, BL0 and BLB0 at ground, WA0 low, Q holding a one, BODY0 at VBB and then at ground
+   * - geometry
+     - bitcell_um2, bitcell_width_um, bitcell_height_um, bitcells
+     - bitcell_area
+     - the layout build/mag/bitcell_tile.mag and the extracted netlist, which no corner changes
 
-The rows read_snm_tt, read_snm_corners, read_snm_mc and write_margin are those of the specification. The row assist_hold is the project's own, at least 50 mV at every corner and at -40, 27 and 100 C, and it guards the unselected cells of a written column.
+The rows read_snm_tt, read_snm_corners, read_snm_mc and write_margin are those of the specification. The row assist_hold is the project's own, at least 50 mV at every corner and at -40, 27 and 100 C, and it guards the unselected cells of a written column. The rows read_current_gain and bitcell_area are stretch rows of the specification, which are printed and gate nothing.
+
+.. list-table:: Runs cited on this page
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Run
+     - Command
+     - Started
+   * - sign-off run
+     - ``signoff run signoff/sram16x16.toml``
+     - Fri Dec 25 02:27:39 UTC 2026
+   * - spec run
+     - ``signoff run signoff/sram16x16.toml -j 2 --only spec``
+     - Fri Dec 25 05:03:24 UTC 2026
+   * - device run
+     - ``ngspice -b tests/cases/read_current_device.spice`` in $PDK_ROOT/sky130A/libs.tech/combined
+     - Fri Dec 25 04:56:31 UTC 2026
+
+Both signoff runs took the tile built from the sizing table with pull-up 2.4/0.15, header 18/0.15 and VBB 0.50 V.
 
 Read SNM
 --------
@@ -53,10 +80,128 @@ Assist hold
 
 A write lowers VDDC0 for the whole column, so the unselected cells of a written column hold their data at the assist level, with the n-well at VDD and one bitline at VDD. The assist_hold bench writes row 1 of the tile, with WL1 at VDD, BODY1 at VBB and WA0 asserted, and takes the hold butterfly of cell 00, whose wordline and body stay at ground. For each order of the bitlines, two operating points find the level of VDDC0 in either state of cell 00, VDDC0 is held at the lower one, and Q and QB are forced in turn as in the read bench. The figure is the smaller of the two orders.
 
+Read current
+------------
+
+The read current is the current that cell 00 drives into BL0 while it holds a one on Q. The wordline WL0 is at VDD, BL0 and BLB0 are held at ground by 0 V sources, and WA0 is low, so VDDC0 comes from the header as in a read. The other three cells hold a zero on their BL side, so that no other cell drives BL0. Two operating points are taken, the first with BODY0 at VBB, 0.50 V from the sizing table, and the second with BODY0 at ground. Each writes the body level, the current through the 0 V source of BL0, Q, QB, VDDC0 and VDD to read_current.dat.
+
+bench/read_current_post.tcl takes the point whose body lies within 1 mV of ground as the grounded one and the other, which must lie above it, as the biased one. It fails unless Q stands at least half of VDD above QB at both points and the current flows into BL0. It prints the two currents, the gain 100 (I_vbb / I_0 - 1), Q at both points and VDDC0 at VBB.
+
+.. list-table:: Read current of cell 00 at tt 27 C, from the spec run
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Body at ground
+     - Body at 0.50 V
+     - Gain
+   * - Read current (uA)
+     - 105.627
+     - 119.095
+     - 12.75%
+   * - Q (V)
+     - 1.5505
+     - 1.5142
+     -
+
+The row read_current_gain asks for at least 30% at tt and is not met, and signoff/pending lists it as unmet:stretch:read_current_gain. As Body bias (section Choice of VBB) derives, the injected current at ss 100 C holds VBB to 0.50 V, and the highest level of its sweep, 0.70 V, gives 14.6% on the access device alone.
+
+sizing/body_bias.tcl states 111.9 uA with a grounded body and 126.4 uA at 0.50 V at tt 27 C, a gain of 13.0%. It simulates the access device alone, 0.42/0.4 with the diffusions of the kit symbol, its gate and drain at VDD and its source at ground. In the bench the drain is Q, which sags while the pull-up supplies the read current, and sags further with the body biased because the current is larger. The extracted tile also puts 247 Ohm of contact and wiring between the device's drain and the Q pin, and 242 Ohm between its source and the BL0 pin. The device run takes the access device alone once more at the bench's levels of Q, with and without those resistances.
+
+.. list-table:: Access device of cell 00 at tt 27 C, from the device run and the spec run
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Circuit
+     - Body at ground (uA)
+     - Body at 0.50 V (uA)
+     - Gain
+   * - Device alone, drain at VDD, as in sizing/body_bias.tcl
+     - 111.875
+     - 126.446
+     - 13.02%
+   * - Device alone, drain at the bench's Q
+     - 110.115
+     - 124.211
+     - 12.80%
+   * - The same with the extracted resistances
+     - 105.627
+     - 119.097
+     - 12.75%
+   * - read_current bench
+     - 105.627
+     - 119.095
+     - 12.75%
+
+The device is in saturation, so the sag of Q by 0.25 V costs only 1.6% of the current. It costs 0.22 points of gain, because Q sags 36 mV further with the body biased. The resistances take a further 4.1% of the current, mostly by raising the source about 25 mV above BL0, and 0.05 points of gain. With both, the device alone carries the bench's current within 0.01%. The diffusions of the extracted tile, 0.285 um beside the gate against the kit symbol's 0.29 um, leave the current unchanged to the 1 nA that the output resolves. tests/test_read_current.tcl holds each step of this comparison against the committed outputs of both runs.
+
+Geometry
+--------
+
+The bitcell_area row takes the pitch area of one bitcell, without the strap column's share. The geometry bench reads build/mag/bitcell_tile.mag, where the tile generator places each bitcell as a use named cell_ROW_COLUMN with a transform in Magic's internal units. At magscale 1 2 one unit of sky130A is 5 nm. Every cell of a column must share its x origin and orientation, every cell of a row its y origin and orientation, and the cells must fill the grid of rows and columns.
+
+An upright cell spans its pitch from its origin upwards, or rightwards for a column, and a mirrored cell spans it downwards. Two neighbours therefore abut when their origins lie one pitch apart for two upright cells, two pitches apart for an upright cell followed by a mirrored one, and on the same line for a mirrored cell followed by an upright one. The bench takes the pitch from every pair of neighbouring rows and of neighbouring columns and fails when two pairs disagree. It also fails on a rotated, scaled or arrayed bitcell, on a missing magscale and on a technology other than sky130A. In the tile the columns stand at x = 41 and 489 units, 448 units or 2.240 um apart. Row 0 stands upright at y = 3819 and row 1 mirrored at 5933, 2114 units or twice 5.285 um apart.
+
+The bench also reads the extracted netlist that signoff names in SIGNOFF_NETLIST. It finds the subcircuit named after the layout's file and fails unless its nfet_01v8 devices with a gate on a wordline number twice the bitcells of the layout. It prints the pitch, its width and height and the number of bitcells. No corner changes a drawn layout, but signoff runs the command once at each of the five corners and gets the same figures.
+
+bitcell_plan in layout/common.tcl sets the pitch from the sizes and the rule entries of the same file. Across the cell, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC. Up the cell it stacks the pull-down, the pull-up finger and the access device between the pull-down centre line and the middle of the n-well separator.
+
+.. list-table:: Width of the bitcell at pull-up 2.4/0.15, um
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Part
+     - Width
+   * - Half the diffusion spacing at each edge, 0.135
+     - 0.27
+   * - Two end contact rows, each of 0.055 to the gate, a contact of 0.17 and 0.04 of diffusion beyond it
+     - 0.53
+   * - Three inner contact rows, each a contact of 0.17 with 0.055 to the gate on either side
+     - 0.84
+   * - Four pull-up gates of 0.15
+     - 0.60
+   * - Bitcell width
+     - 2.240
+
+.. list-table:: Height of the bitcell at pull-up 2.4/0.15, pull-down 0.42/0.45 and access 0.42/0.4, um
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Part, from the pull-down centre line
+     - Height
+   * - Gate overhang of 0.13 and half the poly spacing of 0.21
+     - 0.235
+   * - Pull-down width
+     - 0.42
+   * - Clearance of gate overhang and poly spacing, 0.34, below and above the lower gate pad
+     - 0.68
+   * - Two gate pads, each a contact of 0.17 with 0.05 of poly on either side
+     - 0.54
+   * - One pull-up finger, half of 2.4
+     - 1.20
+   * - Clearance above the pull-up finger
+     - 0.34
+   * - Access diffusion 0.19 from the upper pad's contact, which lies 0.05 inside the pad
+     - 0.14
+   * - Two access contact rows, each of 0.055 to the gate, a contact of 0.17 and 0.06 of diffusion beyond it
+     - 0.57
+   * - Access gate length
+     - 0.40
+   * - n-diffusion to n-well spacing
+     - 0.34
+   * - Half the n-well separator of 0.84
+     - 0.42
+   * - Bitcell height
+     - 5.285
+
+The width holds while the pull-down fits under the outer pull-up finger, up to a length of 0.58 um at pull-up length 0.15 um, and while the wordline contact beside the BLB access device, which needs 1.83 um, fits in the cell. The hand calculation gives 2.240 x 5.285 um, 11.8384 um2. The geometry bench printed bitcell_width_um 2.240, bitcell_height_um 5.285 and bitcell_um2 11.8384 at every corner of the spec run, with four bitcells and eight access devices. The row bitcell_area asks for at most 10 um2 and is not met, and signoff/pending lists it as unmet:stretch:bitcell_area. tests/test_geometry.tcl checks the hand calculation against bitcell_plan and against the bench on a copy of the tile's layout.
+
 Checks of the measurements
 --------------------------
 
 The SNM extraction, the write trip and the post scripts are the project's own measurements and have unit tests in tests/test_snm.tcl and tests/test_bench_post.tcl, run by ``make test``. They cover a square just past a limit, unequal lobes in both orders, the worse of two write directions in both orders, a cell that never flips, one that flips twice, one that flips with the wordline at ground, and missing, short, garbled and unordered curve files, which must fail. The largest-square and rotated-axis constructions are compared on butterflies that ngspice wrote at tt 27 C, and the write trip of the bench is compared with the ramp deck and with ngspice's own reading of the crossing.
+
+The read current post script and the geometry bench have their own tests in tests/test_read_current.tcl and tests/test_geometry.tcl. The read current tests cover a cell state just inside and just past its limit, a body just inside and just past the ground level, the two points in both orders, a current of the wrong sign, two supplies, and missing, short, garbled and extra rows. The geometry tests cover unequal column gaps and row pitches in both orders, cells out of line, a missing or doubled cell, a single row, mirrored columns, a pitch of 10.01 um2 just past the row's limit at magscale 1 2 and the same tile at magscale 1 1, and missing and garbled layouts and netlists.
 
 Figures of the extracted tile
 -----------------------------

@@ -132,7 +132,7 @@ The dimensions below are those of the current sizing table, built by ``make benc
 
 The sign-off figure bitcell_tile.area_um2 is 356.94 um2 in the sign-off run ``signoff run signoff/sram16x16.toml`` started on 2026-12-25 at 02:27:39 UTC on this build, in which drc, lvs and pex passed. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS, as read with KLayout on 2026-12-25 at 02:32:04 UTC, is 10.44 x 34.19 um, which is the drawn tile grown by 0.08 um on every side.
 
-The pitch area of 11.84 um2 is above the 10 um2 of the stretch row bitcell_area, and the wider pull-up of the current table has raised it from the 11.39 um2 of the earlier pull-up of 2.0 um. That row is not measured yet, and the sign-off run of 02:27:39 UTC lists it as not measured. Its figure geometry.bitcell_um2 will come from the geometry bench, which the pending row unbuilt:bench:geometry holds until it is written.
+The pitch area of 11.84 um2 is above the 10 um2 of the stretch row bitcell_area, and the wider pull-up of the current table has raised it from the 11.39 um2 of the earlier pull-up of 2.0 um. The geometry bench reads the pitch from the tile's layout, and in the run of ``signoff run signoff/sram16x16.toml -j 2 --only spec`` started on 2026-12-25 at 05:03:24 UTC it gave 11.8384 um2, as Benches of bitcell_tile (section Geometry) sets out.
 
 The width of the bitcell follows the pull-up and pull-down lengths and the access width. A pull-down longer than 0.58 um at pull-up length 0.15 um no longer fits under the outer pull-up finger and widens the cell. The height follows the pull-down width, half the pull-up width and the access length.
 

@@ -20,8 +20,8 @@ proc geometry::integer {text} {
     regexp {^[-+]?[0-9]+$} $text
 }
 
-# Magic layout: um per internal unit and the bitcell uses, each a dict with
-# row, column and the transform a b c d e f
+# um per internal unit and the bitcell uses of a Magic layout, each use a
+# dict with its row, column and transform a b c d e f
 proc geometry::read_layout {path} {
     variable lambda
     variable cell
@@ -132,8 +132,8 @@ proc geometry::read_layout {path} {
     dict create scale $scale cells $cells
 }
 
-# offset and sign of each row or column, in index order; every cell of one
-# row (column) must share them, and every index must be present once
+# offset and sign of each row or column, in index order, which every cell of
+# one row or column must share
 proc geometry::lines {cells index offset sign} {
     set places [dict create]
     set seen [dict create]
@@ -243,7 +243,7 @@ proc geometry::read_devices {path name} {
     return $devices
 }
 
-# access devices: kit NMOS whose gate is on a wordline
+# kit NMOS with the gate on a wordline, the access devices
 proc geometry::access_count {devices} {
     variable model
     set count 0

@@ -13,8 +13,8 @@ proc read_current::number {text} {
     expr {abs(double($text)) < 1e30}
 }
 
-# rows of read_current.dat, as dicts keyed body, current, q, qb, vddc, supply;
-# lines starting with # are comments
+# rows of read_current.dat as dicts keyed body, current, q, qb, vddc and
+# supply, where lines starting with # are comments
 proc read_current::read_rows {path} {
     if {![file isfile $path]} {
         error "no operating points $path"

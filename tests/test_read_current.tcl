@@ -8,11 +8,11 @@ set current_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/
 # the point with the body at 0.50 V.
 #
 # read_current_device_tt.out is the output of the deck
-# tests/cases/read_current_device.spice from 04:56:31 UTC: the access device
-# alone, with the diffusions of the kit symbol as sizing/body_bias.tcl draws
-# them, with those of the extracted tile, and with the extracted resistances
-# between the device of cell 00 and the pins Q and BL0. Each row holds the
-# body, the drain and the three currents. body_bias_sweep.out is the output
+# tests/cases/read_current_device.spice from 04:56:31 UTC. The deck takes the
+# access device alone, with the diffusions of the kit symbol as
+# sizing/body_bias.tcl draws them, with those of the extracted tile, and with
+# the extracted resistances between the device of cell 00 and the pins Q and
+# BL0. Each row holds the body, the drain and the three currents. body_bias_sweep.out is the output
 # of the tt 27 C deck of sizing/body_bias.tcl, whose rows hold the body
 # level and the read current of the device alone, gate and drain at VDD.
 set current_fixture [file join $test_root fixtures read_current_tt.dat]

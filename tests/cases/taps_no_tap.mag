@@ -1,0 +1,23 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< dnwell >>
+rect -200 -200 1465 1160
+<< nwell >>
+rect -300 -300 1565 0
+rect -300 330 1565 630
+rect -300 0 0 330
+rect 1265 0 1565 330
+rect -300 960 1565 1260
+rect -300 630 0 960
+rect 1265 630 1565 960
+<< pwell >>
+rect 0 0 1265 330
+rect 0 630 1265 960
+<< psubdiff >>
+rect 20 120 110 210
+rect 20 750 110 840
+<< psubdiffcont >>
+rect 48 148 82 182
+<< end >>

@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 TECH = $(PDK_ROOT)/sky130A/libs.tech
+PYTHON_EXE ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(TECH)/magic/sky130A.magicrc
 # SIZING names another sizing table, for size sweeps and fault copies
 SIZING ?= sizing/sizing.tcl
@@ -121,7 +122,18 @@ size_sweep:
 	done; \
 	exit $$status
 
-test: unit signoff
+# own layout checks of the built tile
+.PHONY: checks check_taps check_guard_ring
+
+checks: check_taps check_guard_ring
+
+check_taps: layout
+	$(PYTHON_EXE) checks/tap_distance.py build/mag/bitcell_tile.mag build/mag
+
+check_guard_ring: layout
+	$(PYTHON_EXE) checks/guard_ring.py build/mag/bitcell_tile.mag build/mag
+
+test: unit checks signoff
 
 unit:
 	tclsh tests/run.tcl

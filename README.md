@@ -4,18 +4,19 @@ nyala-cells is a library of SRAM layout primitives for SKY130 at 1.8 V, drawn wi
 
 The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic Threshold Voltage Wordline Transistors. Its two access NMOS devices sit in a row-long isolated p-well inside deep n-well. That p-well is forward-biased to VBB while its row is accessed and held at ground otherwise. The bitlines rest at ground, so the pull-up is the strongest device of the cell, and each column's pull-ups run on their own supply VDDC, which a write-assist header lowers during a write.
 
-The sizing scripts under sizing/ write the sizing table sizing/sizing.tcl, which the schematics under xschem/ and the generators under layout/ both read. The benches under bench/ are exported from the testbenches under xschem/bench/. The design notes are in doc/: the tile's floorplan and pins, the body-bias and cell-ratio derivations, the benches and their figures, the review findings and the CI time budget.
+The sizing scripts under sizing/ write the sizing table sizing/sizing.tcl, which the schematics under xschem/ and the generators under layout/ both read. The benches under bench/ are exported from the testbenches under xschem/bench/. The design notes are in doc/: the tile's floorplan and pins, the body-bias and cell-ratio derivations, the benches and their figures, the project's own layout checks and faults, the review findings and the CI time budget.
 
 ## Tools
 
-The project needs Magic, netgen, KLayout, xschem, ngspice, tclsh with tcllib, GNU make and the sky130A PDK under $PDK_ROOT. It also needs `signoff`, the sign-off command, which judges every layout, extraction and specification row. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending.
+The project needs Magic, netgen, KLayout with its Python module, xschem, ngspice, tclsh with tcllib, GNU make and the sky130A PDK under $PDK_ROOT. The layout checks run under the Python that PYTHON_EXE names, python3 by default, which must import klayout.db. The project also needs `signoff`, the sign-off command, which judges every layout, extraction and specification row. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the layouts and netlists of the tile and prints its read SNM and write margin at tt |
-| `make test` | runs the unit tests and `signoff run signoff/sram16x16.toml` |
+| `make test` | runs the unit tests, the layout checks and `signoff run signoff/sram16x16.toml` |
+| `make checks` | runs the project's tap-distance and guard-ring checks on the built tile (`make check_taps`, `make check_guard_ring`) |
 | `make sizing` | reruns the sizing scripts, outside CI, and rewrites sizing/sizing.tcl |
 | `make benches` | exports the testbenches under xschem/bench/ to the decks under bench/ |
 | `make size_sweep` | builds the tile from each size table under tests/cases/ and runs the layout checks on it, outside CI |

@@ -49,7 +49,7 @@ build/xschem/bitcell_tile.spice: $(foreach cell,bitcell strap guard_ring write_a
 # The export stops at the end of the top level, because signoff supplies
 # bitcell_tile and its subcircuits would otherwise come twice. The title line
 # is replaced, since xschem writes the schematic's absolute path there.
-BENCHES = read_snm write_margin write_margin_ramp assist_hold
+BENCHES = read_snm write_margin write_margin_ramp assist_hold retention retention_sweep
 BENCH_TCL = --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 .PHONY: benches

@@ -25,10 +25,18 @@ Each bench is an xschem testbench under xschem/bench/, exported by ``make benche
      - as write_margin, with VDDC0 left to the write assist and WL0 ramped
    * - assist_hold
      - hold_mv, hold_bl_mv, hold_blb_mv, vddc_bl_mv, vddc_blb_mv
-     - assist_hold
+     - assist_hold, assist_hold_mc
      - WL1 at VDD and BODY1 at VBB with WA0 asserted, WL0 and BODY0 at ground
+   * - retention
+     - drv_v, snm_mv, lobe_below_mv
+     - retention_mc
+     - standby, with every wordline, body and bitline at ground, WA0 and WA1 low, VDDC0 and VDDC1 tied to VDD, VDD lowered
+   * - retention_sweep
+     - none
+     - none
+     - as retention, at fixed levels from 0.12 to 0.20 V
 
-The rows read_snm_tt, read_snm_corners, read_snm_mc and write_margin are those of the specification. The row assist_hold is the project's own, at least 50 mV at every corner and at -40, 27 and 100 C, and it guards the unselected cells of a written column.
+The rows read_snm_tt, read_snm_corners, read_snm_mc, write_margin and retention_mc are those of the specification. The row assist_hold is the project's own, at least 50 mV at every corner and at -40, 27 and 100 C, and it guards the unselected cells of a written column. The project's row assist_hold_mc holds the same limit over 20 mismatch samples at sf -40 C, the point of least hold.
 
 Read SNM
 --------
@@ -52,6 +60,142 @@ Assist hold
 -----------
 
 A write lowers VDDC0 for the whole column, so the unselected cells of a written column hold their data at the assist level, with the n-well at VDD and one bitline at VDD. The assist_hold bench writes row 1 of the tile, with WL1 at VDD, BODY1 at VBB and WA0 asserted, and takes the hold butterfly of cell 00, whose wordline and body stay at ground. For each order of the bitlines, two operating points find the level of VDDC0 in either state of cell 00, VDDC0 is held at the lower one, and Q and QB are forced in turn as in the read bench. The figure is the smaller of the two orders.
+
+The row assist_hold_mc repeats the bench over 20 mismatch samples at sf -40 C. In ``signoff sim signoff/sram16x16.toml assist_hold --corner sf --samples 20 -j 2``, started on 2026-12-25 at 05:49:48 UTC on the build of the current sizing table, the least sample gave 185.4 mV against the nominal 212.6 mV, with a sigma of 11 mV over the 20 samples. A run took about 20 s.
+
+Retention
+---------
+
+The retention bench finds the data retention voltage of cell 00, the lowest VDD on a 10 mV grid at which its standby hold SNM is positive. The row retention_mc takes the worst of 50 mismatch samples at each of tt, sf and fs, at the corner's temperature, and allows at most 0.9 V. The figures below come from these runs, all on the build of the sizing table with pull-up 2.4/0.15, header 18/0.15 and VBB 0.50 V.
+
+.. list-table:: Runs of 2026-12-25
+   :header-rows: 1
+   :widths: 10 62 28
+
+   * - Run
+     - Command
+     - Started (UTC)
+   * - R1
+     - ``signoff sim signoff/sram16x16.toml retention --corner tt --samples 0 -j 2``, and the same at sf and fs
+     - 05:32:06, 05:32:14, 05:32:21
+   * - R2
+     - ``signoff sim signoff/sram16x16.toml retention -j 2``, the row's 150 samples
+     - 05:34:48
+   * - R3
+     - ``signoff sim signoff/sram16x16.toml retention_sweep --corner tt --samples 0 -j 2``, and the same at sf
+     - 05:31:33, 05:31:45
+
+Design
+~~~~~~
+
+The tile is held in standby. WL0, WL1, BODY0, BODY1 and the four bitlines are at ground, and WA0 and WA1 are low, so both headers are on. The testbench also ties VDDC0 and VDDC1 to VDD. Left to the header, VDDC0 also feeds cell 10, which near its own retention voltage moves between states from one sweep point to the next. In a probe at sf -40 C with ngspice's default gmin, this moved VDDC0 by up to 4 mV and put steps of about 3 mV into the curves of cell 00. The droop of a header in standby depends on the leakage of its whole column, so the array's standby bench is the place for it.
+
+bench/retention.tcl is a signoff command and runs once for each corner and sample. It writes a deck from the models of the run, the extracted tile and the circuit lines of bench/retention.spice, and keeps one ngspice loaded on a pipe for the whole search. At each level it sets VDD and takes the hold butterfly as the read bench does. Q is forced from ground to the level through a 1 mOhm resistor while QB is recorded, and then QB is forced while Q is recorded. bench/snm.tcl finds the two lobes, and the level holds when the smaller one is positive.
+
+Search
+~~~~~~
+
+The search starts at the corner's VDD, where the cell must hold, and then tries 0.40 and 0.30 V. Near the retention voltage the hold SNM falls almost linearly with VDD, so a straight line through the SNM of the two lowest holding levels predicts the first level that holds. The search tries that level and then the one below it. The SNM falls a little faster close to the retention voltage, so a prediction from far above tends to land low, and the search then walks up one level at a time. After three wrong predictions in a row it bisects. It ends when a holding level lies one step above a failing one, and it fails when the cell holds no state at the top, when it still holds at 10 mV, or after 20 levels below the top. In R2 a search evaluated 4 to 10 levels with the top, 6 in most samples.
+
+The script prints three figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - drv_v
+     - lowest holding level, in V
+   * - snm_mv
+     - hold SNM at drv_v
+   * - lobe_below_mv
+     - larger lobe one level below drv_v, where the smaller lobe is zero
+
+It also prints one line for each level that it evaluated. It exits non-zero on any ngspice error line, on a curve file that is missing, garbled or does not span the level, and on an undecided search.
+
+Settings
+~~~~~~~~
+
+The currents that hold the cell near its retention voltage are of the order of 1e-14 A, which sets several of the bench's values. They were chosen in probes on 2026-12-25 between 04:58 and 05:45 UTC, which ran ngspice alone on decks of the kind that the script writes and were not kept, except where the table names R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Setting
+     - Reason
+   * - gmin 1e-15 S
+     - ngspice adds gmin, 1e-12 S by default, across every junction. In probes at sf -40 C the default raised the nominal retention voltage from 0.14 to 0.28 V. At 1e-15 and at 1e-16 S it is 0.14 V.
+   * - Open forcing resistor 1e18 ohm
+     - The resistor of the recorded node opens to 1e18 ohm. At the 1e12 ohm of the read bench it would draw more current than the cell. In a probe at sf -40 C with the default gmin, it removed a lobe of 7.9 mV at 0.29 V.
+   * - 50 steps for each half, 200 where the lobe is small
+     - A lobe smaller than one step of 50 is taken again in 200 steps, and the finer figure stands. At fs 100 C the 50-step sweep closed a lobe of 0.54 mV at 0.42 V that sweeps of 100, 200 and 420 steps did not show. A lobe of 0.013 mV of sample 37 at sf in R2 stayed the same in 200, 400 and 800 steps.
+   * - KLU solver
+     - In a probe at sf -40 C four levels took 5.6 s with KLU and 11.5 s without it.
+   * - Shared diagonal under two steps
+     - Well below the retention voltage both halves can stay near VDD and meet only in the corner of the box. Such a butterfly counts as holding nothing.
+
+In some mismatch samples ngspice steps gmin at most points of the sweeps near the retention voltage, which makes those runs slow, the slowest 67 s in R2. In one probe at sf -40 C, two settings of the solver gave curves that differed by up to 7 mV just past the trip point, so the solution there is not unique to the last millivolt.
+
+Tests and second method
+~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_retention.tcl checks the search on model cells, with the SNM crossing zero just above and just below a grid level, with five shapes of the SNM against VDD and the retention voltage at every grid level below tops of 1.62 and 1.80 V, with a cell that never loses its state, one that holds nothing at the top, an undecided search and garbled lobes. It checks the smaller and the larger lobe in both orders, the butterfly reader against the closed form of a piecewise-linear butterfly, and missing, garbled, short and one-vector curve files. A stand-in for ngspice in tests/cases answers on the pipe as ngspice does and runs the whole script, with a cell whose retention voltage lies just past a grid level, a coarse lobe that the fine sweep removes, and an error at start-up, an aborted sweep, a crash, a non-zero exit and a garbled curve, each of which must fail. The error lines of the script are checked against what ngspice-45 printed for real faults and against two real logs of the bench, in which no line may count as an error.
+
+The second method is the batch deck bench/retention_sweep.spice, which takes the butterfly at every level from 0.12 to 0.20 V in 1 mV steps. Its butterflies from R3 are kept in tests/fixtures, and a test finds the lowest level above which every level holds and compares it and its SNM with the output of R1.
+
+.. list-table:: Second method, nominal
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - drv_v, search (R1)
+     - drv_v, sweep (R3)
+     - SNM at drv_v, search
+     - SNM at drv_v, sweep
+   * - tt 27 C
+     - 0.17 V
+     - 0.17 V
+     - 2.53 mV
+     - 2.53 mV
+   * - sf -40 C
+     - 0.14 V
+     - 0.14 V
+     - 4.05 mV
+     - 4.01 mV
+
+The test allows one grid step and 5% plus 0.1 mV of SNM. Both corners agree exactly in level.
+
+Figures
+~~~~~~~
+
+.. list-table:: Retention voltage, V
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Nominal (R1)
+     - Mean of 50 samples (R2)
+     - Worst sample (R2)
+     - Worst at
+   * - tt 27 C
+     - 0.17
+     - 0.184
+     - 0.23
+     - sample 11
+   * - sf -40 C
+     - 0.14
+     - 0.147
+     - 0.19
+     - sample 47
+   * - fs 100 C
+     - 0.43
+     - 0.442
+     - 0.48
+     - samples 11 and 27
+
+The row retention_mc is met in R2 with 0.48 V against at most 0.9 V. The retention voltage is highest at fs 100 C, where the leakage of the off pull-up holds the low node up against the weak pull-down. In R2 a run of the script took 8.6 s on average, 10.8 s at tt, 6.2 s at sf and 8.7 s at fs, and all 150 took 21 CPU-minutes.
 
 Checks of the measurements
 --------------------------

@@ -263,6 +263,14 @@ proc cell_ratio::points {limits} {
         set names [expr {[dict exists $spec corners] ? [dict get $spec corners] : [dict keys $corners]}]
         set at [expr {[dict exists $spec at] ? [dict get $spec at] : {}}]
 
+        # A hold row over mismatch with no statistic asks every sample to
+        # meet its min, which the hold samples of every point already judge.
+        if {[dict exists $spec samples] && ![dict exists $spec statistic]} {
+            if {$kind ne "hold"} {
+                error "cell_ratio: mismatch row $name of kind $kind has no statistic"
+            }
+            continue
+        }
         if {[dict exists $spec samples]} {
             foreach corner_name $names {
                 set corner [dict get $corners $corner_name]

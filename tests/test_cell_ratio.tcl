@@ -94,6 +94,23 @@ check "cell_ratio points: the read mismatch row at ss 1.4 V 100 C" {
         && [dict get $row temp] == 100 && [dict get $row samples] == 50}
 }
 
+check "cell_ratio points: a hold row over mismatch without a statistic adds no point or row" {
+    set limits [cell_ratio::read_limits [file join $project_root signoff sram16x16.limits.toml]]
+    set plain [cell_ratio::points $limits]
+    dict lappend limits specs [dict create name hold_every_sample figure assist_hold.hold_mv min 50 \
+        samples 20 corners sf]
+    set with [cell_ratio::points $limits]
+    expr {[llength [dict get $with points]] == [llength [dict get $plain points]]
+        && [llength [dict get $with mismatch]] == [llength [dict get $plain mismatch]]}
+}
+
+check "cell_ratio points: a read row over mismatch without a statistic fails" {
+    set limits [cell_ratio::read_limits [file join $project_root signoff sram16x16.limits.toml]]
+    dict lappend limits specs [dict create name read_every_sample figure read_snm.snm_mv min 80 \
+        samples 20 corners sf]
+    fails {cell_ratio::points $limits}
+}
+
 check "cell_ratio limits: a missing limits file fails" {
     fails {cell_ratio::read_limits [ratio_case cell_ratio_no_such.toml]}
 }

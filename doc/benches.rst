@@ -203,7 +203,7 @@ bitcell_plan in layout/common.tcl sets the pitch from the sizes and the rule ent
      - 5.285
 
 The width holds while the pull-down fits under the outer pull-up finger, up to a length of 0.58 um at pull-up length 0.15 um, and while the wordline contact beside the BLB access device, which needs 1.83 um, fits in the cell. The hand calculation gives 2.240 x 5.285 um, 11.8384 um2. The geometry bench printed bitcell_width_um 2.240, bitcell_height_um 5.285 and bitcell_um2 11.8384 at every corner of the spec run, with four bitcells and eight access devices. The row bitcell_area asks for at most 10 um2 and is not met, and signoff/pending lists it as unmet:stretch:bitcell_area. tests/test_geometry.tcl checks the hand calculation against bitcell_plan and against the bench on a copy of the tile's layout.
-The row assist_hold_mc repeats the bench over 20 mismatch samples at sf -40 C. In ``signoff sim signoff/sram16x16.toml assist_hold --corner sf --samples 20 -j 2``, started on 2026-12-25 at 05:49:48 UTC on the build of the current sizing table, the least sample gave 185.4 mV against the nominal 212.6 mV, with a sigma of 11 mV over the 20 samples. A run took about 20 s. The whole sign-off run R4 of the section Retention met the row with the same 185.4 mV.
+The row assist_hold_mc repeats the bench over 20 mismatch samples at sf -40 C. In ``signoff sim signoff/sram16x16.toml assist_hold --corner sf --samples 20 -j 2``, started on 2026-12-25 at 05:49:48 UTC on the build of the current sizing table, the least sample gave 185.4 mV against the nominal 212.6 mV, with a sigma of 11 mV over the 20 samples. A run took about 20 s. The whole sign-off run ``signoff run signoff/sram16x16.toml -j 2``, started at 05:54:05 UTC, met the row with the same 185.4 mV.
 
 Retention
 ---------

@@ -125,7 +125,7 @@ size_sweep:
 # mismatch rows with 500 samples, outside CI
 # Each entry is a row, its bench and the figure that the row takes.
 MC500 = build/mc500
-MC500_ROWS = read_snm_mc read_snm snm_mv
+MC500_ROWS = read_snm_mc read_snm snm_mv retention_mc retention drv_v assist_hold_mc assist_hold hold_mv
 MC500_BENCHES = $(sort $(foreach index,$(shell seq 2 3 $(words $(MC500_ROWS))),$(word $(index),$(MC500_ROWS))))
 
 .PHONY: mc500

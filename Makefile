@@ -126,6 +126,8 @@ size_sweep:
 # Each entry is a row, its bench and the figure that the row takes.
 MC500 = build/mc500
 MC500_ROWS = read_snm_mc read_snm snm_mv retention_mc retention drv_v assist_hold_mc assist_hold hold_mv
+# JOBS caps the cores that signoff sim takes
+JOBS ?=
 MC500_BENCHES = $(sort $(foreach index,$(shell seq 2 3 $(words $(MC500_ROWS))),$(word $(index),$(MC500_ROWS))))
 
 .PHONY: mc500
@@ -134,7 +136,7 @@ mc500: layout netlists benches
 	rm -rf $(MC500)
 	mkdir -p $(MC500)
 	started="$$(date -u '+%a %b %d %H:%M:%S UTC %Y')"; commit=$$(git rev-parse --short HEAD); \
-	signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500 --out $(MC500)/run > $(MC500)/sim.out 2>&1 \
+	signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500 $(if $(JOBS),-j $(JOBS)) --out $(MC500)/run > $(MC500)/sim.out 2>&1 \
 		|| { tail -20 $(MC500)/sim.out; exit 1; }; \
 	tclsh bench/mc_report.tcl $(MC500)/sim.out $(MC500)/run/spec \
 		"The figures come from run mc500, \`\`signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500\`\`, started $$started on commit $$commit on $$(nproc) cores." \

@@ -3,6 +3,17 @@ Design review findings
 
 The document Design review of the architecture gives fifteen findings in three groups. The table gives each finding with the case that failed, its severity, the fix that the design carries and the run or test that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it.
 
+.. list-table:: Runs cited on this page
+   :header-rows: 1
+   :widths: 10 64 26
+
+   * - Run
+     - Command
+     - Started
+   * - C3
+     - ``bash .ci/run`` on a clean clone with an empty HOME, on eight cores, whose ``signoff run signoff/sram16x16.toml`` gives the figures and the caught faults below
+     - Fri Dec 25 06:37:12 UTC 2026
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
@@ -16,7 +27,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - Junction current of a forward-biased body falls as temperature rises, so a bias chosen at ff 100 C flips a cold read.
      - high
      - The bias derivation sweeps every corner at -40, 27 and 100 C and takes the worst, and compares the MOS junction current with the kit's p-well diode model.
-     - sizing/body_bias.tcl and doc/body_bias.rst, and the read_snm_corners row at -40 C, whose least figure on the extracted tile is 96.8 mV at sf -40 C in the sign-off run started Fri Dec 25 02:27:39 UTC 2026.
+     - sizing/body_bias.tcl and doc/body_bias.rst, and the read_snm_corners row at -40 C, whose least figure on the extracted tile is 96.8 mV at sf -40 C in run C3.
    * - O2
      - The falling clock edge ends the access and opens the input latches together, so new data reaches the bitlines while the old wordline falls.
      - high
@@ -26,7 +37,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - Write margin at ss 1.62 V 100 C is 280 mV against 300 mV with the early sizes.
      - medium
      - The column write assist of L1.
-     - sizing/cell_ratio.tcl over every corner and temperature, and the write_margin row on the extracted tile, whose least figure is 484.2 mV at fs 100 C and 787.9 mV at ss 100 C in the sign-off run started Fri Dec 25 02:27:39 UTC 2026.
+     - sizing/cell_ratio.tcl over every corner and temperature, and the write_margin row on the extracted tile, whose least figure is 484.2 mV at fs 100 C and 787.9 mV at ss 100 C in run C3.
    * - O4
      - Predischarge leaves 50 mV between the bitlines and never discharges the data lines behind the mux.
      - medium
@@ -46,7 +57,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - The narrowed pull-up fault named a row that would still pass.
      - high
      - The fault names spec:read_snm_corners and is sized from the final table.
-     - Not built yet, held by unbuilt:fault:narrowed_pullup.
+     - The fault narrowed_pullup narrows the pull-up of the sizing table from 2.4 to 2.25 um. The extracted tile then reads 79.3 mV at sf -40 C against 80 mV, and run C3 catches the fault by spec:read_snm_corners.
    * - L3
      - A signed offset against a lone max fails half the clean samples, and a sigma statistic hides the fault's systematic offset.
      - high
@@ -66,12 +77,12 @@ The document Design review of the architecture gives fifteen findings in three g
      - The stated cell fails both rows at the skewed corners and no pull-up width fixes both.
      - high
      - The write assist of L1, with the pull-up sized at sf -40 C first.
-     - sizing/cell_ratio.tcl, which searches sf -40 C read and fs 100 C write first. The extracted tile meets both rows at every corner, with 96.8 mV read SNM at sf -40 C and 484.2 mV write margin at fs 100 C in the sign-off run started Fri Dec 25 02:27:39 UTC 2026.
+     - sizing/cell_ratio.tcl, which searches sf -40 C read and fs 100 C write first. The extracted tile meets both rows at every corner, with 96.8 mV read SNM at sf -40 C and 484.2 mV write margin at fs 100 C in run C3.
    * - B2
      - The first budget could not finish CI in 60 minutes on two cores.
      - high
      - Fewer mismatch corners, a shorter pattern and a measured budget.
-     - doc/ci_budget.rst, which gives the measured time of each group on this machine and on two cores, and the wall time that .ci/run prints.
+     - doc/ci_budget.rst, which gives the measured time of each group, and the wall time that .ci/run prints. Retention runs at tt, sf and fs only, 150 runs in CI and 1,500 in ``make mc500``.
    * - B3
      - A 50 mV predischarge residual uses up the sense split.
      - high
@@ -104,7 +115,7 @@ A second reading of the architecture and the specification gave five more cases,
    * - R1
      - The assist level had no lower bound. A write lowers VDDC for the whole column, so the unselected cells of that column hold their data at the assist level with the n-well at VDD and one bitline at VDD.
      - sizing/cell_ratio.tcl requires a positive hold SNM of an unselected cell at the assist level, bitlines at write levels in both orders, at every corner and temperature, and checks it over fixed-seed mismatch samples.
-     - The project's own row assist_hold on the extracted tile at every corner and temperature, and the mismatch table in doc/cell_ratio.rst. A mismatch bench on the extracted tile comes with the retention bench, held by unbuilt:bench:retention.
+     - The project's own row assist_hold on the extracted tile at every corner and temperature, least 212.6 mV at sf -40 C, and its row assist_hold_mc over 20 mismatch samples at sf -40 C, least 185.4 mV, both in run C3.
    * - R2
      - The bitline split at sense enable is sized before the layout and never measured on the extracted macro, so a late sense enable with a nominal amplifier passes every row.
      - The access bench prints the split at sense enable at all five corners on the extracted macro and fails below twice the offset limit plus the measured residual.
@@ -121,3 +132,5 @@ A second reading of the architecture and the specification gave five more cases,
      - Nothing ties the length of the write pulse to the time a write needs, and the static write margin allows unlimited time.
      - A write timing reference covering the VDDC fall and the cell flip with margin, and macro writes checked at fs and ss 100 C with a mismatched slow-writing cell.
      - Not built yet, held by unbuilt:primitive:replica and unbuilt:bench:pattern.
+
+The review's checks that were not counted as faults give a retention voltage of 0.4 V or less without mismatch. On the extracted tile the nominal retention voltage is 0.43 V at fs 100 C, as Benches of bitcell_tile gives in its section Retention. The row retention_mc allows 0.9 V, and its worst sample in run C3 is 0.48 V at fs.

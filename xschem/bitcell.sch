@@ -4,14 +4,53 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 -600 0 0 {name=p1 lab=BL}
-C {iopin.sym} 40 -570 0 0 {name=p2 lab=BLB}
-C {iopin.sym} 40 -540 0 0 {name=p3 lab=WL}
-C {iopin.sym} 40 -510 0 0 {name=p4 lab=BODY}
-C {iopin.sym} 40 -480 0 0 {name=p5 lab=VDDC}
-C {iopin.sym} 40 -450 0 0 {name=p6 lab=VDD}
-C {iopin.sym} 40 -420 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MPL
+N 380 -390 380 -320 {lab=Q}
+N 380 -320 380 -300 {lab=Q}
+N 380 -300 380 -290 {lab=Q}
+N 170 -320 380 -320 {lab=Q}
+N 380 -300 560 -300 {lab=Q}
+N 580 -420 560 -420 {lab=Q}
+N 560 -420 560 -300 {lab=Q}
+N 560 -300 560 -260 {lab=Q}
+N 560 -260 580 -260 {lab=Q}
+N 620 -390 620 -340 {lab=QB}
+N 620 -340 620 -320 {lab=QB}
+N 620 -320 620 -290 {lab=QB}
+N 830 -320 620 -320 {lab=QB}
+N 620 -340 440 -340 {lab=QB}
+N 420 -420 440 -420 {lab=QB}
+N 440 -420 440 -340 {lab=QB}
+N 440 -340 440 -260 {lab=QB}
+N 440 -260 420 -260 {lab=QB}
+N 110 -320 40 -320 {lab=BL}
+N 40 -320 40 -620 {lab=BL}
+N 890 -320 960 -320 {lab=BLB}
+N 960 -320 960 -620 {lab=BLB}
+N 140 -360 140 -580 {lab=WL}
+N 860 -360 860 -580 {lab=WL}
+N -20 -580 140 -580 {lab=WL}
+N 140 -580 860 -580 {lab=WL}
+N 380 -450 380 -500 {lab=VDDC}
+N 620 -450 620 -500 {lab=VDDC}
+N 380 -500 620 -500 {lab=VDDC}
+N 620 -500 740 -500 {lab=VDDC}
+N 620 -420 740 -420 {lab=VDD}
+N 380 -420 300 -420 {lab=VDD}
+N 380 -230 380 -180 {lab=VSS}
+N 620 -230 620 -180 {lab=VSS}
+N 380 -260 300 -260 {lab=VSS}
+N 300 -260 300 -180 {lab=VSS}
+N 620 -260 700 -260 {lab=VSS}
+N 700 -260 700 -180 {lab=VSS}
+N 300 -180 380 -180 {lab=VSS}
+N 380 -180 620 -180 {lab=VSS}
+N 620 -180 700 -180 {lab=VSS}
+N 700 -180 740 -180 {lab=VSS}
+N 140 -320 140 -140 {lab=BODY}
+N 860 -320 860 -140 {lab=BODY}
+N -20 -140 140 -140 {lab=BODY}
+N 140 -140 860 -140 {lab=BODY}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 1 {name=MPL
 L="tcleval($::size(pu_l))"
 W="tcleval($::size(pu_w))"
 nf=1
@@ -25,11 +64,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -350 0 1 {name=l1 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 380 -380 0 0 {name=l2 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 420 -410 0 1 {name=l3 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 420 -380 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -230 0 0 {name=MNL
+C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 1 {name=MNL
 L="tcleval($::size(pd_l))"
 W="tcleval($::size(pd_w))"
 nf=1
@@ -43,11 +78,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -260 0 1 {name=l5 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 380 -230 0 0 {name=l6 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 420 -200 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -230 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -380 0 1 {name=MPR
+C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=MPR
 L="tcleval($::size(pu_l))"
 W="tcleval($::size(pu_w))"
 nf=1
@@ -61,11 +92,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 680 -350 0 0 {name=l9 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 720 -380 0 1 {name=l10 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 680 -410 0 0 {name=l11 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 680 -380 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -230 0 1 {name=MNR
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=MNR
 L="tcleval($::size(pd_l))"
 W="tcleval($::size(pd_w))"
 nf=1
@@ -79,11 +106,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 680 -260 0 0 {name=l13 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 720 -230 0 1 {name=l14 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 680 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 -230 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MAL
+C {sky130_fd_pr/nfet_01v8.sym} 140 -340 3 1 {name=MAL
 L="tcleval($::size(ax_l))"
 W="tcleval($::size(ax_w))"
 nf=1
@@ -97,11 +120,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -330 0 1 {name=l17 sig_type=std_logic lab=BL}
-C {lab_pin.sym} 180 -300 0 0 {name=l18 sig_type=std_logic lab=WL}
-C {lab_pin.sym} 220 -270 0 1 {name=l19 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 220 -300 0 1 {name=l20 sig_type=std_logic lab=BODY}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 1 {name=MAR
+C {sky130_fd_pr/nfet_01v8.sym} 860 -340 1 0 {name=MAR
 L="tcleval($::size(ax_l))"
 W="tcleval($::size(ax_w))"
 nf=1
@@ -115,7 +134,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 -330 0 0 {name=l21 sig_type=std_logic lab=BLB}
-C {lab_pin.sym} 920 -300 0 1 {name=l22 sig_type=std_logic lab=WL}
-C {lab_pin.sym} 880 -270 0 0 {name=l23 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 880 -300 0 0 {name=l24 sig_type=std_logic lab=BODY}
+C {iopin.sym} 40 -620 0 1 {name=p1 lab=BL}
+C {iopin.sym} 960 -620 0 0 {name=p2 lab=BLB}
+C {iopin.sym} -20 -580 0 1 {name=p3 lab=WL}
+C {iopin.sym} -20 -140 0 1 {name=p4 lab=BODY}
+C {iopin.sym} 740 -500 0 0 {name=p5 lab=VDDC}
+C {iopin.sym} 740 -420 0 0 {name=p6 lab=VDD}
+C {iopin.sym} 740 -180 0 0 {name=p7 lab=VSS}
+C {lab_pin.sym} 170 -320 0 1 {name=l1 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 830 -320 0 0 {name=l2 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 300 -420 0 0 {name=l3 sig_type=std_logic lab=VDD}

@@ -4,11 +4,35 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 -500 0 0 {name=p1 lab=WA}
-C {iopin.sym} 40 -470 0 0 {name=p2 lab=VDDC}
-C {iopin.sym} 40 -440 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 40 -410 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MHDR
+N 320 -430 320 -470 {lab=VDD}
+N 540 -430 540 -470 {lab=VDD}
+N 320 -400 440 -400 {lab=VDD}
+N 440 -400 440 -470 {lab=VDD}
+N 540 -400 660 -400 {lab=VDD}
+N 660 -400 660 -470 {lab=VDD}
+N 320 -470 440 -470 {lab=VDD}
+N 440 -470 540 -470 {lab=VDD}
+N 540 -470 660 -470 {lab=VDD}
+N 660 -470 700 -470 {lab=VDD}
+N 320 -370 320 -340 {lab=VDDC}
+N 540 -370 540 -340 {lab=VDDC}
+N 320 -290 320 -340 {lab=VDDC}
+N 500 -400 470 -400 {lab=VDDC}
+N 470 -400 470 -340 {lab=VDDC}
+N 320 -340 470 -340 {lab=VDDC}
+N 470 -340 540 -340 {lab=VDDC}
+N 540 -340 700 -340 {lab=VDDC}
+N 280 -400 240 -400 {lab=WA}
+N 240 -400 240 -330 {lab=WA}
+N 240 -330 240 -260 {lab=WA}
+N 240 -260 280 -260 {lab=WA}
+N 160 -330 240 -330 {lab=WA}
+N 320 -230 320 -180 {lab=VSS}
+N 320 -260 440 -260 {lab=VSS}
+N 440 -260 440 -180 {lab=VSS}
+N 320 -180 440 -180 {lab=VSS}
+N 440 -180 700 -180 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MHDR
 L="tcleval($::size(wa_hdr_l))"
 W="tcleval($::size(wa_hdr_w))"
 nf=1
@@ -22,11 +46,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -270 0 1 {name=l1 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 280 -300 0 0 {name=l2 sig_type=std_logic lab=WA}
-C {lab_pin.sym} 320 -330 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MCLAMP
+C {sky130_fd_pr/pfet_01v8.sym} 520 -400 0 0 {name=MCLAMP
 L="tcleval($::size(wa_clamp_l))"
 W="tcleval($::size(wa_clamp_w))"
 nf=1
@@ -40,11 +60,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -270 0 1 {name=l5 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 480 -300 0 0 {name=l6 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 520 -330 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MPULL
+C {sky130_fd_pr/nfet_01v8.sym} 300 -260 0 0 {name=MPULL
 L="tcleval($::size(wa_pull_l))"
 W="tcleval($::size(wa_pull_w))"
 nf=1
@@ -58,7 +74,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -180 0 1 {name=l9 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 380 -150 0 0 {name=l10 sig_type=std_logic lab=WA}
-C {lab_pin.sym} 420 -120 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -150 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {iopin.sym} 160 -330 0 1 {name=p1 lab=WA}
+C {iopin.sym} 700 -340 0 0 {name=p2 lab=VDDC}
+C {iopin.sym} 700 -470 0 0 {name=p3 lab=VDD}
+C {iopin.sym} 700 -180 0 0 {name=p4 lab=VSS}

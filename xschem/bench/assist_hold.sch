@@ -4,52 +4,37 @@ K {}
 V {}
 S {}
 E {}
-T {hold SNM of cell 00 while row 1 of its column is written: WL0 and BODY0 at ground, WA0 asserted} -560 -340 0 0 0.4 0.4 {}
-T {VDDC0 comes from the write assist, and is then held at that level while one node is forced} -560 -300 0 0 0.3 0.3 {}
+T {hold SNM of cell 00 while row 1 of its column is written: WL0 and BODY0 at ground, WA0 asserted} -560 -380 0 0 0.4 0.4 {}
+T {VDDC0 comes from the write assist, and is then held at that level while one node is forced} -560 -340 0 0 0.3 0.3 {}
+N -460 -200 -460 -230 {lab=vdd}
+N -360 -140 -100 -140 {lab=bl}
+N -260 -100 -100 -100 {lab=blb}
+N -100 -60 -140 -60 {lab=0}
+N -100 -20 -140 -20 {lab=0}
+N -140 -60 -140 -20 {lab=0}
+N -100 20 -120 20 {lab=0}
+N -100 100 -120 100 {lab=0}
+N -220 140 -100 140 {lab=body}
+N 100 -100 120 -100 {lab=0}
+N 100 140 140 140 {lab=0}
+N 100 -60 200 -60 {lab=vddc0}
+N 200 -120 200 -160 {lab=assist}
+N 200 -160 300 -160 {lab=assist}
+N 100 20 240 20 {lab=q}
+N 100 60 320 60 {lab=qb}
+N 240 -40 320 -40 {lab=sweep}
+N 320 -40 400 -40 {lab=sweep}
+N 320 0 320 -40 {lab=sweep}
 C {bitcell_tile.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -100 -140 0 0 {name=l1 sig_type=std_logic lab=bl}
-C {lab_pin.sym} -100 -100 0 0 {name=l2 sig_type=std_logic lab=blb}
-C {lab_pin.sym} -100 -60 0 0 {name=l3 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 -20 0 0 {name=l4 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 20 0 0 {name=l5 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 60 0 0 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100 100 0 0 {name=l7 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 140 0 0 {name=l8 sig_type=std_logic lab=body}
-C {lab_pin.sym} 100 -140 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -100 0 1 {name=l10 sig_type=std_logic lab=0}
-C {lab_pin.sym} 100 -60 0 1 {name=l11 sig_type=std_logic lab=vddc0}
-C {lab_pin.sym} 100 -20 0 1 {name=l12 sig_type=std_logic lab=vddc1}
-C {lab_pin.sym} 100 20 0 1 {name=l13 sig_type=std_logic lab=q}
-C {lab_pin.sym} 100 60 0 1 {name=l14 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 100 100 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 140 0 1 {name=l16 sig_type=std_logic lab=0}
-C {vsource.sym} -500 -100 0 0 {name=Vdd value=\{vdd\}}
-C {lab_pin.sym} -500 -130 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -500 -70 0 0 {name=l18 sig_type=std_logic lab=0}
-C {vsource.sym} -400 -100 0 0 {name=Vbody value=\{vbb\}}
-C {lab_pin.sym} -400 -130 0 0 {name=l19 sig_type=std_logic lab=body}
-C {lab_pin.sym} -400 -70 0 0 {name=l20 sig_type=std_logic lab=0}
-C {vsource.sym} -300 -100 0 0 {name=Vbl value=\{vdd\}}
-C {lab_pin.sym} -300 -130 0 0 {name=l21 sig_type=std_logic lab=bl}
-C {lab_pin.sym} -300 -70 0 0 {name=l22 sig_type=std_logic lab=0}
-C {vsource.sym} -200 -100 0 0 {name=Vblb value=0}
-C {lab_pin.sym} -200 -130 0 0 {name=l23 sig_type=std_logic lab=blb}
-C {lab_pin.sym} -200 -70 0 0 {name=l24 sig_type=std_logic lab=0}
-C {vsource.sym} -500 150 0 0 {name=Vsweep value=0}
-C {lab_pin.sym} -500 120 0 0 {name=l25 sig_type=std_logic lab=sweep}
-C {lab_pin.sym} -500 180 0 0 {name=l26 sig_type=std_logic lab=0}
-C {vsource.sym} -400 150 0 0 {name=Vassist value=0}
-C {lab_pin.sym} -400 120 0 0 {name=l27 sig_type=std_logic lab=assist}
-C {lab_pin.sym} -400 180 0 0 {name=l28 sig_type=std_logic lab=0}
-C {res.sym} 300 -200 0 0 {name=Rq value=1e12 format="@name @pinlist @value"}
-C {lab_pin.sym} 300 -230 0 0 {name=l29 sig_type=std_logic lab=sweep}
-C {lab_pin.sym} 300 -170 0 0 {name=l30 sig_type=std_logic lab=q}
-C {res.sym} 400 -200 0 0 {name=Rqb value=1e12 format="@name @pinlist @value"}
-C {lab_pin.sym} 400 -230 0 0 {name=l31 sig_type=std_logic lab=sweep}
-C {lab_pin.sym} 400 -170 0 0 {name=l32 sig_type=std_logic lab=qb}
-C {res.sym} 500 -200 0 0 {name=Rvddc value=1e12 format="@name @pinlist @value"}
-C {lab_pin.sym} 500 -230 0 0 {name=l33 sig_type=std_logic lab=assist}
-C {lab_pin.sym} 500 -170 0 0 {name=l34 sig_type=std_logic lab=vddc0}
+C {vsource.sym} -460 -170 0 0 {name=Vdd value=\{vdd\}}
+C {vsource.sym} -220 170 0 0 {name=Vbody value=\{vbb\}}
+C {vsource.sym} -360 -110 0 0 {name=Vbl value=\{vdd\}}
+C {vsource.sym} -260 -70 0 0 {name=Vblb value=0}
+C {vsource.sym} 400 -10 0 0 {name=Vsweep value=0}
+C {vsource.sym} 300 -130 0 0 {name=Vassist value=0}
+C {res.sym} 240 -10 0 0 {name=Rq value=1e12 format="@name @pinlist @value"}
+C {res.sym} 320 30 0 0 {name=Rqb value=1e12 format="@name @pinlist @value"}
+C {res.sym} 200 -90 0 0 {name=Rvddc value=1e12 format="@name @pinlist @value"}
 C {code_shown.sym} -560 260 0 0 {name=sizes only_toplevel=true
 value="tcleval(* body bias from the sizing table
 .param vbb=$::size(vbb)
@@ -117,3 +102,27 @@ dc vsweep 0 $&supply 5m
 wrdata assist_hold.dat \{$bl_q\}.v(qb) \{$bl_qb\}.v(q) \{$blb_q\}.v(qb) v(q)
 .endc
 "}
+C {lab_pin.sym} -460 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {gnd.sym} -460 -140 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -100 -140 0 0 {name=l3 sig_type=std_logic lab=bl}
+C {gnd.sym} -360 -80 0 0 {name=l4 lab=0}
+C {lab_pin.sym} -100 -100 0 0 {name=l5 sig_type=std_logic lab=blb}
+C {gnd.sym} -260 -40 0 0 {name=l6 lab=0}
+C {gnd.sym} -140 -20 0 0 {name=l7 lab=0}
+C {gnd.sym} -120 20 0 0 {name=l8 lab=0}
+C {lab_pin.sym} -100 60 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {gnd.sym} -120 100 0 0 {name=l10 lab=0}
+C {lab_pin.sym} -100 140 0 0 {name=l11 sig_type=std_logic lab=body}
+C {gnd.sym} -220 200 0 0 {name=l12 lab=0}
+C {lab_pin.sym} 100 -140 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {gnd.sym} 120 -100 0 0 {name=l14 lab=0}
+C {lab_pin.sym} 100 -20 0 1 {name=l15 sig_type=std_logic lab=vddc1}
+C {lab_pin.sym} 100 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {gnd.sym} 140 140 0 0 {name=l17 lab=0}
+C {lab_pin.sym} 100 -60 0 1 {name=l18 sig_type=std_logic lab=vddc0}
+C {lab_pin.sym} 200 -160 0 0 {name=l19 sig_type=std_logic lab=assist}
+C {gnd.sym} 300 -100 0 0 {name=l20 lab=0}
+C {lab_pin.sym} 100 20 0 1 {name=l21 sig_type=std_logic lab=q}
+C {lab_pin.sym} 100 60 0 1 {name=l22 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 320 -40 0 0 {name=l23 sig_type=std_logic lab=sweep}
+C {gnd.sym} 400 20 0 0 {name=l24 lab=0}

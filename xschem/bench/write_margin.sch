@@ -7,68 +7,58 @@ E {}
 T {write margin of cell 00: VDD minus the lowest wordline that flips it, body at VBB, WA0 asserted} -560 -340 0 0 0.4 0.4 {}
 T {a transient raises the body to VBB and asserts WA0, then a DC sweep raises the wordline of each tile in turn with VDDC0 held at the level of the assist} -560 -260 0 0 0.3 0.3 {}
 T {xone writes a one into Q from Q at 0, xzero a zero from Q at VDD} -560 -300 0 0 0.3 0.3 {}
+N -540 -100 -540 -130 {lab=vdd}
+N -720 380 -440 380 {lab=body}
+N -440 100 -440 380 {lab=body}
+N -440 380 -440 660 {lab=body}
+N -440 100 -100 100 {lab=body}
+N -440 660 -100 660 {lab=body}
+N -540 20 -100 20 {lab=wl_one}
+N -300 490 -220 490 {lab=wl_zero}
+N -220 490 -220 580 {lab=wl_zero}
+N -220 580 -100 580 {lab=wl_zero}
+N -100 -100 -140 -100 {lab=0}
+N -100 -60 -140 -60 {lab=0}
+N -100 -20 -140 -20 {lab=0}
+N -140 -100 -140 -60 {lab=0}
+N -140 -60 -140 -20 {lab=0}
+N -100 60 -120 60 {lab=0}
+N -100 140 -120 140 {lab=0}
+N -100 420 -120 420 {lab=0}
+N -100 500 -140 500 {lab=0}
+N -100 540 -140 540 {lab=0}
+N -140 500 -140 540 {lab=0}
+N -100 620 -120 620 {lab=0}
+N -100 700 -120 700 {lab=0}
+N 100 -140 160 -140 {lab=wa}
+N 160 -140 160 -200 {lab=wa}
+N 160 -200 520 -200 {lab=wa}
+N 520 -200 520 80 {lab=wa}
+N 520 80 520 360 {lab=wa}
+N 520 360 160 360 {lab=wa}
+N 160 360 160 420 {lab=wa}
+N 160 420 100 420 {lab=wa}
+N 620 80 520 80 {lab=wa}
+N 100 -100 120 -100 {lab=0}
+N 100 -60 240 -60 {lab=vddc_one}
+N 240 -120 400 -120 {lab=hold_one}
+N 100 140 140 140 {lab=0}
+N 100 460 120 460 {lab=0}
+N 100 500 240 500 {lab=vddc_zero}
+N 240 440 400 440 {lab=hold_zero}
+N 100 700 140 700 {lab=0}
 C {bitcell_tile.sym} 0 0 0 0 {name=xone}
-C {lab_pin.sym} -100 -140 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100 -100 0 0 {name=l2 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 -60 0 0 {name=l3 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 -20 0 0 {name=l4 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 20 0 0 {name=l5 sig_type=std_logic lab=wl_one}
-C {lab_pin.sym} -100 60 0 0 {name=l6 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 100 0 0 {name=l7 sig_type=std_logic lab=body}
-C {lab_pin.sym} -100 140 0 0 {name=l8 sig_type=std_logic lab=0}
-C {lab_pin.sym} 100 -140 0 1 {name=l9 sig_type=std_logic lab=wa}
-C {lab_pin.sym} 100 -100 0 1 {name=l10 sig_type=std_logic lab=0}
-C {lab_pin.sym} 100 -60 0 1 {name=l11 sig_type=std_logic lab=vddc_one}
-C {lab_pin.sym} 100 -20 0 1 {name=l12 sig_type=std_logic lab=vddc1_one}
-C {lab_pin.sym} 100 20 0 1 {name=l13 sig_type=std_logic lab=q_one}
-C {lab_pin.sym} 100 60 0 1 {name=l14 sig_type=std_logic lab=qb_one}
-C {lab_pin.sym} 100 100 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 140 0 1 {name=l16 sig_type=std_logic lab=0}
-C {bitcell_tile.sym} 500 0 0 0 {name=xzero}
-C {lab_pin.sym} 400 -140 0 0 {name=l31 sig_type=std_logic lab=0}
-C {lab_pin.sym} 400 -100 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 -60 0 0 {name=l33 sig_type=std_logic lab=0}
-C {lab_pin.sym} 400 -20 0 0 {name=l34 sig_type=std_logic lab=0}
-C {lab_pin.sym} 400 20 0 0 {name=l35 sig_type=std_logic lab=wl_zero}
-C {lab_pin.sym} 400 60 0 0 {name=l36 sig_type=std_logic lab=0}
-C {lab_pin.sym} 400 100 0 0 {name=l37 sig_type=std_logic lab=body}
-C {lab_pin.sym} 400 140 0 0 {name=l38 sig_type=std_logic lab=0}
-C {lab_pin.sym} 600 -140 0 1 {name=l39 sig_type=std_logic lab=wa}
-C {lab_pin.sym} 600 -100 0 1 {name=l40 sig_type=std_logic lab=0}
-C {lab_pin.sym} 600 -60 0 1 {name=l41 sig_type=std_logic lab=vddc_zero}
-C {lab_pin.sym} 600 -20 0 1 {name=l42 sig_type=std_logic lab=vddc1_zero}
-C {lab_pin.sym} 600 20 0 1 {name=l43 sig_type=std_logic lab=q_zero}
-C {lab_pin.sym} 600 60 0 1 {name=l44 sig_type=std_logic lab=qb_zero}
-C {lab_pin.sym} 600 100 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 140 0 1 {name=l46 sig_type=std_logic lab=0}
-C {vsource.sym} -500 -100 0 0 {name=Vdd value=\{vdd\}}
-C {lab_pin.sym} -500 -130 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -500 -70 0 0 {name=l18 sig_type=std_logic lab=0}
-C {vsource.sym} -400 -100 0 0 {name=Vbody value="DC \{vbb\} PWL(0 0 1u 0 2u \{vbb\})"}
-C {lab_pin.sym} -400 -130 0 0 {name=l19 sig_type=std_logic lab=body}
-C {lab_pin.sym} -400 -70 0 0 {name=l20 sig_type=std_logic lab=0}
-C {vsource.sym} -300 -100 0 0 {name=Vwa value="DC \{vdd\} PWL(0 0 3u 0 4u \{vdd\})"}
-C {lab_pin.sym} -300 -130 0 0 {name=l21 sig_type=std_logic lab=wa}
-C {lab_pin.sym} -300 -70 0 0 {name=l22 sig_type=std_logic lab=0}
-C {vsource.sym} -200 -100 0 0 {name=Vwl_one value=0}
-C {lab_pin.sym} -200 -130 0 0 {name=l23 sig_type=std_logic lab=wl_one}
-C {lab_pin.sym} -200 -70 0 0 {name=l24 sig_type=std_logic lab=0}
-C {vsource.sym} -100 -100 0 0 {name=Vwl_zero value=0}
-C {lab_pin.sym} -100 -130 0 0 {name=l47 sig_type=std_logic lab=wl_zero}
-C {lab_pin.sym} -100 -70 0 0 {name=l48 sig_type=std_logic lab=0}
-C {vsource.sym} -500 150 0 0 {name=Vhold_one value=0}
-C {lab_pin.sym} -500 120 0 0 {name=l25 sig_type=std_logic lab=hold_one}
-C {lab_pin.sym} -500 180 0 0 {name=l26 sig_type=std_logic lab=0}
-C {vsource.sym} -400 150 0 0 {name=Vhold_zero value=0}
-C {lab_pin.sym} -400 120 0 0 {name=l27 sig_type=std_logic lab=hold_zero}
-C {lab_pin.sym} -400 180 0 0 {name=l28 sig_type=std_logic lab=0}
-C {res.sym} 300 -300 0 0 {name=Rvddc_one value=1e12 format="@name @pinlist @value"}
-C {lab_pin.sym} 300 -330 0 0 {name=l29 sig_type=std_logic lab=hold_one}
-C {lab_pin.sym} 300 -270 0 0 {name=l30 sig_type=std_logic lab=vddc_one}
-C {res.sym} 400 -300 0 0 {name=Rvddc_zero value=1e12 format="@name @pinlist @value"}
-C {lab_pin.sym} 400 -330 0 0 {name=l31 sig_type=std_logic lab=hold_zero}
-C {lab_pin.sym} 400 -270 0 0 {name=l32 sig_type=std_logic lab=vddc_zero}
-C {code_shown.sym} -560 260 0 0 {name=sizes only_toplevel=true
+C {bitcell_tile.sym} 0 560 0 0 {name=xzero}
+C {vsource.sym} -540 -70 0 0 {name=Vdd value=\{vdd\}}
+C {vsource.sym} -720 410 0 0 {name=Vbody value="DC \{vbb\} PWL(0 0 1u 0 2u \{vbb\})"}
+C {vsource.sym} 620 110 0 0 {name=Vwa value="DC \{vdd\} PWL(0 0 3u 0 4u \{vdd\})"}
+C {vsource.sym} -540 50 0 0 {name=Vwl_one value=0}
+C {vsource.sym} -300 520 0 0 {name=Vwl_zero value=0}
+C {vsource.sym} 400 -90 0 0 {name=Vhold_one value=0}
+C {vsource.sym} 400 470 0 0 {name=Vhold_zero value=0}
+C {res.sym} 240 -90 0 0 {name=Rvddc_one value=1e12 format="@name @pinlist @value"}
+C {res.sym} 240 470 0 0 {name=Rvddc_zero value=1e12 format="@name @pinlist @value"}
+C {code_shown.sym} -560 820 0 0 {name=sizes only_toplevel=true
 value="tcleval(* body bias from the sizing table
 .param vbb=$::size(vbb)
 .csparam supply=\{vdd\}
@@ -81,7 +71,7 @@ value="tcleval(* body bias from the sizing table
 .nodeset v(xone.xcell01.q)=0 v(xone.xcell01.qb)=\{vdd\} v(xzero.xcell01.q)=0 v(xzero.xcell01.qb)=\{vdd\}
 .nodeset v(xone.xcell11.q)=0 v(xone.xcell11.qb)=\{vdd\} v(xzero.xcell11.q)=0 v(xzero.xcell11.qb)=\{vdd\}
 )"}
-C {code_shown.sym} 0 260 0 0 {name=sweep only_toplevel=true
+C {code_shown.sym} -560 1080 0 0 {name=sweep only_toplevel=true
 value="* body bias and write assist with the wordline at ground
 * A transient raises the body to VBB and asserts WA0. write_margin_prep.dat
 * shows whether any cell flips before the wordline rises, and the level of
@@ -136,3 +126,40 @@ wrdata write_margin_zero_fine.dat v(q_zero) v(qb_zero)
 meas dc trip_zero_v find v(wl_zero) when v(q_zero)=v(qb_zero) cross=last
 .endc
 "}
+C {lab_pin.sym} -540 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {gnd.sym} -540 -40 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -100 100 0 0 {name=l3 sig_type=std_logic lab=body}
+C {gnd.sym} -720 440 0 0 {name=l4 lab=0}
+C {lab_pin.sym} -100 20 0 0 {name=l5 sig_type=std_logic lab=wl_one}
+C {gnd.sym} -540 80 0 0 {name=l6 lab=0}
+C {lab_pin.sym} -100 580 0 0 {name=l7 sig_type=std_logic lab=wl_zero}
+C {gnd.sym} -300 550 0 0 {name=l8 lab=0}
+C {lab_pin.sym} -100 -140 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {gnd.sym} -140 -20 0 0 {name=l10 lab=0}
+C {gnd.sym} -120 60 0 0 {name=l11 lab=0}
+C {gnd.sym} -120 140 0 0 {name=l12 lab=0}
+C {gnd.sym} -120 420 0 0 {name=l13 lab=0}
+C {lab_pin.sym} -100 460 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {gnd.sym} -140 540 0 0 {name=l15 lab=0}
+C {gnd.sym} -120 620 0 0 {name=l16 lab=0}
+C {gnd.sym} -120 700 0 0 {name=l17 lab=0}
+C {lab_pin.sym} 100 -140 0 1 {name=l18 sig_type=std_logic lab=wa}
+C {gnd.sym} 620 140 0 0 {name=l19 lab=0}
+C {gnd.sym} 120 -100 0 0 {name=l20 lab=0}
+C {lab_pin.sym} 100 -60 0 1 {name=l21 sig_type=std_logic lab=vddc_one}
+C {lab_pin.sym} 240 -120 0 0 {name=l22 sig_type=std_logic lab=hold_one}
+C {gnd.sym} 400 -60 0 0 {name=l23 lab=0}
+C {lab_pin.sym} 100 -20 0 1 {name=l24 sig_type=std_logic lab=vddc1_one}
+C {lab_pin.sym} 100 20 0 1 {name=l25 sig_type=std_logic lab=q_one}
+C {lab_pin.sym} 100 60 0 1 {name=l26 sig_type=std_logic lab=qb_one}
+C {lab_pin.sym} 100 100 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {gnd.sym} 140 140 0 0 {name=l28 lab=0}
+C {gnd.sym} 120 460 0 0 {name=l29 lab=0}
+C {lab_pin.sym} 100 500 0 1 {name=l30 sig_type=std_logic lab=vddc_zero}
+C {lab_pin.sym} 240 440 0 0 {name=l31 sig_type=std_logic lab=hold_zero}
+C {gnd.sym} 400 500 0 0 {name=l32 lab=0}
+C {lab_pin.sym} 100 540 0 1 {name=l33 sig_type=std_logic lab=vddc1_zero}
+C {lab_pin.sym} 100 580 0 1 {name=l34 sig_type=std_logic lab=q_zero}
+C {lab_pin.sym} 100 620 0 1 {name=l35 sig_type=std_logic lab=qb_zero}
+C {lab_pin.sym} 100 660 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {gnd.sym} 140 700 0 0 {name=l37 lab=0}

@@ -4,6 +4,53 @@ K {}
 V {}
 S {}
 E {}
+T {cell at row 0, column 0, drawn out so that its storage nodes are the ports Q and QB} 380 -700 0 0 0.3 0.3 {}
+N 780 -390 780 -320 {lab=Q}
+N 780 -320 780 -300 {lab=Q}
+N 780 -300 780 -290 {lab=Q}
+N 570 -320 780 -320 {lab=Q}
+N 780 -300 960 -300 {lab=Q}
+N 980 -420 960 -420 {lab=Q}
+N 960 -420 960 -300 {lab=Q}
+N 960 -300 960 -260 {lab=Q}
+N 960 -260 980 -260 {lab=Q}
+N 1020 -390 1020 -340 {lab=QB}
+N 1020 -340 1020 -320 {lab=QB}
+N 1020 -320 1020 -290 {lab=QB}
+N 1230 -320 1020 -320 {lab=QB}
+N 1020 -340 840 -340 {lab=QB}
+N 820 -420 840 -420 {lab=QB}
+N 840 -420 840 -340 {lab=QB}
+N 840 -340 840 -260 {lab=QB}
+N 840 -260 820 -260 {lab=QB}
+N 510 -320 440 -320 {lab=BL0}
+N 440 -320 440 -620 {lab=BL0}
+N 1290 -320 1360 -320 {lab=BLB0}
+N 1360 -320 1360 -620 {lab=BLB0}
+N 540 -360 540 -580 {lab=WL0}
+N 1260 -360 1260 -580 {lab=WL0}
+N 380 -580 540 -580 {lab=WL0}
+N 540 -580 1260 -580 {lab=WL0}
+N 780 -450 780 -500 {lab=VDDC0}
+N 1020 -450 1020 -500 {lab=VDDC0}
+N 780 -500 1020 -500 {lab=VDDC0}
+N 1020 -500 1140 -500 {lab=VDDC0}
+N 1020 -420 1140 -420 {lab=VDD}
+N 780 -420 700 -420 {lab=VDD}
+N 780 -230 780 -180 {lab=VSS}
+N 1020 -230 1020 -180 {lab=VSS}
+N 780 -260 700 -260 {lab=VSS}
+N 700 -260 700 -180 {lab=VSS}
+N 1020 -260 1100 -260 {lab=VSS}
+N 1100 -260 1100 -180 {lab=VSS}
+N 700 -180 780 -180 {lab=VSS}
+N 780 -180 1020 -180 {lab=VSS}
+N 1020 -180 1100 -180 {lab=VSS}
+N 1100 -180 1140 -180 {lab=VSS}
+N 540 -320 540 -140 {lab=BODY0}
+N 1260 -320 1260 -140 {lab=BODY0}
+N 380 -140 540 -140 {lab=BODY0}
+N 540 -140 1260 -140 {lab=BODY0}
 C {iopin.sym} 40 -900 0 0 {name=p1 lab=BL0}
 C {iopin.sym} 40 -870 0 0 {name=p2 lab=BLB0}
 C {iopin.sym} 40 -840 0 0 {name=p3 lab=BL1}
@@ -20,8 +67,7 @@ C {iopin.sym} 40 -540 0 0 {name=p13 lab=Q}
 C {iopin.sym} 40 -510 0 0 {name=p14 lab=QB}
 C {iopin.sym} 40 -480 0 0 {name=p15 lab=VDD}
 C {iopin.sym} 40 -450 0 0 {name=p16 lab=VSS}
-T {cell at row 0, column 0, drawn out so that its storage nodes are the ports Q and QB} 400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -380 0 0 {name=MPL
+C {sky130_fd_pr/pfet_01v8.sym} 800 -420 0 1 {name=MPL
 L="tcleval($::size(pu_l))"
 W="tcleval($::size(pu_w))"
 nf=1
@@ -35,11 +81,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -350 0 1 {name=l1 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 580 -380 0 0 {name=l2 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 620 -410 0 1 {name=l3 sig_type=std_logic lab=VDDC0}
-C {lab_pin.sym} 620 -380 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -230 0 0 {name=MNL
+C {sky130_fd_pr/nfet_01v8.sym} 800 -260 0 1 {name=MNL
 L="tcleval($::size(pd_l))"
 W="tcleval($::size(pd_w))"
 nf=1
@@ -53,11 +95,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -260 0 1 {name=l5 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 580 -230 0 0 {name=l6 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 620 -200 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 -230 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -380 0 1 {name=MPR
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -420 0 0 {name=MPR
 L="tcleval($::size(pu_l))"
 W="tcleval($::size(pu_w))"
 nf=1
@@ -71,11 +109,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 -350 0 0 {name=l9 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 920 -380 0 1 {name=l10 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 880 -410 0 0 {name=l11 sig_type=std_logic lab=VDDC0}
-C {lab_pin.sym} 880 -380 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -230 0 1 {name=MNR
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=MNR
 L="tcleval($::size(pd_l))"
 W="tcleval($::size(pd_w))"
 nf=1
@@ -89,11 +123,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 -260 0 0 {name=l13 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 920 -230 0 1 {name=l14 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 880 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 -230 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MAL
+C {sky130_fd_pr/nfet_01v8.sym} 540 -340 3 1 {name=MAL
 L="tcleval($::size(ax_l))"
 W="tcleval($::size(ax_w))"
 nf=1
@@ -107,11 +137,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -330 0 1 {name=l17 sig_type=std_logic lab=BL0}
-C {lab_pin.sym} 380 -300 0 0 {name=l18 sig_type=std_logic lab=WL0}
-C {lab_pin.sym} 420 -270 0 1 {name=l19 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 420 -300 0 1 {name=l20 sig_type=std_logic lab=BODY0}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 1 {name=MAR
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -340 1 0 {name=MAR
 L="tcleval($::size(ax_l))"
 W="tcleval($::size(ax_w))"
 nf=1
@@ -125,10 +151,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1080 -330 0 0 {name=l21 sig_type=std_logic lab=BLB0}
-C {lab_pin.sym} 1120 -300 0 1 {name=l22 sig_type=std_logic lab=WL0}
-C {lab_pin.sym} 1080 -270 0 0 {name=l23 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1080 -300 0 0 {name=l24 sig_type=std_logic lab=BODY0}
 C {bitcell.sym} 1500 -300 0 0 {name=xcell01}
 C {lab_pin.sym} 1420 -360 0 0 {name=l25 sig_type=std_logic lab=BL1}
 C {lab_pin.sym} 1580 -360 0 1 {name=l26 sig_type=std_logic lab=BLB1}
@@ -171,3 +193,13 @@ C {lab_pin.sym} 1820 70 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {guard_ring.sym} 1900 200 0 0 {name=xring}
 C {lab_pin.sym} 1820 200 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 200 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -620 0 0 {name=l60 sig_type=std_logic lab=BL0}
+C {lab_pin.sym} 1360 -620 0 1 {name=l61 sig_type=std_logic lab=BLB0}
+C {lab_pin.sym} 380 -580 0 0 {name=l62 sig_type=std_logic lab=WL0}
+C {lab_pin.sym} 380 -140 0 0 {name=l63 sig_type=std_logic lab=BODY0}
+C {lab_pin.sym} 1140 -500 0 1 {name=l64 sig_type=std_logic lab=VDDC0}
+C {lab_pin.sym} 1140 -420 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 -180 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 -320 0 1 {name=l67 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1230 -320 0 0 {name=l68 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 700 -420 0 0 {name=l69 sig_type=std_logic lab=VDD}

@@ -10,7 +10,7 @@ SIZING_PATH = $(abspath $(SIZING))
 XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_type memory' \
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-# guard_ring.tcl is a proc library that bitcell_tile.tcl sizes to its core
+# core.tcl and guard_ring.tcl are proc libraries that bitcell_tile.tcl draws with
 LAYOUTS = bitcell strap write_assist bitcell_tile
 SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile
 CONFIG = signoff/sram16x16.toml
@@ -27,7 +27,7 @@ build/mag/%.mag: layout/%.tcl layout/common.tcl $(SIZING)
 	cd build/mag && SIZING_TABLE=$(SIZING_PATH) $(MAGIC) $(CURDIR)/layout/$*.tcl > $*.out 2>&1 || { tail -20 $*.out; exit 1; }
 	test -f $@
 
-build/mag/bitcell_tile.mag: layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
+build/mag/bitcell_tile.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
 
 # schematics
 # A second --tcl replaces the first, and the kit's xschemrc empties the library

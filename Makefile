@@ -10,9 +10,9 @@ SIZING_PATH = $(abspath $(SIZING))
 XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_type memory' \
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-# core.tcl and guard_ring.tcl are proc libraries that bitcell_tile.tcl draws with
-LAYOUTS = bitcell strap write_assist bitcell_tile
-SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile
+# core.tcl and guard_ring.tcl are proc libraries that bitcell_tile.tcl and column16.tcl draw with
+LAYOUTS = bitcell strap write_assist bitcell_tile column16
+SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile column16
 CONFIG = signoff/sram16x16.toml
 
 .PHONY: all layout netlists figures test unit signoff sizing clean
@@ -28,6 +28,7 @@ build/mag/%.mag: layout/%.tcl layout/common.tcl $(SIZING)
 	test -f $@
 
 build/mag/bitcell_tile.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
+build/mag/column16.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
 
 # schematics
 # A second --tcl replaces the first, and the kit's xschemrc empties the library
@@ -45,6 +46,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SIZING)
 	test -s $@
 
 build/xschem/bitcell_tile.spice: $(foreach cell,bitcell strap guard_ring write_assist,xschem/$(cell).sch xschem/$(cell).sym)
+build/xschem/column16.spice: $(foreach cell,bitcell strap guard_ring write_assist,xschem/$(cell).sch xschem/$(cell).sym)
 
 # testbenches, exported as the decks that signoff runs
 # The export stops at the end of the top level, because signoff supplies

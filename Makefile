@@ -138,16 +138,20 @@ mc500: layout netlists benches
 		$(MC500_ROWS) > $(MC500)/report.rst
 	mv $(MC500)/report.rst doc/mc500.rst
 
-# own layout checks of the built tile
+# own layout checks of the built tile and column16
 .PHONY: checks check_taps check_guard_ring
 
 checks: check_taps check_guard_ring
 
 check_taps: layout
 	$(PYTHON_EXE) checks/tap_distance.py build/mag/bitcell_tile.mag build/mag
+	$(PYTHON_EXE) checks/tap_distance.py build/mag/column16.mag build/mag
 
+# The periphery of column16 lies outside its ring, where the ring check would
+# refuse its devices, so the check reads the core cell inside column16.
 check_guard_ring: layout
 	$(PYTHON_EXE) checks/guard_ring.py build/mag/bitcell_tile.mag build/mag
+	$(PYTHON_EXE) checks/guard_ring.py build/mag/column16_core.mag build/mag
 
 test: unit checks signoff
 

@@ -35,10 +35,10 @@ proc core_pitches {rows columns} {
     set x $pitch(margin_side)
     for {set column 0} {$column < $columns} {incr column} {
         lappend place(column_x) $x
-        set x [expr {$x + $plan(width)}]
+        set x [to_grid [expr {$x + $plan(width)}]]
         if {($column + 1) % 4 == 0 || $column == $columns - 1} {
             lappend place(strap_x) $x
-            set x [expr {$x + $strap(width)}]
+            set x [to_grid [expr {$x + $strap(width)}]]
         }
     }
     set place(right) $x
@@ -46,10 +46,10 @@ proc core_pitches {rows columns} {
     set place(row_y) {}
     set place(row_flip) {}
     for {set row 0} {$row < $rows} {incr row} {
-        lappend place(row_y) [expr {$pitch(assist_height) + ($row + $row % 2) * $plan(height)}]
+        lappend place(row_y) [to_grid [expr {$pitch(assist_height) + ($row + $row % 2) * $plan(height)}]]
         lappend place(row_flip) [expr {$row % 2 ? "v" : ""}]
     }
-    set place(top) [expr {$pitch(assist_height) + $rows * $plan(height)}]
+    set place(top) [to_grid [expr {$pitch(assist_height) + $rows * $plan(height)}]]
 
     set pitch(core_width) [expr {$x + $pitch(margin_side)}]
     set pitch(core_height) [expr {$place(top) + $pitch(margin_top)}]

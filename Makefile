@@ -11,8 +11,8 @@ XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_typ
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 # guard_ring.tcl is a proc library that bitcell_tile.tcl sizes to its core
-LAYOUTS = bitcell strap write_assist bitcell_tile
-SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile
+LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver
+SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver
 CONFIG = signoff/sram16x16.toml
 
 .PHONY: all layout netlists figures test unit signoff sizing clean
@@ -28,6 +28,8 @@ build/mag/%.mag: layout/%.tcl layout/common.tcl $(SIZING)
 	test -f $@
 
 build/mag/bitcell_tile.mag: layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
+
+build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag: layout/periphery.tcl
 
 # schematics
 # A second --tcl replaces the first, and the kit's xschemrc empties the library

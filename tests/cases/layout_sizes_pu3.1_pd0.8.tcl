@@ -1,8 +1,15 @@
 # test case for the layout generators: size sweep point pu_w 3.1, pd_l 0.8
 set size(ax_l) 0.15
 set size(ax_w) 0.42
+set size(eq_l) 0.15
+set size(eq_w) 1.0
+set size(mux_l) 0.15
+set size(mux_n_w) 1.0
+set size(mux_p_w) 2.0
 set size(pd_l) 0.8
 set size(pd_w) 0.42
+set size(pre_l) 0.15
+set size(pre_w) 1.0
 set size(pu_l) 0.15
 set size(pu_w) 3.1
 set size(vbb) 0.45
@@ -13,3 +20,9 @@ set size(wa_hdr_l) 0.15
 set size(wa_hdr_w) 2.0
 set size(wa_pull_l) 0.5
 set size(wa_pull_w) 0.42
+set size(wd_inv_n_w) 0.5
+set size(wd_inv_p_w) 1.0
+set size(wd_l) 0.15
+set size(wd_n_w) 2.0
+set size(wd_p_w) 4.0
+set size(wd_rst_w) 1.0

@@ -10,9 +10,9 @@ SIZING_PATH = $(abspath $(SIZING))
 XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_type memory' \
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-# core.tcl and guard_ring.tcl are proc libraries that bitcell_tile.tcl and column16.tcl draw with
-LAYOUTS = bitcell strap write_assist bitcell_tile column16
-SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile column16
+# core.tcl, guard_ring.tcl and periphery.tcl are proc libraries of the generators
+LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver column16
+SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver column16
 CONFIG = signoff/sram16x16.toml
 
 .PHONY: all layout netlists figures test unit signoff sizing clean
@@ -29,6 +29,8 @@ build/mag/%.mag: layout/%.tcl layout/common.tcl $(SIZING)
 
 build/mag/bitcell_tile.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
 build/mag/column16.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
+
+build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag: layout/periphery.tcl
 
 # schematics
 # A second --tcl replaces the first, and the kit's xschemrc empties the library

@@ -10,7 +10,7 @@ SIZING_PATH = $(abspath $(SIZING))
 XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_type memory' \
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-# core.tcl, guard_ring.tcl and periphery.tcl are proc libraries of the generators
+# core.tcl, guard_ring.tcl, periphery.tcl and slice.tcl are proc libraries of the generators
 LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver column16
 SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver column16
 CONFIG = signoff/sram16x16.toml
@@ -28,7 +28,8 @@ build/mag/%.mag: layout/%.tcl layout/common.tcl $(SIZING)
 	test -f $@
 
 build/mag/bitcell_tile.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
-build/mag/column16.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
+build/mag/column16.mag: layout/slice.tcl layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag \
+	build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag
 
 build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag: layout/periphery.tcl
 
@@ -48,7 +49,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SIZING)
 	test -s $@
 
 build/xschem/bitcell_tile.spice: $(foreach cell,bitcell strap guard_ring write_assist,xschem/$(cell).sch xschem/$(cell).sym)
-build/xschem/column16.spice: $(foreach cell,bitcell strap guard_ring write_assist,xschem/$(cell).sch xschem/$(cell).sym)
+build/xschem/column16.spice: $(foreach cell,bitcell strap guard_ring write_assist predischarge column_mux write_driver,xschem/$(cell).sch xschem/$(cell).sym)
 
 # testbenches, exported as the decks that signoff runs
 # The export stops at the end of the top level, because signoff supplies

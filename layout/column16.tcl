@@ -1,23 +1,79 @@
-source [file join [file dirname [file normalize [info script]]] core.tcl]
+source [file join [file dirname [file normalize [info script]]] slice.tcl]
 
+# The core of 16 rows and 2 columns in its ring, with the bit-line periphery
+# of the slice above it: a predischarge cell on each column, the column mux
+# across both and the write driver on top.
 proc column16 {name} {
-    global plan rule pitch place ring_offset
+    global plan strap rule pitch place ring_offset
     set rows 16
     core ${name}_core $rows 2
+    foreach cell {predischarge column_mux write_driver} {
+        set height($cell) [read_cell_pins $cell]
+    }
     set via [expr {$rule(via1) / 2.0}]
+    set reach [expr {$via + $rule(via1_metal_end)}]
+    set width $plan(width)
     set side $pitch(margin_side)
     set foot $pitch(assist_height)
-    set periphery_y [expr {$pitch(core_height) + $ring_offset(keepout)}]
+    set core_height $pitch(core_height)
+
+    # periphery cells stack from the n-well keep-out of the core's deep n-well
+    set pre_y [expr {$core_height + $ring_offset(keepout)}]
+    set mux_y [expr {$pre_y + $height(predischarge)}]
+    set driver_y [expr {$mux_y + $height(column_mux)}]
+    set top_y [expr {$driver_y + $height(write_driver)}]
+
+    # bit lines and data lines of the cells on the column's tracks
+    foreach {cell net x} [list predischarge BL $plan(x2) predischarge BLB $plan(x6) \
+            column_mux BL0 $plan(x2) column_mux BLB0 $plan(x6) \
+            column_mux BL1 [expr {$width + $plan(x2)}] column_mux BLB1 [expr {$width + $plan(x6)}] \
+            write_driver DL [pin_centre column_mux DL x] write_driver DLB [pin_centre column_mux DLB x]] {
+        check_track $cell $net $x
+    }
 
     new_cell $name
     place_cell ${name}_core core 0 0
+    foreach x $place(column_x) column {0 1} {
+        place_cell predischarge pre_$column $x $pre_y
+    }
+    place_cell column_mux mux $side $mux_y
+    place_cell write_driver driver $side $driver_y
 
-    # bit lines from the top row across the ring to the periphery
+    # bit lines from the top row across the ring to the predischarge cells
     foreach x $place(column_x) {
         foreach x_cell [list $plan(x2) $plan(x6)] {
-            paint_rect metal2 [expr {$x + $x_cell - $via}] $place(top) [expr {$x + $x_cell + $via}] $periphery_y
+            paint_rect metal2 [expr {$x + $x_cell - $via}] $place(top) [expr {$x + $x_cell + $via}] $pre_y
         }
     }
+
+    # Periphery supplies from the strap's VDD and VSS lines, which go on up
+    # past their vias on the ring to a via on each rail.
+    set strap_x [lindex $place(strap_x) end]
+    set vdd_x [expr {$strap_x + $strap(vdd_x)}]
+    set vss_x [expr {$strap_x + $strap(vss_x)}]
+    set right [expr {$side + 2 * $width}]
+    set vdd_top 0
+    foreach {cell y_cell} [list column_mux $mux_y write_driver $driver_y] {
+        set vdd_top [rail_to_line $cell VDD $y_cell $right $vdd_x]
+    }
+    set vss_top 0
+    foreach {cell y_cell} [list predischarge $pre_y column_mux $mux_y write_driver $driver_y] {
+        set vss_top [rail_to_line $cell VSS $y_cell $right $vss_x]
+    }
+    set vdd_ring [expr {($ring_offset(vdd_inner) + $ring_offset(vdd_outer)) / 2.0}]
+    set vss_ring [expr {($ring_offset(vss_inner) + $ring_offset(vss_outer)) / 2.0}]
+    paint_rect metal2 [expr {$vdd_x - $via}] [expr {$core_height + $vdd_ring}] \
+        [expr {$vdd_x + $via}] [expr {$vdd_top + $reach}]
+    paint_rect metal2 [expr {$vss_x - $via}] [expr {$core_height + $vss_ring}] \
+        [expr {$vss_x + $via}] [expr {$vss_top + $reach}]
+
+    # RST of the predischarge cells and the write driver, joined on a metal2
+    # line left of the core box, clear of the cells' own tracks
+    set rst_x -0.4
+    set rst_bottom [rail_to_line predischarge RST $pre_y $side $rst_x]
+    set rst_top [rail_to_line write_driver RST $driver_y $side $rst_x]
+    paint_rect metal2 [expr {$rst_x - $via}] [expr {$rst_bottom - $reach}] \
+        [expr {$rst_x + $via}] [expr {$rst_top + $reach}]
 
     # ports, in the order of the schematic
     set top $place(top)
@@ -28,10 +84,13 @@ proc column16 {name} {
                 [expr {$x + $x_cell + $via}] $top
         }
     }
+    foreach net {DL DLB} {
+        label_cell_pin column_mux $net $side $mux_y
+    }
     foreach net {WL BODY} {
+        set key [string tolower $net]
         foreach y $place(row_y) row [indices $rows] {
             set sign [expr {$row % 2 ? -1 : 1}]
-            set key [string tolower $net]
             set a [expr {$y + $sign * $plan(${key}_bot)}]
             set b [expr {$y + $sign * $plan(${key}_top)}]
             pin_label $net$row metal1 0 [expr {min($a, $b)}] $side [expr {max($a, $b)}]
@@ -44,6 +103,13 @@ proc column16 {name} {
         set x [expr {$x + $plan(cx)}]
         pin_label VDDC$column metal2 [expr {$x - $via}] [expr {$top - $pin}] [expr {$x + $via}] $top
     }
+    label_cell_pin predischarge RST [lindex $place(column_x) 0] $pre_y
+    foreach net {A0 A0B} {
+        label_cell_pin column_mux $net $side $mux_y
+    }
+    foreach net {D WE} {
+        label_cell_pin write_driver $net $side $driver_y
+    }
     set half [expr {$rule(mcon) / 2.0 + $rule(m1_mcon)}]
     foreach {net x_cell} [list Q $plan(x2) QB $plan(x6)] {
         set x [expr {$side + $x_cell}]
@@ -55,6 +121,11 @@ proc column16 {name} {
     pin_label VSS metal1 $x [expr {-$ring_offset(vss_outer)}] [expr {$x + 0.5}] [expr {-$ring_offset(vss_inner)}]
 
     finish_cell $name
+
+    set pitch(predischarge_y) [format %.4f $pre_y]
+    set pitch(column_mux_y) [format %.4f $mux_y]
+    set pitch(write_driver_y) [format %.4f $driver_y]
+    set pitch(slice_height) [format %.4f [expr {$top_y + $ring_offset(extent)}]]
 }
 
 generate {

@@ -8,46 +8,53 @@ C {iopin.sym} 40 -1500 0 0 {name=p1 lab=BL0}
 C {iopin.sym} 40 -1470 0 0 {name=p2 lab=BLB0}
 C {iopin.sym} 40 -1440 0 0 {name=p3 lab=BL1}
 C {iopin.sym} 40 -1410 0 0 {name=p4 lab=BLB1}
-C {iopin.sym} 40 -1380 0 0 {name=p5 lab=WL0}
-C {iopin.sym} 40 -1350 0 0 {name=p6 lab=WL1}
-C {iopin.sym} 40 -1320 0 0 {name=p7 lab=WL2}
-C {iopin.sym} 40 -1290 0 0 {name=p8 lab=WL3}
-C {iopin.sym} 40 -1260 0 0 {name=p9 lab=WL4}
-C {iopin.sym} 40 -1230 0 0 {name=p10 lab=WL5}
-C {iopin.sym} 40 -1200 0 0 {name=p11 lab=WL6}
-C {iopin.sym} 40 -1170 0 0 {name=p12 lab=WL7}
-C {iopin.sym} 40 -1140 0 0 {name=p13 lab=WL8}
-C {iopin.sym} 40 -1110 0 0 {name=p14 lab=WL9}
-C {iopin.sym} 40 -1080 0 0 {name=p15 lab=WL10}
-C {iopin.sym} 40 -1050 0 0 {name=p16 lab=WL11}
-C {iopin.sym} 40 -1020 0 0 {name=p17 lab=WL12}
-C {iopin.sym} 40 -990 0 0 {name=p18 lab=WL13}
-C {iopin.sym} 40 -960 0 0 {name=p19 lab=WL14}
-C {iopin.sym} 40 -930 0 0 {name=p20 lab=WL15}
-C {iopin.sym} 40 -900 0 0 {name=p21 lab=BODY0}
-C {iopin.sym} 40 -870 0 0 {name=p22 lab=BODY1}
-C {iopin.sym} 40 -840 0 0 {name=p23 lab=BODY2}
-C {iopin.sym} 40 -810 0 0 {name=p24 lab=BODY3}
-C {iopin.sym} 40 -780 0 0 {name=p25 lab=BODY4}
-C {iopin.sym} 40 -750 0 0 {name=p26 lab=BODY5}
-C {iopin.sym} 40 -720 0 0 {name=p27 lab=BODY6}
-C {iopin.sym} 40 -690 0 0 {name=p28 lab=BODY7}
-C {iopin.sym} 40 -660 0 0 {name=p29 lab=BODY8}
-C {iopin.sym} 40 -630 0 0 {name=p30 lab=BODY9}
-C {iopin.sym} 40 -600 0 0 {name=p31 lab=BODY10}
-C {iopin.sym} 40 -570 0 0 {name=p32 lab=BODY11}
-C {iopin.sym} 40 -540 0 0 {name=p33 lab=BODY12}
-C {iopin.sym} 40 -510 0 0 {name=p34 lab=BODY13}
-C {iopin.sym} 40 -480 0 0 {name=p35 lab=BODY14}
-C {iopin.sym} 40 -450 0 0 {name=p36 lab=BODY15}
-C {iopin.sym} 40 -420 0 0 {name=p37 lab=WA0}
-C {iopin.sym} 40 -390 0 0 {name=p38 lab=WA1}
-C {iopin.sym} 40 -360 0 0 {name=p39 lab=VDDC0}
-C {iopin.sym} 40 -330 0 0 {name=p40 lab=VDDC1}
-C {iopin.sym} 40 -300 0 0 {name=p41 lab=Q}
-C {iopin.sym} 40 -270 0 0 {name=p42 lab=QB}
-C {iopin.sym} 40 -240 0 0 {name=p43 lab=VDD}
-C {iopin.sym} 40 -210 0 0 {name=p44 lab=VSS}
+C {iopin.sym} 40 -1380 0 0 {name=p5 lab=DL}
+C {iopin.sym} 40 -1350 0 0 {name=p6 lab=DLB}
+C {iopin.sym} 40 -1320 0 0 {name=p7 lab=WL0}
+C {iopin.sym} 40 -1290 0 0 {name=p8 lab=WL1}
+C {iopin.sym} 40 -1260 0 0 {name=p9 lab=WL2}
+C {iopin.sym} 40 -1230 0 0 {name=p10 lab=WL3}
+C {iopin.sym} 40 -1200 0 0 {name=p11 lab=WL4}
+C {iopin.sym} 40 -1170 0 0 {name=p12 lab=WL5}
+C {iopin.sym} 40 -1140 0 0 {name=p13 lab=WL6}
+C {iopin.sym} 40 -1110 0 0 {name=p14 lab=WL7}
+C {iopin.sym} 40 -1080 0 0 {name=p15 lab=WL8}
+C {iopin.sym} 40 -1050 0 0 {name=p16 lab=WL9}
+C {iopin.sym} 40 -1020 0 0 {name=p17 lab=WL10}
+C {iopin.sym} 40 -990 0 0 {name=p18 lab=WL11}
+C {iopin.sym} 40 -960 0 0 {name=p19 lab=WL12}
+C {iopin.sym} 40 -930 0 0 {name=p20 lab=WL13}
+C {iopin.sym} 40 -900 0 0 {name=p21 lab=WL14}
+C {iopin.sym} 40 -870 0 0 {name=p22 lab=WL15}
+C {iopin.sym} 40 -840 0 0 {name=p23 lab=BODY0}
+C {iopin.sym} 40 -810 0 0 {name=p24 lab=BODY1}
+C {iopin.sym} 40 -780 0 0 {name=p25 lab=BODY2}
+C {iopin.sym} 40 -750 0 0 {name=p26 lab=BODY3}
+C {iopin.sym} 40 -720 0 0 {name=p27 lab=BODY4}
+C {iopin.sym} 40 -690 0 0 {name=p28 lab=BODY5}
+C {iopin.sym} 40 -660 0 0 {name=p29 lab=BODY6}
+C {iopin.sym} 40 -630 0 0 {name=p30 lab=BODY7}
+C {iopin.sym} 40 -600 0 0 {name=p31 lab=BODY8}
+C {iopin.sym} 40 -570 0 0 {name=p32 lab=BODY9}
+C {iopin.sym} 40 -540 0 0 {name=p33 lab=BODY10}
+C {iopin.sym} 40 -510 0 0 {name=p34 lab=BODY11}
+C {iopin.sym} 40 -480 0 0 {name=p35 lab=BODY12}
+C {iopin.sym} 40 -450 0 0 {name=p36 lab=BODY13}
+C {iopin.sym} 40 -420 0 0 {name=p37 lab=BODY14}
+C {iopin.sym} 40 -390 0 0 {name=p38 lab=BODY15}
+C {iopin.sym} 40 -360 0 0 {name=p39 lab=WA0}
+C {iopin.sym} 40 -330 0 0 {name=p40 lab=WA1}
+C {iopin.sym} 40 -300 0 0 {name=p41 lab=VDDC0}
+C {iopin.sym} 40 -270 0 0 {name=p42 lab=VDDC1}
+C {iopin.sym} 40 -240 0 0 {name=p43 lab=RST}
+C {iopin.sym} 40 -210 0 0 {name=p44 lab=A0}
+C {iopin.sym} 40 -180 0 0 {name=p45 lab=A0B}
+C {iopin.sym} 40 -150 0 0 {name=p46 lab=D}
+C {iopin.sym} 40 -120 0 0 {name=p47 lab=WE}
+C {iopin.sym} 40 -90 0 0 {name=p48 lab=Q}
+C {iopin.sym} 40 -60 0 0 {name=p49 lab=QB}
+C {iopin.sym} 40 -30 0 0 {name=p50 lab=VDD}
+C {iopin.sym} 40 0 0 0 {name=p51 lab=VSS}
 T {cell at row 0, column 0, drawn out so that its storage nodes are the ports Q and QB} 380 -700 0 0 0.3 0.3 {}
 N 780 -390 780 -320 {lab=Q}
 N 780 -320 780 -300 {lab=Q}
@@ -223,3 +230,27 @@ C {lab_pin.sym} 1980 170 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {guard_ring.sym} 1900 -50 0 0 {name=xring}
 C {lab_pin.sym} 1820 -50 0 0 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -50 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {predischarge.sym} 2300 -300 0 0 {name=xpre[1:0]}
+C {lab_pin.sym} 2220 -320 0 0 {name=l98 sig_type=std_logic lab=BL1,BL0}
+C {lab_pin.sym} 2220 -280 0 0 {name=l99 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2380 -320 0 1 {name=l100 sig_type=std_logic lab=BLB1,BLB0}
+C {lab_pin.sym} 2380 -280 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {column_mux.sym} 2300 -50 0 0 {name=xmux}
+C {lab_pin.sym} 2220 -150 0 0 {name=l102 sig_type=std_logic lab=BL0}
+C {lab_pin.sym} 2220 -110 0 0 {name=l103 sig_type=std_logic lab=BLB0}
+C {lab_pin.sym} 2220 -70 0 0 {name=l104 sig_type=std_logic lab=BL1}
+C {lab_pin.sym} 2220 -30 0 0 {name=l105 sig_type=std_logic lab=BLB1}
+C {lab_pin.sym} 2220 10 0 0 {name=l106 sig_type=std_logic lab=A0}
+C {lab_pin.sym} 2220 50 0 0 {name=l107 sig_type=std_logic lab=A0B}
+C {lab_pin.sym} 2380 -150 0 1 {name=l108 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 2380 -110 0 1 {name=l109 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 2380 10 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 50 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {write_driver.sym} 2300 200 0 0 {name=xdriver}
+C {lab_pin.sym} 2220 140 0 0 {name=l112 sig_type=std_logic lab=D}
+C {lab_pin.sym} 2220 180 0 0 {name=l113 sig_type=std_logic lab=WE}
+C {lab_pin.sym} 2220 220 0 0 {name=l114 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2380 140 0 1 {name=l115 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 2380 180 0 1 {name=l116 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 2380 220 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 260 0 1 {name=l118 sig_type=std_logic lab=VSS}

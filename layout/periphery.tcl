@@ -657,9 +657,9 @@ proc predischarge_floorplan {} {
         bands {
             {rail VSS p}
             {group RST n {
-                {pre_bl VSS BL pre_w pre_l}
-                {pre_blb VSS BLB pre_w pre_l}
-                {eq BL BLB eq_w eq_l}}}
+                {MPRE_BL VSS BL pre_w pre_l}
+                {MPRE_BLB VSS BLB pre_w pre_l}
+                {MEQ BL BLB eq_w eq_l}}}
             {gate RST rail}
         }
 }
@@ -681,19 +681,19 @@ proc column_mux_floorplan {} {
         bands {
             {rail VSS p}
             {group A0 n {
-                {mux_n_bl1 BL1 DL mux_n_w mux_l}
-                {mux_n_blb1 BLB1 DLB mux_n_w mux_l}}}
+                {MN_BL1 BL1 DL mux_n_w mux_l}
+                {MN_BLB1 BLB1 DLB mux_n_w mux_l}}}
             {gate A0 rail}
             {group A0B n {
-                {mux_n_bl0 BL0 DL mux_n_w mux_l}
-                {mux_n_blb0 BLB0 DLB mux_n_w mux_l}}}
+                {MN_BL0 BL0 DL mux_n_w mux_l}
+                {MN_BLB0 BLB0 DLB mux_n_w mux_l}}}
             {gate A0B rail}
             {group A0B p {
-                {mux_p_bl1 BL1 DL mux_p_w mux_l}
-                {mux_p_blb1 BLB1 DLB mux_p_w mux_l}}}
+                {MP_BL1 BL1 DL mux_p_w mux_l}
+                {MP_BLB1 BLB1 DLB mux_p_w mux_l}}}
             {group A0 p {
-                {mux_p_bl0 BL0 DL mux_p_w mux_l}
-                {mux_p_blb0 BLB0 DLB mux_p_w mux_l}}}
+                {MP_BL0 BL0 DL mux_p_w mux_l}
+                {MP_BLB0 BLB0 DLB mux_p_w mux_l}}}
             {gate A0 bar}
             {rail VDD n}
         }
@@ -724,36 +724,36 @@ proc write_driver_floorplan {} {
         bands {
             {rail VSS p}
             {group RST n {
-                {wd_rst_dl VSS DL wd_rst_w wd_l}
-                {wd_rst_dlb VSS DLB wd_rst_w wd_l}}}
+                {MRST_DL VSS DL wd_rst_w wd_l}
+                {MRST_DLB VSS DLB wd_rst_w wd_l}}}
             {gate RST rail}
             {group WE n {
-                {wd_en_dl VSS m_l wd_n_w wd_l}
-                {wd_en_dlb VSS m_r wd_n_w wd_l}
-                {wd_inv_we_n VSS WEB wd_inv_n_w wd_l}}}
+                {MEN_DL VSS m_l wd_n_w wd_l}
+                {MEN_DLB VSS m_r wd_n_w wd_l}
+                {MINV_WEN VSS WEB wd_inv_n_w wd_l}}}
             {gate WE rail}
             {group DB n {
-                {wd_pull_dl m_l DL wd_n_w wd_l}}}
+                {MPULL_DL m_l DL wd_n_w wd_l}}}
             {gate DB bar}
             {group D n {
-                {wd_pull_dlb m_r DLB wd_n_w wd_l}
-                {wd_inv_d_n VSS DB wd_inv_n_w wd_l}}}
+                {MPULL_DLB m_r DLB wd_n_w wd_l}
+                {MINV_DN VSS DB wd_inv_n_w wd_l}}}
             {gate D rail}
             {group D p {
-                {wd_push_dlb n_r DLB wd_p_w wd_l}
-                {wd_inv_d_p VDD DB wd_inv_p_w wd_l}}}
+                {MPUSH_DLB n_r DLB wd_p_w wd_l}
+                {MINV_DP VDD DB wd_inv_p_w wd_l}}}
             {group DB p {
-                {wd_push_dl n_l DL wd_p_w wd_l}}}
+                {MPUSH_DL n_l DL wd_p_w wd_l}}}
             {gate DB bar}
             {group WEB p {
-                {wd_en_p_dl VDDW n_l wd_p_w wd_l}
-                {wd_en_p_dlb VDDW n_r wd_p_w wd_l}}}
+                {MEN_P_DL VDDW n_l wd_p_w wd_l}
+                {MEN_P_DLB VDDW n_r wd_p_w wd_l}}}
             {gate WEB bar}
             {group WE p {
-                {wd_inv_we_p VDD WEB wd_inv_p_w wd_l}}}
+                {MINV_WEP VDD WEB wd_inv_p_w wd_l}}}
             {gate WE bar}
             {group RST p {
-                {wd_header VDD VDDW wd_p_w wd_l}}}
+                {MHDR VDD VDDW wd_p_w wd_l}}}
             {gate RST bar}
             {rail VDD n}
         }

@@ -70,17 +70,17 @@ check "predischarge tracks BL and BLB sit under the bitcell's bitlines" {
 # 2.24 - 0.235 - 0.45
 check "a predischarge device of 1.555 um, the finger capacity, is one finger" {
     set plan [periphery_case_plan predischarge {pre_w 1.555}]
-    expr {[dict get $plan pre_bl,fingers] eq "1.555"}
+    expr {[dict get $plan MPRE_BL,fingers] eq "1.555"}
 }
 
 check "a predischarge device of 1.56 um takes two fingers of 0.78 um" {
     set plan [periphery_case_plan predischarge {pre_w 1.56}]
-    expr {[dict get $plan pre_bl,fingers] eq "0.78 0.78"}
+    expr {[dict get $plan MPRE_BL,fingers] eq "0.78 0.78"}
 }
 
 check "a width of 3.115 um, 623 grid steps, takes seven equal fingers" {
     set plan [periphery_case_plan predischarge {eq_w 3.115}]
-    expr {[llength [dict get $plan eq,fingers]] == 7 && [lindex [dict get $plan eq,fingers] 0] == 0.445}
+    expr {[llength [dict get $plan MEQ,fingers]] == 7 && [lindex [dict get $plan MEQ,fingers] 0] == 0.445}
 }
 
 check "a width of 1.565 um, a prime number of steps, is refused" {
@@ -89,7 +89,7 @@ check "a width of 1.565 um, a prime number of steps, is refused" {
 
 check "a width of 0.42 um builds" {
     set plan [periphery_case_plan column_mux {mux_n_w 0.42}]
-    expr {[dict get $plan mux_n_bl0,fingers] eq "0.42"}
+    expr {[dict get $plan MN_BL0,fingers] eq "0.42"}
 }
 
 check "a width of 0.415 um is refused" {
@@ -98,7 +98,7 @@ check "a width of 0.415 um is refused" {
 
 check "a gate length of 0.15 um builds" {
     set plan [periphery_case_plan write_driver {wd_l 0.15}]
-    expr {[dict get $plan wd_header,length] == 0.15}
+    expr {[dict get $plan MHDR,length] == 0.15}
 }
 
 check "a gate length of 0.145 um is refused" {
@@ -111,7 +111,7 @@ check "a gate length off the grid is refused" {
 
 check "a length a rounding error off the grid builds" {
     set plan [periphery_case_plan predischarge [list eq_l [expr {0.6 - 0.45}]]]
-    expr {[periphery_nm [dict get $plan eq,length]] == 150}
+    expr {[periphery_nm [dict get $plan MEQ,length]] == 150}
 }
 
 check "a missing size is refused" {
@@ -129,11 +129,11 @@ check "a zero size is refused" {
 # tracks against the metal2 spacing, 0.26 wide and 0.14 apart
 check "source and drain tracks 0.40 um apart build" {
     set plan [periphery_case_plan column_mux {} [periphery_move DL 1.09]]
-    expr {[periphery_nm [dict get $plan mux_n_bl0,drain_x]] == 1090}
+    expr {[periphery_nm [dict get $plan MN_BL0,drain_x]] == 1090}
 }
 
 check "source and drain tracks 0.395 um apart are refused" {
-    periphery_refused "source and drain tracks of mux_n_bl0" column_mux {} [periphery_move DL 1.085]
+    periphery_refused "source and drain tracks of MN_BL0" column_mux {} [periphery_move DL 1.085]
 }
 
 check "tracks of two nets 0.395 um apart where both run are refused" {
@@ -166,7 +166,7 @@ check "column mux n-well keeps 0.635 um from the top edge" {
 check "write driver n-well lies 0.34 um past the last NFET" {
     set plan [periphery_case_plan write_driver]
     lassign [dict get $plan nwell] bottom top
-    set ndiff [dict get $plan wd_inv_d_n,top]
+    set ndiff [dict get $plan MINV_DN,top]
     expr {[periphery_nm $bottom] - [periphery_nm $ndiff] >= 340}
 }
 
@@ -193,7 +193,7 @@ check "a port that is neither a rail nor a pin is refused" {
 check "an n-well over an NFET group is refused" {
     periphery_refused "the n-well would cover group" column_mux {} {spec {
         set bands [dict get $spec bands]
-        dict set spec bands [linsert $bands 8 {group A0 n {{extra BL0 DL mux_n_w mux_l}}}]
+        dict set spec bands [linsert $bands 8 {group A0 n {{MEXTRA BL0 DL mux_n_w mux_l}}}]
     }}
 }
 

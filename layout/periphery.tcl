@@ -8,15 +8,22 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # each gate band contacts the spine and carries the gate net in metal1,
 # either as a rail across the cell or as a bar to the net's track.
 
-array set periphery_rule {
-    track_space     0.40
-    tap_height      0.41
-    band_reach      0.335
-    edge_diff       0.135
-    edge_poly       0.105
-    edge_nwell      0.635
-    pin_height      0.3
-}
+# spacings of the periphery cells, from the kit's rules
+array set periphery_rule [list \
+    track_space [to_grid [expr {$rule(via1) + $rule(m2_space)}]] \
+    tap_height [to_grid [expr {2 * $rule(tap_licon) + $rule(licon)}]] \
+    pad_half [to_grid [expr {$rule(via1) / 2.0 + $rule(via1_metal_end)}]] \
+    poly_pad_half [to_grid [expr {$rule(licon) / 2.0 + $rule(poly_licon_end)}]] \
+    edge_diff [to_grid [expr {$rule(diff_space) / 2.0}]] \
+    edge_poly [to_grid [expr {$rule(poly_space) / 2.0}]] \
+    edge_nwell [to_grid [expr {$rule(nwell_space) / 2.0}]] \
+    pin_height 0.3]
+
+# A gate band's metal1 keeps the metal1 spacing to the pad of the nearest
+# row, which reaches past the diffusion, and its poly contact keeps the
+# contact spacing to p-diffusion.
+set periphery_rule(band_reach) [to_grid [expr {max(2 * $periphery_rule(pad_half) + $rule(m1_space)
+    - $rule(diff_licon) - $rule(licon) / 2.0, $rule(pc_pdiff) + $rule(licon) / 2.0)}]]
 
 proc periphery_size {key kind} {
     global size rule
@@ -68,14 +75,13 @@ proc periphery_plan {spec} {
     set periphery(width) $width
     set periphery(ports) [dict get $spec ports]
     set periphery(pins) [expr {[dict exists $spec pins] ? [dict get $spec pins] : {}}]
-    set hl [expr {$rule(licon) / 2.0}]
 
     # x: spine, diffusion limits, tracks
     set periphery(spine_left) [to_grid [expr {$rule(poly_space) / 2.0}]]
     set periphery(spine_right) [to_grid [expr {$periphery(spine_left) + $rule(licon) + 2 * $rule(poly_licon)}]]
     set periphery(pc_left) [to_grid [expr {$periphery(spine_left) + $rule(poly_licon)}]]
     set periphery(pc_right) [to_grid [expr {$periphery(pc_left) + $rule(licon)}]]
-    set periphery(diff_min) [to_grid [expr {$periphery(spine_right) + 0.075}]]
+    set periphery(diff_min) [to_grid [expr {$periphery(spine_right) + $rule(poly_diff)}]]
     set periphery(diff_max) [to_grid [expr {$width - $rule(gate_overhang) - $rule(poly_space) / 2.0}]]
     set periphery(finger_most) [grid_value [expr {[grid_steps $periphery(diff_max)] - [grid_steps $periphery(diff_min)]}]]
     set via [expr {$rule(via1) / 2.0}]
@@ -90,8 +96,19 @@ proc periphery_plan {spec} {
         lappend periphery(tracks) [list $net $x]
     }
 
-    # bands: kinds, nets and devices
-    set bands [dict get $spec bands]
+    periphery_read_bands [dict get $spec bands]
+    periphery_check_gates
+    periphery_place_devices
+    periphery_stack_bands
+    periphery_nwell_band
+    periphery_spines
+    periphery_route_tracks
+    periphery_check_ports
+}
+
+# kinds, nets and devices of the bands of a floorplan
+proc periphery_read_bands {bands} {
+    global periphery
     set count [llength $bands]
     if {$count == 0} {
         error "periphery_plan: the floorplan has no bands"
@@ -153,8 +170,12 @@ proc periphery_plan {spec} {
         }
         lappend periphery(bands) $i
     }
+}
 
-    # each group reaches a gate band of its net next to it
+# each group reaches a gate band of its net next to it, and each gate band a group
+proc periphery_check_gates {} {
+    global periphery
+    set count [llength $periphery(bands)]
     for {set i 0} {$i < $count} {incr i} {
         if {$periphery($i,kind) eq "gate" && $i > 0 && $periphery([expr {$i - 1}],kind) eq "gate"} {
             error "periphery_plan: two gate bands follow each other"
@@ -189,8 +210,11 @@ proc periphery_plan {spec} {
             error "periphery_plan: gate band $periphery($i,net) has no group of its net next to it"
         }
     }
+}
 
-    # device x: centred between the source and drain tracks, inside the limits
+# device x: centred between the source and drain tracks, inside the limits
+proc periphery_place_devices {} {
+    global periphery periphery_rule
     foreach name $periphery(devices) {
         foreach end {source drain} {
             set periphery($name,${end}_x) [periphery_track_x $periphery($name,$end) \
@@ -208,17 +232,20 @@ proc periphery_plan {spec} {
         set periphery($name,left) $left
         set periphery($name,right) [grid_value [expr {[grid_steps $left] + [grid_steps $finger]}]]
     }
+}
 
-    # y: bands from the bottom edge up
+# y: bands from the bottom edge up, and the cell's height
+proc periphery_stack_bands {} {
+    global rule periphery periphery_rule
+    set count [llength $periphery(bands)]
     set reach $periphery_rule(band_reach)
     set previous ""
     set last_element ""
-    set y 0
     for {set i 0} {$i < $count} {incr i} {
         set kind $periphery($i,kind)
         if {$kind eq "gate"} {
             if {$previous eq ""} {
-                set centre [expr {$rule(licon) / 2.0 + $rule(poly_licon_end) + $periphery_rule(edge_poly)}]
+                set centre [expr {$periphery_rule(poly_pad_half) + $periphery_rule(edge_poly)}]
             } else {
                 set centre [expr {$periphery($previous,top) + $reach}]
             }
@@ -260,7 +287,7 @@ proc periphery_plan {spec} {
     }
     set last [expr {$count - 1}]
     if {$periphery($last,kind) eq "gate"} {
-        set height [expr {$periphery($last,centre) + $rule(licon) / 2.0 + $rule(poly_licon_end)
+        set height [expr {$periphery($last,centre) + $periphery_rule(poly_pad_half)
             + $periphery_rule(edge_poly)}]
     } elseif {[periphery_well $last] eq "nwell"} {
         set height [expr {$periphery($last,top) + [periphery_nwell_reach $last] + $periphery_rule(edge_nwell)}]
@@ -268,8 +295,12 @@ proc periphery_plan {spec} {
         set height [expr {$periphery($last,top) + $periphery_rule(edge_diff)}]
     }
     set periphery(height) [to_grid $height]
+}
 
-    # the n-well is one band across the cell
+# the n-well is one band across the cell
+proc periphery_nwell_band {} {
+    global periphery
+    set count [llength $periphery(bands)]
     set inside {}
     for {set i 0} {$i < $count} {incr i} {
         if {$periphery($i,kind) ne "gate" && [periphery_well $i] eq "nwell"} {
@@ -289,8 +320,12 @@ proc periphery_plan {spec} {
             [to_grid [expr {$periphery($first,bottom) - [periphery_nwell_reach $first]}]] \
             [to_grid [expr {$periphery($last,top) + [periphery_nwell_reach $last]}]]]
     }
+}
 
-    # spines run from the first gate to the last, and on to the gate bands
+# spines run from the first gate to the last, and on to the gate bands
+proc periphery_spines {} {
+    global periphery periphery_rule
+    set count [llength $periphery(bands)]
     for {set i 0} {$i < $count} {incr i} {
         if {$periphery($i,kind) ne "group"} {
             continue
@@ -299,7 +334,7 @@ proc periphery_plan {spec} {
         set last [lindex $periphery($i,devices) end]
         set bottom [lindex $periphery($first,gates) 0]
         set top [expr {[lindex $periphery($last,gates) end] + $periphery($last,length)}]
-        set pad [expr {$rule(licon) / 2.0 + $rule(poly_licon_end)}]
+        set pad $periphery_rule(poly_pad_half)
         if {$periphery($i,below)} {
             set bottom [expr {$periphery([expr {$i - 1}],centre) - $pad}]
         }
@@ -308,8 +343,14 @@ proc periphery_plan {spec} {
         }
         set periphery($i,spine) [list [to_grid $bottom] [to_grid $top]]
     }
+}
 
-    # vias of each track: rows, gate bands and rails of its net
+# Metal2 tracks reach the vias of their rows, gate bands and rails and the
+# edges named by the pins, and tracks of different nets keep the metal2
+# spacing where they run side by side.
+proc periphery_route_tracks {} {
+    global rule periphery periphery_rule
+    set count [llength $periphery(bands)]
     foreach pair $periphery(tracks) {
         set periphery([lindex $pair 0],vias) {}
     }
@@ -340,7 +381,7 @@ proc periphery_plan {spec} {
     }
 
     # metal2 tracks span their vias and reach the edges named by the pins
-    set end [expr {$via + $rule(via1_metal_end)}]
+    set end $periphery_rule(pad_half)
     foreach pair $periphery(tracks) {
         set net [lindex $pair 0]
         set edges [expr {[dict exists $periphery(pins) $net] ? [dict get $periphery(pins) $net] : {}}]
@@ -382,8 +423,12 @@ proc periphery_plan {spec} {
             }
         }
     }
+}
 
-    # every port is a rail, a gate rail or a track with a pin
+# every port is a rail, a gate rail or a track with a pin
+proc periphery_check_ports {} {
+    global periphery
+    set count [llength $periphery(bands)]
     foreach port $periphery(ports) {
         set found 0
         for {set i 0} {$i < $count} {incr i} {
@@ -522,9 +567,10 @@ proc periphery_rail {i} {
 proc periphery_gate_band {i} {
     global rule periphery
     set y $periphery($i,centre)
+    global periphery_rule
     set hl [expr {$rule(licon) / 2.0}]
-    set pad [expr {$hl + $rule(poly_licon_end)}]
-    set half [expr {$rule(via1) / 2.0 + $rule(via1_metal_end)}]
+    set pad $periphery_rule(poly_pad_half)
+    set half $periphery_rule(pad_half)
     paint_rect poly $periphery(spine_left) [expr {$y - $pad}] $periphery(spine_right) [expr {$y + $pad}]
     paint_rect pc $periphery(pc_left) [expr {$y - $hl}] $periphery(pc_right) [expr {$y + $hl}]
     paint_rect li $periphery(pc_left) [expr {$y - $pad}] $periphery(pc_right) [expr {$y + $pad}]
@@ -555,8 +601,9 @@ proc periphery_device {name} {
         set diffusion pdiff
         set contact pdc
     }
+    global periphery_rule
     set hl [expr {$rule(licon) / 2.0}]
-    set half [expr {$rule(via1) / 2.0 + $rule(via1_metal_end)}]
+    set half $periphery_rule(pad_half)
     set via [expr {$rule(via1) / 2.0}]
 
     paint_rect $diffusion $left $periphery($name,bottom) $right $periphery($name,top)
@@ -611,7 +658,7 @@ proc periphery_draw {name spec} {
     }
 
     # pins in the order of the ports
-    set half [expr {$rule(via1) / 2.0 + $rule(via1_metal_end)}]
+    set half $::periphery_rule(pad_half)
     foreach port $periphery(ports) {
         lassign $periphery($port,port) kind where
         if {$kind eq "rail"} {

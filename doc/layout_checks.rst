@@ -185,7 +185,7 @@ tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layou
    * - layout_empty, layout_garbled, layout_other_tech, layout_missing_subcell, taps_no_dnwell, and a path that does not exist
      - each fails with its reason
    * - fixtures/bitcell_tile
-     - the strips reach 5.025 um as by hand, and the n-tap ring spans the core box grown by 1.25 um
+     - the strips reach the 5.025 um of the hand calculation, and the n-tap ring spans the core box grown by 1.25 um
 
 Faults
 ------

@@ -157,7 +157,7 @@ check "tap distance: no layout named fails" {
 # strap_0 sits at x 4.685 and its first BODY contact spans x 0.255 to 0.425 of
 # the strap. The strip starts at x 0 and is 1.65 um tall, so its far end is
 # 4.685 + 0.34 = 5.025 um from that contact along x.
-check "tap distance: the tile's access strips reach 5.025 um, as by hand" {
+check "tap distance: the tile's access strips reach the 5.025 um of the hand calculation" {
     set result [layout_check tap_distance [file join $test_root fixtures bitcell_tile bitcell_tile.mag]]
     set hand [expr {4.685 + (0.255 + 0.425) / 2.0}]
     set distances [well_distances [lindex $result 1]]

@@ -481,3 +481,33 @@ check "junction current with areas rises with temperature and without them falls
     expr {[bias::junction_current $parameters 0.42 0.5 100] > 10 * [bias::junction_current $parameters 0.42 0.5 27]
         && [bias::bare_junction_current 0.5 100 1.1] < [bias::bare_junction_current 0.5 27 1.1]}
 }
+
+# page
+source [file join $test_root cases body_bias_page_data.tcl]
+
+proc bias_page_lines {data} {
+    split [bias::document $data] \n
+}
+
+check "page names runs B1 and C3 in a table before its first section" {
+    set lines [bias_page_lines [bias_page_data]]
+    set top [lrange $lines 0 [lsearch $lines Method]]
+    set table [lsearch $top ".. list-table:: Runs"]
+    expr {$table > 0 && [lrange $top [expr {$table + 7}] [expr {$table + 12}]] eq [list \
+        "   * - B1" "     - ``tclsh sizing/body_bias.tcl``" "     - Fri Dec 25 02:25:05 UTC 2026" \
+        "   * - C3" "     - ``bash .ci/run`` on a clean clone, whose sign-off run extracts bitcell_tile" "     - Fri Dec 25 06:37:12 UTC 2026"]}
+}
+
+check "page captions cite run B1 by name" {
+    set captions [lsearch -all -inline -regexp [bias_page_lines [bias_page_data]] {, from run B1\.$}]
+    expr {[llength $captions] == 13}
+}
+
+check "page carries a date only in its table of runs" {
+    set dated [lsearch -all -inline -regexp [bias_page_lines [bias_page_data]] {(Mon|Tue|Wed|Thu|Fri|Sat|Sun) [A-Z][a-z]{2} [0-9]{2}|UTC|[0-9]{2}:[0-9]{2}}]
+    expr {$dated eq [list "     - Fri Dec 25 02:25:05 UTC 2026" "     - Fri Dec 25 06:37:12 UTC 2026"]}
+}
+
+check "page without the start of its run fails" {
+    fails {bias::document [dict remove [bias_page_data] date]}
+}

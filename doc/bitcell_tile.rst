@@ -3,143 +3,96 @@ Bitcell tile
 
 bitcell_tile is the sign-off block of the SRAM cell. It holds a 2x2 block of bitcells, the strap column of its two rows, the write-assist header of each column and the guard ring around them. The storage nodes of one cell are brought out as pins so that the benches can read them. Every part is drawn by a Magic Tcl generator under layout/ and has an xschem schematic under xschem/, and both read their device sizes from the sizing table sizing/sizing.tcl.
 
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 10 64 26
+
+   * - Run
+     - Command
+     - Started
+   * - C3
+     - ``bash .ci/run`` on a clean clone, which builds the tile from the current sizing table and runs ``signoff run signoff/sram16x16.toml``
+     - Fri Dec 25 06:37:12 UTC 2026
+   * - W1
+     - ``make size_sweep``
+     - Fri Dec 25 05:25:01 UTC 2026
+
+The dimensions, pin places and tracks on this page are those of the layout that run C3 built from the current sizing table, on which its sign-off run passed drc, lvs and pex.
+
 Design
 ------
 
 The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic Threshold Voltage Wordline Transistors. Two cross-coupled inverters hold the data, and two access NFETs gated by the wordline join the storage nodes to the bitlines. The bitlines rest at ground, so a read pulls the high node down through its access device and the pull-up has to win. The pull-up is therefore the strongest device of the cell and the pull-down is long and weak.
 
-.. list-table:: Devices of one cell, at the sizes of the current sizing table
-   :header-rows: 1
-   :widths: 12 12 10 16 50
+Devices of one cell, at the current sizing table.
 
-   * - Device
-     - Type
-     - W/L (um)
-     - Terminals (d g s b)
-     - Drawing
-   * - MPL, MPR
-     - pfet_01v8
-     - 2.4/0.15
-     - Q QB VDDC VDD, QB Q VDDC VDD
-     - Two fingers of 1.2 um each, with the storage node between them and VDDC contacts outside
-   * - MNL, MNR
-     - nfet_01v8
-     - 0.42/0.45
-     - Q QB VSS VSS, QB Q VSS VSS
-     - One gate, joined in poly to the pull-up gate of the same inverter
-   * - MAL, MAR
-     - nfet_01v8
-     - 0.42/0.4
-     - BL WL Q BODY, BLB WL QB BODY
-     - Vertical diffusion crossed by the wordline poly, drain on the storage node, source under the bitline
+========  =========  =========  ==========  ============================  ====================================================================================================
+Device    Type       W/L (um)   Keys        Terminals (d g s b)           Drawing
+========  =========  =========  ==========  ============================  ====================================================================================================
+MPL, MPR  pfet_01v8  2.4/0.15   pu_w, pu_l  Q QB VDDC VDD, QB Q VDDC VDD  Two fingers of pu_w/2, 1.2 um each, with the storage node between them and VDDC contacts outside
+MNL, MNR  nfet_01v8  0.42/0.45  pd_w, pd_l  Q QB VSS VSS, QB Q VSS VSS    One gate, joined in poly to the pull-up gate of the same inverter
+MAL, MAR  nfet_01v8  0.42/0.4   ax_w, ax_l  BL WL Q BODY, BLB WL QB BODY  Vertical diffusion crossed by the wordline poly, drain on the storage node, source under the bitline
+========  =========  =========  ==========  ============================  ====================================================================================================
 
 The access devices sit in a row-long p-well strip that is isolated from the substrate by deep n-well. The strip is the BODY net of its row. It is raised to the body-bias level VBB while the row is accessed and held at ground otherwise. The sizing table holds VBB as size(vbb), 0.50 V at present. The pull-downs sit in a separate p-well that is tied to VSS. Every n-well inside the deep n-well is at VDD, including the pull-up n-well, so the pull-up bodies stay at VDD when the column supply moves.
 
 The pull-up sources of each column run on their own supply VDDC. The column's write_assist cell holds VDDC at VDD for reads and standby and lowers it while the column is written. WA is asserted high during a write.
 
-.. list-table:: Devices of one write_assist cell, at the sizes of the current sizing table
-   :header-rows: 1
-   :widths: 12 12 14 16 46
+Devices of one write_assist cell, at the current sizing table.
 
-   * - Device
-     - Type
-     - W/L (um)
-     - Terminals (d g s b)
-     - Role
-   * - MHDR
-     - pfet_01v8
-     - 18/0.15
-     - VDDC WA VDD VDD
-     - Header, on in standby and read, off during a write
-   * - MCLAMP
-     - pfet_01v8
-     - 20/0.15
-     - VDDC VDDC VDD VDD
-     - Diode clamp that holds VDDC near VDD - abs(Vtp) during a write
-   * - MPULL
-     - nfet_01v8
-     - 0.84/4
-     - VDDC WA VSS VSS
-     - Pulls VDDC down to the clamp level during a write
+======  =========  ========  ======================  ===================  ==============================================================
+Device  Type       W/L (um)  Keys                    Terminals (d g s b)  Role
+======  =========  ========  ======================  ===================  ==============================================================
+MHDR    pfet_01v8  18/0.15   wa_hdr_w, wa_hdr_l      VDDC WA VDD VDD      Header, on in standby and read, off during a write
+MCLAMP  pfet_01v8  20/0.15   wa_clamp_w, wa_clamp_l  VDDC VDDC VDD VDD    Diode clamp that holds VDDC near VDD - abs(Vtp) during a write
+MPULL   nfet_01v8  0.84/4    wa_pull_w, wa_pull_l    VDDC WA VSS VSS      Pulls VDDC down to the clamp level during a write
+======  =========  ========  ======================  ===================  ==============================================================
 
-The write-assist level that the sizing script chose is size(vddc_write), 1.219 V at present. The strap and guard ring have no devices. Their schematics only carry their ports, and LVS treats the taps as wires.
+The write-assist level that the sizing script chose is size(vddc_write), 1.219 V at present. The keys vbb and vddc_write are bias levels for the benches, and no generator reads them. The strap and guard ring have no devices. Their schematics only carry their ports, and LVS treats the taps as wires.
 
 Wells
 ~~~~~
 
 Wells run along the row. From its bottom edge to its top edge a cell holds half of the grounded pull-down p-well, the pull-up n-well, the access strip and half of the n-well separator. Rows are mirrored in pairs, so two neighbouring rows share either a pull-down p-well or a separator that keeps their access strips apart. The guard ring's deep n-well lies under the whole core, so the pull-down p-well is isolated as well and is tied to VSS by its own taps.
 
-.. list-table:: Well bands of a bitcell, from its origin on the pull-down centre line
-   :header-rows: 1
-   :widths: 24 20 16 40
+=============================  ==============  ====  ==================================================
+Band                           y (um)          Net   Tapped in
+=============================  ==============  ====  ==================================================
+Pull-down p-well, half         0 to 0.995      VSS   strap (centre-line tap), write_assist (VSS rail)
+Pull-up n-well                 0.995 to 3.215  VDD   strap (one column of n-tap contacts)
+Access strip, isolated p-well  3.215 to 4.865  BODY  strap (tap between the wordline and the separator)
+n-well separator, half         4.865 to 5.285  VDD   strap (n-tap on the shared row edge)
+=============================  ==============  ====  ==================================================
 
-   * - Band
-     - y (um)
-     - Net
-     - Tapped in
-   * - Pull-down p-well, half
-     - 0 to 0.995
-     - VSS
-     - strap (centre-line tap), write_assist (VSS rail)
-   * - Pull-up n-well
-     - 0.995 to 3.215
-     - VDD
-     - strap (one column of n-tap contacts)
-   * - Access strip, isolated p-well
-     - 3.215 to 4.865
-     - BODY
-     - strap (tap between the wordline and the separator)
-   * - n-well separator, half
-     - 4.865 to 5.285
-     - VDD
-     - strap (n-tap on the shared row edge)
-
-The separator is 0.84 um wide over the two rows that share it.
+The bands are given from the bitcell's origin on the pull-down centre line. The separator is 0.84 um wide over the two rows that share it.
 
 Floorplan
 ---------
 
-The dimensions below are those of the current sizing table, built by ``make benches layout netlists``, which finished on 2026-12-25 at 02:27:39 UTC. The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, as the tile generator printed them into build/mag/bitcell_tile.out in that build. The bounding boxes were read with Magic's ``select top cell`` and ``box`` on copies of the cells of that build, on 2026-12-25 at 02:27:58 UTC. They agree with bitcell_plan, strap_plan and assist_plan evaluated in tclsh at 02:27:58 UTC.
+The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, which the tile generator prints into build/mag/bitcell_tile.out.
 
-.. list-table:: Cell dimensions, um
-   :header-rows: 1
-   :widths: 18 22 30 30
+Cell dimensions in um, from the build of run C3.
 
-   * - Cell
-     - Pitch (w x h)
-     - Bounding box
-     - Beyond the pitch
-   * - bitcell
-     - 2.240 x 5.285, 11.84 um2
-     - (-0.045, -0.115) to (2.285, 5.285)
-     - Pull-up n-well 0.045 past each side, VSS rail half below the edge
-   * - strap
-     - 1.360 x 5.285
-     - (0, -0.205) to (1.360, 5.705)
-     - Separator drawn whole, VSS tap half below the edge
-   * - write_assist
-     - 2.240 x 19.095
-     - (0, 0) to (2.240, 19.095)
-     - none
-   * - guard ring
-     - core 6.250 x 30.000
-     - (-2.015, -2.015) to (8.265, 32.015)
-     - 2.015 on every side of the core
-   * - bitcell_tile
-     - 10.280 x 34.030, 349.83 um2
-     - (-2.015, -2.015) to (8.265, 32.015)
-     - none
+============  ===========================  ===================================  =================================================================
+Cell          Pitch (w x h)                Bounding box                         Beyond the pitch
+============  ===========================  ===================================  =================================================================
+bitcell       2.240 x 5.285, 11.84 um2     (-0.045, -0.115) to (2.285, 5.285)   Pull-up n-well 0.045 past each side, VSS rail half below the edge
+strap         1.360 x 5.285                (0, -0.205) to (1.360, 5.705)        Separator drawn whole, VSS tap half below the edge
+write_assist  2.240 x 19.095               (0, 0) to (2.240, 19.095)            none
+guard ring    core 6.250 x 30.000          (-2.015, -2.015) to (8.265, 32.015)  2.015 on every side of the core
+bitcell_tile  10.280 x 34.030, 349.83 um2  (-2.015, -2.015) to (8.265, 32.015)  none
+============  ===========================  ===================================  =================================================================
 
-The sign-off figure bitcell_tile.area_um2 is 356.94 um2 in the sign-off run ``signoff run signoff/sram16x16.toml`` started on 2026-12-25 at 02:27:39 UTC on this build, in which drc, lvs and pex passed. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS, as read with KLayout on 2026-12-25 at 02:32:04 UTC, is 10.44 x 34.19 um, which is the drawn tile grown by 0.08 um on every side.
+The sign-off figure bitcell_tile.area_um2 is 356.94 um2 in run C3. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS is therefore 10.44 x 34.19 um, the drawn tile grown by 0.08 um on every side.
 
-The pitch area of 11.84 um2 is above the 10 um2 of the stretch row bitcell_area, and the wider pull-up of the current table has raised it from the 11.39 um2 of the earlier pull-up of 2.0 um. The geometry bench reads the pitch from the tile's layout, and in the run of ``signoff run signoff/sram16x16.toml -j 2 --only spec`` started on 2026-12-25 at 05:03:24 UTC it gave 11.8384 um2, as Benches of bitcell_tile (section Geometry) sets out.
+The pitch area of 11.84 um2 is above the 10 um2 of the stretch row bitcell_area, which signoff/pending lists as unmet. The geometry bench reads the pitch from the tile's layout and gives 11.8384 um2, as Benches of bitcell_tile sets out in its section Geometry.
 
 The width of the bitcell follows the pull-up and pull-down lengths and the access width. A pull-down longer than 0.58 um at pull-up length 0.15 um no longer fits under the outer pull-up finger and widens the cell. The height follows the pull-down width, half the pull-up width and the access length.
 
 Bitcell
 ~~~~~~~
 
-Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 3.84 to 4.24 and is contacted to its metal1 strap once per cell, beside the BLB access device.
+Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 3.84 to 4.24 and is contacted to its metal1 strap once per cell, beside the BLB access device. The bitcell has no taps of its own, so it is only placed in a row with a strap.
 
 Strap
 ~~~~~
@@ -155,78 +108,47 @@ The contact rows between the gates alternate between source and drain, and the r
 
 assist_plan in layout/common.tcl sets the fingers and the rows, and write_assist.tcl draws them.
 
-.. list-table:: Finger plan of a write-assist device, um
-   :header-rows: 1
-   :widths: 24 32 44
+Finger plan of a write-assist device, um.
 
-   * - Quantity
-     - Value
-     - Set by
-   * - Widest finger
-     - bitcell width - 0.795, 1.445 at 2.24
-     - diffusion from x = 0.56, which keeps the p-diffusion 0.235 from the spine's poly contact, to 0.235 from the right edge, the gate overhang of 0.13 and half the poly spacing
-   * - Fingers
-     - fewest that stay within the widest finger
-     - device width over the widest finger, rounded up
-   * - Finger widths
-     - device width split on the 5 nm grid
-     - where it does not divide evenly, the first fingers are one grid step wider than the rest
-   * - Finger pitch
-     - L + 0.28
-     - a contact row of 0.17 and 0.055 to the gate on each side
-   * - Stack height
-     - 0.25 + n (L + 0.28)
-     - contact rows at both ends with 0.04 of diffusion beyond them
+=============  =========================================  ===========================================================================================================================================================================
+Quantity       Value                                      Set by
+=============  =========================================  ===========================================================================================================================================================================
+Widest finger  bitcell width - 0.795, 1.445 at 2.24       diffusion from x = 0.56, which keeps the p-diffusion 0.235 from the spine's poly contact, to 0.235 from the right edge, the gate overhang of 0.13 and half the poly spacing
+Fingers        fewest that stay within the widest finger  device width over the widest finger, rounded up
+Finger widths  device width split on the 5 nm grid        where it does not divide evenly, the first fingers are one grid step wider than the rest
+Finger pitch   L + 0.28                                   a contact row of 0.17 and 0.055 to the gate on each side
+Stack height   0.25 + n (L + 0.28)                        contact rows at both ends with 0.04 of diffusion beyond them
+=============  =========================================  ===========================================================================================================================================================================
 
 Where fingers of two widths meet, the diffusion steps in by 5 nm. The step lies 0.25 um past the wider gate below it, the diffusion extension past a gate, and 0.075 um under the narrower gate above it, the poly to diffusion spacing. That one contact row is therefore 0.045 um taller than the others. The generator stops with a message when a size is missing, not a positive number, off the 5 nm grid, narrower than 0.42 um or shorter than 0.15 um, when the column is narrower than 1.215 um and holds no finger of 0.42 um, and when the column's VDDC line leaves no room for WA on its left or for the source bus on its right.
 
-.. list-table:: Write-assist plan of assist_plan at the current sizing table
-   :header-rows: 1
-   :widths: 16 14 40 30
+write_assist.tcl prints the fingers of each device and the cell size into build/mag/write_assist.out.
 
-   * - Device
-     - W/L (um)
-     - Fingers
-     - Stack height (um)
-   * - MHDR
-     - 18/0.15
-     - 12 of 1.385 and 1 of 1.38
-     - 5.885, with the taller row
-   * - MCLAMP
-     - 20/0.15
-     - 10 of 1.43 and 4 of 1.425
-     - 6.315, with the taller row
-   * - MPULL
-     - 0.84/4
-     - 1 of 0.84
-     - 4.530
+Write-assist plan at the current sizing table, from the build of run C3.
 
-At these sizes the cell is 2.240 x 19.095 um and its n-well covers y = 0 to 13.510. The tile paints the p-well from y = 13.510 to 19.095 across the core. The header has an odd number of fingers, so its bottom contact row, at the bottom edge of the cell, is a drain. The finger counts and the cell size are those that write_assist.tcl printed into build/mag/write_assist.out in the build by ``make benches layout netlists`` that finished on 2026-12-25 at 02:27:39 UTC. In the size sweep of 00:08:55 UTC, at its smallest sizes (header 2.0, clamp 1.0 and pull-down 0.42/0.5 um) the cell was 5.185 um tall. At the largest sizes that the cell-ratio search may choose (header 40, clamp 24 and pull-down 0.84/12 um) it was 34.835 um tall.
+======  =========================  ==========================
+Device  Fingers (um)               Stack height (um)
+======  =========================  ==========================
+MHDR    12 of 1.385 and 1 of 1.38  5.885, with the taller row
+MCLAMP  10 of 1.43 and 4 of 1.425  6.315, with the taller row
+MPULL   1 of 0.84                  4.530
+======  =========================  ==========================
+
+At these sizes the n-well of the cell covers y = 0 to 13.510. The tile paints the p-well from y = 13.510 to 19.095 across the core. The header has an odd number of fingers, so its bottom contact row, at the bottom edge of the cell, is a drain.
 
 Guard ring
 ~~~~~~~~~~
 
 The guard ring is sized by the core box that it encloses. Every offset is measured outward from the core box and is the same on all four sides.
 
-.. list-table:: Guard ring bands, um outward from the core box
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Band
-     - Offset
-     - Net
-   * - Deep n-well
-     - to 1.03
-     - VDD
-   * - n-well edge band
-     - 0 to 1.43
-     - VDD
-   * - n-tap ring, metal1 0.795 to 1.295
-     - 0.84 to 1.25
-     - VDD
-   * - Substrate p-tap ring, metal1 1.515 to 2.015
-     - 1.56 to 1.97
-     - VSS
+===========================================  ============  ===
+Band                                         Offset (um)   Net
+===========================================  ============  ===
+Deep n-well                                  to 1.03       VDD
+n-well edge band                             0 to 1.43     VDD
+n-tap ring, metal1 0.795 to 1.295            0.84 to 1.25  VDD
+Substrate p-tap ring, metal1 1.515 to 2.015  1.56 to 1.97  VSS
+===========================================  ============  ===
 
 Periphery n-well must stay 5.53 um from the core box, the deep n-well offset plus the kit's 4.5 um spacing.
 
@@ -235,194 +157,77 @@ Tile
 
 The tile's origin is the lower left corner of the core box. Row 0 sits on the write-assist row, and row 1 is mirrored onto it, so that the two access strips meet at the separator in the middle and the pull-down p-wells lie on the bottom and top edges of the cell rows. The side margins carry the row wells out to the guard ring. Under the write-assist row the tile paints the assist cell's n-well and p-well across the whole core width.
 
-.. list-table:: Tile floorplan, um
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Part
-     - x
-     - y
-   * - Side margin, left
-     - 0 to 0.205
-     - 19.095 to 29.665
-   * - Column 0 (assist_0, cell_0_0, cell_1_0)
-     - 0.205 to 2.445
-     - 0 to 29.665
-   * - Column 1 (assist_1, cell_0_1, cell_1_1)
-     - 2.445 to 4.685
-     - 0 to 29.665
-   * - Strap column (strap_0, strap_1)
-     - 4.685 to 6.045
-     - 19.095 to 29.665
-   * - Side margin, right
-     - 6.045 to 6.250
-     - 19.095 to 29.665
-   * - Write-assist row
-     - 0.205 to 4.685
-     - 0 to 19.095
-   * - Row 0
-     - 0.205 to 6.045
-     - 19.095 to 24.380
-   * - Row 1, mirrored
-     - 0.205 to 6.045
-     - 24.380 to 29.665
-   * - Top margin
-     - 0 to 6.250
-     - 29.665 to 30.000
+=======================================  ==============  ================
+Part                                     x (um)          y (um)
+=======================================  ==============  ================
+Side margin, left                        0 to 0.205      19.095 to 29.665
+Column 0 (assist_0, cell_0_0, cell_1_0)  0.205 to 2.445  0 to 29.665
+Column 1 (assist_1, cell_0_1, cell_1_1)  2.445 to 4.685  0 to 29.665
+Strap column (strap_0, strap_1)          4.685 to 6.045  19.095 to 29.665
+Side margin, right                       6.045 to 6.250  19.095 to 29.665
+Write-assist row                         0.205 to 4.685  0 to 19.095
+Row 0                                    0.205 to 6.045  19.095 to 24.380
+Row 1, mirrored                          0.205 to 6.045  24.380 to 29.665
+Top margin                               0 to 6.250      29.665 to 30.000
+=======================================  ==============  ================
 
 The tile generator continues the assist row's VDD and VSS rails under the strap column and runs the strap's VDD and VSS metal2 lines out to the n-tap and substrate rings at the top and bottom.
 
 Pins
 ----
 
-The symbol declares every pin inout. The direction below gives the pin's use. All places are in um in tile coordinates, read from the pin labels of the build by ``make benches layout netlists`` that finished on 2026-12-25 at 02:27:39 UTC, with Magic's ``findlabel`` and ``box`` at 02:27:58 UTC. The bitline and VDDC pins are 0.3 um tall at the top of row 1, y 29.365 to 29.665, and the WA pins 0.3 um tall at the bottom edge, y 0 to 0.300.
+The symbol declares every pin inout. The direction below gives the pin's use. The places are in um in tile coordinates, from the pin labels of the build of run C3. The bitline and VDDC pins are 0.3 um tall at the top of row 1, y 29.365 to 29.665, and the WA pins 0.3 um tall at the bottom edge, y 0 to 0.300.
 
-.. list-table:: Pins of bitcell_tile, in the port order of the symbol and the sign-off configuration
-   :header-rows: 1
-   :widths: 10 10 10 28 42
+Pins of bitcell_tile, in the port order of the symbol and the sign-off configuration.
 
-   * - Pin
-     - Direction
-     - Layer
-     - Place
-     - Description
-   * - BL0
-     - inout
-     - metal2
-     - top of row 1, x 0.765 to 1.025
-     - Bitline of column 0, at ground between accesses
-   * - BLB0
-     - inout
-     - metal2
-     - top of row 1, x 1.625 to 1.885
-     - Complement bitline of column 0
-   * - BL1
-     - inout
-     - metal2
-     - top of row 1, x 3.005 to 3.265
-     - Bitline of column 1
-   * - BLB1
-     - inout
-     - metal2
-     - top of row 1, x 3.865 to 4.125
-     - Complement bitline of column 1
-   * - WL0
-     - input
-     - metal1
-     - left margin, y 22.680 to 22.910
-     - Wordline of row 0
-   * - WL1
-     - input
-     - metal1
-     - left margin, y 25.850 to 26.080
-     - Wordline of row 1
-   * - BODY0
-     - input
-     - metal1
-     - left margin, y 23.775 to 24.005
-     - Access strip of row 0, at VBB while accessed, ground otherwise
-   * - BODY1
-     - input
-     - metal1
-     - left margin, y 24.755 to 24.985
-     - Access strip of row 1, a net distinct from BODY0
-   * - WA0
-     - input
-     - metal2
-     - bottom edge, x 0.315 to 0.575
-     - Write assist of column 0, high during a write
-   * - WA1
-     - input
-     - metal2
-     - bottom edge, x 2.555 to 2.815
-     - Write assist of column 1
-   * - VDDC0
-     - output
-     - metal2
-     - top of row 1, x 1.195 to 1.455
-     - Pull-up supply of column 0, from assist_0
-   * - VDDC1
-     - output
-     - metal2
-     - top of row 1, x 3.435 to 3.695
-     - Pull-up supply of column 1, from assist_1
-   * - Q
-     - inout
-     - metal1
-     - x 0.780 to 1.010, y 22.280 to 22.510
-     - Storage node of cell_0_0, BL side
-   * - QB
-     - inout
-     - metal1
-     - x 1.640 to 1.870, y 22.280 to 22.510
-     - Storage node of cell_0_0, BLB side
-   * - VDD
-     - supply
-     - metal1
-     - n-tap ring, bottom side, x 3.125 to 3.625, y -1.295 to -0.795
-     - Supply, n-wells and deep n-well
-   * - VSS
-     - supply
-     - metal1
-     - substrate ring, bottom side, x 3.125 to 3.625, y -2.015 to -1.515
-     - Ground, pull-down p-well and substrate
+=====  =========  ======  =================================================================  ==============================================================
+Pin    Direction  Layer   Place                                                              Description
+=====  =========  ======  =================================================================  ==============================================================
+BL0    inout      metal2  top of row 1, x 0.765 to 1.025                                     Bitline of column 0, at ground between accesses
+BLB0   inout      metal2  top of row 1, x 1.625 to 1.885                                     Complement bitline of column 0
+BL1    inout      metal2  top of row 1, x 3.005 to 3.265                                     Bitline of column 1
+BLB1   inout      metal2  top of row 1, x 3.865 to 4.125                                     Complement bitline of column 1
+WL0    input      metal1  left margin, y 22.680 to 22.910                                    Wordline of row 0
+WL1    input      metal1  left margin, y 25.850 to 26.080                                    Wordline of row 1
+BODY0  input      metal1  left margin, y 23.775 to 24.005                                    Access strip of row 0, at VBB while accessed, ground otherwise
+BODY1  input      metal1  left margin, y 24.755 to 24.985                                    Access strip of row 1, a net distinct from BODY0
+WA0    input      metal2  bottom edge, x 0.315 to 0.575                                      Write assist of column 0, high during a write
+WA1    input      metal2  bottom edge, x 2.555 to 2.815                                      Write assist of column 1
+VDDC0  output     metal2  top of row 1, x 1.195 to 1.455                                     Pull-up supply of column 0, from assist_0
+VDDC1  output     metal2  top of row 1, x 3.435 to 3.695                                     Pull-up supply of column 1, from assist_1
+Q      inout      metal1  x 0.780 to 1.010, y 22.280 to 22.510                               Storage node of cell_0_0, BL side
+QB     inout      metal1  x 1.640 to 1.870, y 22.280 to 22.510                               Storage node of cell_0_0, BLB side
+VDD    supply     metal1  n-tap ring, bottom side, x 3.125 to 3.625, y -1.295 to -0.795      Supply, n-wells and deep n-well
+VSS    supply     metal1  substrate ring, bottom side, x 3.125 to 3.625, y -2.015 to -1.515  Ground, pull-down p-well and substrate
+=====  =========  ======  =================================================================  ==============================================================
 
-Magic numbers the layout's ports row by row, so WL0, BODY0, WL1 and BODY1 are its ports 5 to 8. The port-order item of the sign-off run started at 02:27:39 UTC passed with that numbering.
+Magic numbers the layout's ports row by row, so WL0, BODY0, WL1 and BODY1 are its ports 5 to 8. The port-order item of the sign-off run of C3 passed with that numbering.
 
 Layers per signal
 -----------------
 
-Metal1 runs along the rows and metal2 along the columns. The tracks below are those of the bitcell and strap of the build by ``make benches layout netlists`` that finished on 2026-12-25 at 02:27:39 UTC. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
+Metal1 runs along the rows and metal2 along the columns. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
 
-.. list-table:: Routing of the bitcell and strap, y from the bitcell origin and x within the cell, um
-   :header-rows: 1
-   :widths: 14 22 32 32
+Routing of the bitcell and strap, y from the bitcell origin and x within the cell, in um, from the build of run C3.
 
-   * - Net
-     - Layer
-     - Track
-     - Joined to the devices by
-   * - VSS
-     - metal1 row
-     - y -0.115 to 0.115, shared with the mirrored row
-     - mcon and li to the pull-down sources
-   * - WL
-     - poly, metal1 row
-     - poly y 3.84 to 4.24, metal1 y 3.585 to 3.815
-     - one poly contact per cell
-   * - BODY
-     - metal1 row
-     - y 4.68 to 4.91
-     - p-taps in the strap only
-   * - BL
-     - metal2 column
-     - x 0.56 to 0.82
-     - via1 onto a metal1 pad over the access source
-   * - VDDC
-     - metal2 column
-     - x 0.99 to 1.25
-     - via1 onto a metal1 bar over the pull-up sources, y 2.075 to 2.335
-   * - BLB
-     - metal2 column
-     - x 1.42 to 1.68
-     - via1 onto a metal1 pad over the access source
-   * - Q, QB
-     - li, metal1 pad
-     - pads of 0.29 um at y 3.30, x 0.69 and 1.55
-     - li from the pull-down drain to the access drain
-   * - VDD
-     - metal2 in the strap
-     - strap x 0.35 to 0.61
-     - n-taps of the pull-up n-well and the separator
-   * - VSS
-     - metal2 in the strap
-     - strap x 0.75 to 1.01
-     - via1 onto the VSS row
+=====  ===================  ===============================================  =================================================================
+Net    Layer                Track                                            Joined to the devices by
+=====  ===================  ===============================================  =================================================================
+VSS    metal1 row           y -0.115 to 0.115, shared with the mirrored row  mcon and li to the pull-down sources
+WL     poly, metal1 row     poly y 3.84 to 4.24, metal1 y 3.585 to 3.815     one poly contact per cell
+BODY   metal1 row           y 4.68 to 4.91                                   p-taps in the strap only
+BL     metal2 column        x 0.56 to 0.82                                   via1 onto a metal1 pad over the access source
+VDDC   metal2 column        x 0.99 to 1.25                                   via1 onto a metal1 bar over the pull-up sources, y 2.075 to 2.335
+BLB    metal2 column        x 1.42 to 1.68                                   via1 onto a metal1 pad over the access source
+Q, QB  li, metal1 pad       pads of 0.29 um at y 3.30, x 0.69 and 1.55       li from the pull-down drain to the access drain
+VDD    metal2 in the strap  strap x 0.35 to 0.61                             n-taps of the pull-up n-well and the separator
+VSS    metal2 in the strap  strap x 0.75 to 1.01                             via1 onto the VSS row
+=====  ===================  ===============================================  =================================================================
 
 Building a tile
 ---------------
 
-``make layout netlists`` builds the four layouts into build/mag and the five netlists into build/xschem. The generators run in Magic with SIZING_TABLE naming the sizing table, and the schematics are netlisted by xschem with the same table sourced first. A generator that meets a size it cannot draw stops with a message and exit status 1, and make stops with it. The tile generator prints its pitches into build/mag/bitcell_tile.out. The layout check is ``signoff run signoff/sram16x16.toml --only drc,lvs,pex``, which runs DRC in Magic and the kit's KLayout deck, LVS with BODY0 and BODY1 distinct, and RC extraction.
+``make layout netlists`` builds the four layouts into build/mag and the five netlists into build/xschem. The generators run in Magic with SIZING_TABLE naming the sizing table, and the schematics are netlisted by xschem with the same table sourced first. They read the keys that the device tables above name. A generator that meets a size it cannot draw stops with a message and exit status 1, and make stops with it. The layout check is ``signoff run signoff/sram16x16.toml --only drc,lvs,pex``, which runs DRC in Magic and the kit's KLayout deck, LVS with BODY0 and BODY1 distinct, and RC extraction.
 
 The Makefile variable SIZING names another table, for a trial build:
 
@@ -430,133 +235,35 @@ The Makefile variable SIZING names another table, for a trial build:
 
    make SIZING=path/to/table.tcl layout netlists
 
-.. list-table:: Sizing table keys read by the layout generators, at the current sizing table
-   :header-rows: 1
-   :widths: 22 14 64
-
-   * - Key
-     - Value
-     - Drawn as
-   * - pu_w, pu_l
-     - 2.4, 0.15
-     - two pull-up fingers of pu_w/2, 1.2 each
-   * - pd_w, pd_l
-     - 0.42, 0.45
-     - one pull-down gate
-   * - ax_w, ax_l
-     - 0.42, 0.4
-     - one access gate under the wordline poly
-   * - wa_hdr_w, wa_hdr_l
-     - 18, 0.15
-     - header, 12 fingers of 1.385 and 1 of 1.38
-   * - wa_clamp_w, wa_clamp_l
-     - 20, 0.15
-     - clamp, 10 fingers of 1.43 and 4 of 1.425
-   * - wa_pull_w, wa_pull_l
-     - 0.84, 4
-     - pull-down, 1 finger of 0.84
-
-The keys vbb and vddc_write are bias levels for the benches, and no generator reads them. The write_assist generator splits each device into the fewest fingers that fit the bitcell width and stacks them up the column, as described under Write assist.
-
 Size sweep
 ----------
 
-``make size_sweep`` checks the layout generators over a set of sizing tables. Each table is a full sizing table in tests/cases/layout_sizes_NAME.tcl. For each one, the target copies the tree to build/sweep/tree, builds the layouts and netlists there with ``make SIZING=<table> layout netlists``, and runs ``signoff run signoff/size_sweep.toml --only drc,lvs,pex``. That configuration holds bitcell_tile alone with the project's locked limits and no benches. The shared build folder is not touched. The target prints one line per table with the bitcell pitch, the drawn tile and its area, the sign-off figure bitcell_tile.area_um2 and the verdicts of drc, lvs and pex. It leaves the build log, the tile generator's pitches, the sign-off output and report.json of each table in build/sweep, and make stops with an error after the last table if any table failed to build or any of the three checks did not pass. The sweep is not part of CI.
+``make size_sweep`` checks the layout generators over the current sizing table and the tables tests/cases/layout_sizes_NAME.tcl. For each table it copies the tree to build/sweep/tree, builds the layouts and netlists there with ``make SIZING=<table> layout netlists`` and runs ``signoff run signoff/size_sweep.toml --only drc,lvs,pex`` in the copy. That configuration holds bitcell_tile alone with the project's locked limits and no benches, so the sweep leaves the shared build folder as it is. The sweep is not part of CI.
 
-Six tables sweep the pull-up width and the pull-down length with every other key at the value of an earlier sizing table, with header 2.0, clamp 1.0 and pull-down 0.42/0.5 um. The seventh, access_edge, places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables take the bitcell keys of an earlier sizing table, with pull-up 2.0/0.15 um, and sweep the write-assist devices. assist_hdr22 holds every size of that earlier table, header 22, clamp 20 and pull-down 0.84/6 um. assist_hdr40 has header 40 and pull-down 0.84/8 um, and assist_largest header 40, clamp 24 and pull-down 0.84/12 um, the largest of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger. The run of ``make size_sweep`` on 2026-12-25, 00:08:55 to 00:10:10 UTC, gave the table below. The table records that run. No row holds the sizes of the current sizing table, since every table has a pull-up other than 2.4 um and none has the header of 18 um or the pull-down of 0.84/4 um. The figures of assist_hdr22 equal those of the build by ``make layout netlists benches`` at 00:43 UTC and of the layout check started at 00:46:06 UTC, both made from the earlier table. Layout checks have no corner.
+The target prints one line per table with the bitcell pitch, the drawn tile and its area, the exit status of the sign-off run and its last line. A table passes only when that run exits 0 and ends SIGNOFF PARTIAL, the verdict of a run in which every check that ran passed and --only left the others out. Make stops with an error after the last table if any table failed to build, gave no pitches or did not pass. build/sweep keeps the build log, the tile generator's pitches and the sign-off output of each table.
 
-.. list-table:: Size sweep of 2026-12-25 00:08:55 UTC, um and um2
-   :header-rows: 1
-   :widths: 14 18 16 10 16 10 10
+The row sizing is the current sizing table. Six tables sweep the pull-up width and the pull-down length at pull-up length 0.15 um, access 0.42/0.15 um, header 2.0 um, clamp 1.0 um and write-assist pull-down 0.42/0.5 um. access_edge places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables sweep the write-assist devices with pull-up 2.0/0.15, pull-down 0.42/0.45 and access 0.42/0.4 um. assist_largest holds the largest sizes of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger.
 
-   * - Table
-     - Sizes changed
-     - Bitcell pitch
-     - Pitch area
-     - Tile, drawn
-     - area_um2
-     - drc lvs pex
-   * - pu3.1_pd0.5
-     - pu_w 3.1, pd_l 0.5
-     - 2.240 x 5.385
-     - 12.06
-     - 10.28 x 20.32
-     - 213.81
-     - pass
-   * - pu3.1_pd0.8
-     - pu_w 3.1, pd_l 0.8
-     - 2.680 x 5.385
-     - 14.43
-     - 11.16 x 20.32
-     - 231.83
-     - pass
-   * - pu3.6_pd0.5
-     - pu_w 3.6, pd_l 0.5
-     - 2.240 x 5.635
-     - 12.62
-     - 10.28 x 20.82
-     - 219.03
-     - pass
-   * - pu3.6_pd0.8
-     - pu_w 3.6, pd_l 0.8
-     - 2.680 x 5.635
-     - 15.10
-     - 11.16 x 20.82
-     - 237.49
-     - pass
-   * - pu4.2_pd0.5
-     - pu_w 4.2, pd_l 0.5
-     - 2.240 x 5.935
-     - 13.29
-     - 10.28 x 21.42
-     - 225.30
-     - pass
-   * - pu4.2_pd0.8
-     - pu_w 4.2, pd_l 0.8
-     - 2.680 x 5.935
-     - 15.91
-     - 11.16 x 21.42
-     - 244.29
-     - pass
-   * - access_edge
-     - pu_l 0.2, ax_w 0.69
-     - 2.440 x 5.385
-     - 13.14
-     - 10.75 x 20.32
-     - 223.44
-     - pass
-   * - assist_hdr22
-     - header 22, clamp 20, pull-down 0.84/6
-     - 2.240 x 5.085
-     - 11.39
-     - 10.28 x 36.875
-     - 386.65
-     - pass
-   * - assist_hdr40
-     - header 40, clamp 20, pull-down 0.84/8
-     - 2.240 x 5.085
-     - 11.39
-     - 10.28 x 44.08
-     - 461.87
-     - pass
-   * - assist_largest
-     - header 40, clamp 24, pull-down 0.84/12
-     - 2.240 x 5.085
-     - 11.39
-     - 10.28 x 49.37
-     - 517.09
-     - pass
-   * - assist_odd
-     - header 4.3, clamp 14.45, pull-down 0.42/0.5
-     - 2.240 x 5.085
-     - 11.39
-     - 10.28 x 24.065
-     - 252.91
-     - pass
+Size sweep in um and um2, from run W1.
 
-Every table passed drc, lvs and pex. The access_edge point is 0.2 um wider than pu3.1_pd0.5, since each of the four pull-up gates across the cell is 0.05 um longer. The write_assist cell alone was also clean under Magic's full rules at every table, built and checked in build/assist/lone on 2026-12-25 from 00:10:30 to 00:10:50 UTC.
+==============  ===========================================  =============  ========================  ==================
+Table           Sizes changed                                Bitcell pitch  Tile, drawn               Exit, last line
+==============  ===========================================  =============  ========================  ==================
+sizing          none                                         2.240 x 5.285  10.280 x 34.030 = 349.83  0, SIGNOFF PARTIAL
+pu3.1_pd0.5     pu_w 3.1, pd_l 0.5                           2.240 x 5.385  10.280 x 20.320 = 208.89  0, SIGNOFF PARTIAL
+pu3.1_pd0.8     pu_w 3.1, pd_l 0.8                           2.680 x 5.385  11.160 x 20.320 = 226.77  0, SIGNOFF PARTIAL
+pu3.6_pd0.5     pu_w 3.6, pd_l 0.5                           2.240 x 5.635  10.280 x 20.820 = 214.03  0, SIGNOFF PARTIAL
+pu3.6_pd0.8     pu_w 3.6, pd_l 0.8                           2.680 x 5.635  11.160 x 20.820 = 232.35  0, SIGNOFF PARTIAL
+pu4.2_pd0.5     pu_w 4.2, pd_l 0.5                           2.240 x 5.935  10.280 x 21.420 = 220.20  0, SIGNOFF PARTIAL
+pu4.2_pd0.8     pu_w 4.2, pd_l 0.8                           2.680 x 5.935  11.160 x 21.420 = 239.05  0, SIGNOFF PARTIAL
+access_edge     pu_w 3.1, pu_l 0.2, ax_w 0.69                2.440 x 5.385  10.750 x 20.320 = 218.44  0, SIGNOFF PARTIAL
+assist_hdr22    header 22, clamp 20, pull-down 0.84/6        2.240 x 5.085  10.280 x 36.875 = 379.07  0, SIGNOFF PARTIAL
+assist_hdr40    header 40, clamp 20, pull-down 0.84/8        2.240 x 5.085  10.280 x 44.080 = 453.14  0, SIGNOFF PARTIAL
+assist_largest  header 40, clamp 24, pull-down 0.84/12       2.240 x 5.085  10.280 x 49.370 = 507.52  0, SIGNOFF PARTIAL
+assist_odd      header 4.3, clamp 14.45, pull-down 0.42/0.5  2.240 x 5.085  10.280 x 24.065 = 247.39  0, SIGNOFF PARTIAL
+==============  ===========================================  =============  ========================  ==================
 
-An earlier run of the six pull-up and pull-down points on 2026-12-24, 22:20:56 to 22:21:52 UTC, from a script outside the project and with the earlier write_assist cell, also checked each cell alone with Magic's full rules. The strap and that write_assist cell were clean alone at every point. A lone bitcell shows only the tap faults nwell.4, LU.2 and LU.3, since its taps are in the strap. A bitcell is therefore only placed in a row with a strap. ``make size_sweep`` does not repeat the lone-cell check.
+Every table built and passed drc, lvs and pex. access_edge is 0.2 um wider than pu3.1_pd0.5, since each of the four pull-up gates across the cell is 0.05 um longer. Layout checks have no corner.
 
 Hazards
 -------

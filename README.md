@@ -20,6 +20,6 @@ The project needs Magic, netgen, KLayout with its Python module, xschem, ngspice
 | `make sizing` | reruns the sizing scripts, outside CI, and rewrites sizing/sizing.tcl |
 | `make benches` | exports the testbenches under xschem/bench/ to the decks under bench/ |
 | `make mc500` | runs the tile's mismatch rows with 500 samples through `signoff sim`, outside CI, and writes doc/mc500.rst |
-| `make size_sweep` | builds the tile from each size table under tests/cases/ and runs the layout checks on it, outside CI |
+| `make size_sweep` | builds the tile from the sizing table and from each size table under tests/cases/ and runs the layout checks on it, outside CI |
 
 CI runs `.ci/run`, which checks the tools, prints signoff/pending and its wall time, and calls `make test`.

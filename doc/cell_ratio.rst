@@ -3,71 +3,52 @@ Cell ratio
 
 The bitlines rest at ground, so a read pulls the high storage node down through its access device, and the pull-up has to hold it. A write pulls the same node down against the same pull-up. Read SNM therefore asks for a strong pull-up and write margin for a weak one, and at 1.62 V no single pull-up width serves both. Each column's pull-ups run on their own supply VDDC, which the column's write assist lowers while WA is asserted. The pull-up is sized for read with VDDC fed through the header, and the assist level is chosen for write. sizing/cell_ratio.tcl finds both from ngspice runs on the sky130 models and writes them to sizing/sizing.tcl, every key but vbb, which it reads from the table.
 
-.. |run| replace:: the run of ``tclsh sizing/cell_ratio.tcl -work build/ratio/run4`` started Fri Dec 25 02:02:48 UTC 2026
-
-.. |tile| replace:: the sign-off run ``signoff run signoff/sram16x16.toml`` started Fri Dec 25 02:27:39 UTC 2026
-
-Run
----
-
-Every figure on this page comes from |run|, unless a table names another run.
-
-.. list-table::
+.. list-table:: Runs
    :header-rows: 1
-   :widths: 20 80
+   :widths: 10 64 26
 
-   * - Item
-     - Value
-   * - Command
+   * - Run
+     - Command
+     - Started
+   * - S1
      - ``tclsh sizing/cell_ratio.tcl -work build/ratio/run4``, all other settings at their defaults
-   * - Started
      - Fri Dec 25 02:02:48 UTC 2026
-   * - Output
-     - build/ratio/run4.out, run folders under build/ratio/run4
-   * - Simulator
-     - ngspice-45 with the sky130A combined model library, one thread per run, two runs at a time
-   * - VBB
-     - 0.50 V, read from sizing/sizing.tcl
-   * - Wall time
-     - 1255 s for 133 ngspice runs
-   * - Result
-     - exit 0, every row met with its guard, sizing/sizing.tcl written
+   * - B1
+     - ``tclsh sizing/body_bias.tcl``, the run of Body bias, on the sizes of S1
+     - Fri Dec 25 02:25:05 UTC 2026
+   * - C3
+     - ``bash .ci/run`` on a clean clone, whose ``signoff run signoff/sram16x16.toml`` runs the benches on the tile built from the table of S1
+     - Fri Dec 25 06:37:12 UTC 2026
+   * - E1
+     - ``tclsh sizing/cell_ratio.tcl -check tests/cases/cell_ratio_early_point.tcl -work build/ratio/early3``
+     - Fri Dec 25 02:48:42 UTC 2026
+   * - K1
+     - ``tclsh sizing/cell_ratio.tcl -check sizing/sizing.tcl -corners sf:-40 -work build/ratio/cmp0 -wire_res 0 -jobs 1`` on an earlier table, with pull-up 2.0/0.15, header 22 um and pull 0.84/6
+     - Fri Dec 25 01:03:35 UTC 2026
+   * - K2
+     - ``signoff sim signoff/sram16x16.toml read_snm --corner sf --samples 0`` on the schematic tile of the same earlier table
+     - Fri Dec 25 00:55:14 UTC 2026
 
-The run before it, ``tclsh sizing/cell_ratio.tcl -work build/ratio/run3`` started Fri Dec 25 01:34:00 UTC 2026, sized the cell at VBB 0.45 V and chose a pull-up of 2.3 um and a header of 22 um. The run of ``tclsh sizing/body_bias.tcl`` started Fri Dec 25 01:58:58 UTC 2026 on those sizes then chose 0.50 V, and refused the level above, 0.55 V, for its injected current at ss 100 C. An earlier body-bias run on a pull-up of 2.0 um had stopped at 0.45 V, because its column read refused 0.50 V. A higher VBB strengthens the access device against the pull-up in a read, so run4 searched the sizes again at 0.50 V. The run of ``tclsh sizing/body_bias.tcl`` started Fri Dec 25 02:25:05 UTC 2026 on the sizes of run4 kept 0.50 V, so the table is a fixed point of the two scripts. Both scripts now use the same read guard of 25 mV.
+Every figure on this page comes from run S1 unless a caption or sentence names another run. S1 ran ngspice-45 with the sky130A combined model library, one thread per run and two runs at a time, with VBB at 0.50 V as sizing/sizing.tcl held it. It made 133 ngspice runs in 1255 s, wrote its output to build/ratio/run4.out and its run folders under build/ratio/run4, met every row with its guard and wrote sizing/sizing.tcl. Run B1 kept VBB at 0.50 V on the sizes of S1, so the table is a fixed point of the two scripts, which use the same read guard of 25 mV.
 
 Design
 ------
 
 The script sizes the six devices of the cell and the three devices of the write assist. The pull-up length, the pull-down width and the access width stay at the values that the kit's nfet_01v8 and pfet_01v8 bins and the layout's minimum rules give. The header and clamp lengths stay at 0.15 um.
 
-.. list-table:: Chosen sizes
-   :header-rows: 1
-   :widths: 22 18 60
+Chosen sizes.
 
-   * - Key
-     - Value
-     - Device
-   * - pu_w / pu_l
-     - 2.4 / 0.15 um
-     - pull-up pfet_01v8, source on VDDC, n-well at VDD
-   * - pd_w / pd_l
-     - 0.42 / 0.45 um
-     - pull-down nfet_01v8
-   * - ax_w / ax_l
-     - 0.42 / 0.4 um
-     - access nfet_01v8 in the row's isolated p-well
-   * - wa_hdr_w / wa_hdr_l
-     - 18 / 0.15 um
-     - MHDR, pfet_01v8 from VDD to VDDC, gate WA
-   * - wa_clamp_w / wa_clamp_l
-     - 20 / 0.15 um
-     - MCLAMP, pfet_01v8 from VDD to VDDC with its gate on VDDC
-   * - wa_pull_w / wa_pull_l
-     - 0.84 / 4 um
-     - MPULL, nfet_01v8 from VDDC to ground, gate WA
-   * - vddc_write
-     - 1.219 V
-     - highest VDDC level of a written column over all points, at tt 100 C
+=======================  ==============  ===================================================================
+Key                      Value           Device
+=======================  ==============  ===================================================================
+pu_w / pu_l              2.4 / 0.15 um   pull-up pfet_01v8, source on VDDC, n-well at VDD
+pd_w / pd_l              0.42 / 0.45 um  pull-down nfet_01v8
+ax_w / ax_l              0.42 / 0.4 um   access nfet_01v8 in the row's isolated p-well
+wa_hdr_w / wa_hdr_l      18 / 0.15 um    MHDR, pfet_01v8 from VDD to VDDC, gate WA
+wa_clamp_w / wa_clamp_l  20 / 0.15 um    MCLAMP, pfet_01v8 from VDD to VDDC with its gate on VDDC
+wa_pull_w / wa_pull_l    0.84 / 4 um     MPULL, nfet_01v8 from VDDC to ground, gate WA
+vddc_write               1.219 V         highest VDDC level of a written column over all points, at tt 100 C
+=======================  ==============  ===================================================================
 
 With WA low the header ties VDDC to VDD. With WA high the header is off, the pull discharges VDDC, and the diode-connected clamp stops it about a pfet threshold below VDD. The level therefore tracks the pfet threshold, and is lowest at cold corners.
 
@@ -76,49 +57,31 @@ Method
 
 The script reads the corners and rows of signoff/sram16x16.limits.toml and the assist_hold row of signoff/sram16x16.toml. It forms 15 points, the five process corners at -40, 27 and 100 C, with VDD at 1.8 V at tt and 1.62 V at the other corners. Each point carries the limit of each row that covers it.
 
-.. list-table:: Rows sized for
-   :header-rows: 1
-   :widths: 22 14 64
+Rows sized for.
 
-   * - Row
-     - Limit
-     - Points
-   * - read_snm_tt
-     - 150 mV
-     - tt 27 C
-   * - read_snm_corners
-     - 80 mV
-     - ss, ff, sf and fs at -40, 27 and 100 C
-   * - write_margin
-     - 300 mV
-     - all 15 points
-   * - assist_hold
-     - 50 mV
-     - all 15 points
-   * - read_snm_mc
-     - sigma/mean 0.25
-     - ss 100 C at 1.4 V, 50 mismatch samples
+================  ===============  ======================================
+Row               Limit            Points
+================  ===============  ======================================
+read_snm_tt       150 mV           tt 27 C
+read_snm_corners  80 mV            ss, ff, sf and fs at -40, 27 and 100 C
+write_margin      300 mV           all 15 points
+assist_hold       50 mV            all 15 points
+read_snm_mc       sigma/mean 0.25  ss 100 C at 1.4 V, 50 mismatch samples
+================  ===============  ======================================
 
 The search aims at targets above the limits, so that the extracted tile keeps some margin. Each target is the limit raised by one of three guards. The final judgement uses the limits alone.
 
-.. list-table:: Guards
-   :header-rows: 1
-   :widths: 18 12 70
+Guards.
 
-   * - Guard
-     - Value
-     - Target it raises
-   * - read_guard
-     - 25 mV
-     - column read SNM of the read search and of the header choice, at every read point
-   * - write_guard
-     - 15 mV
-     - write margin at the top of each level window, and every figure of a trial assist on the column
-   * - hold_guard
-     - 15 mV
-     - hold SNM at the bottom of each level window, and each hold target raised after a mismatch shortfall
+===========  =====  ===================================================================================================
+Guard        Value  Target it raises
+===========  =====  ===================================================================================================
+read_guard   25 mV  column read SNM of the read search and of the header choice, at every read point
+write_guard  15 mV  write margin at the top of each level window, and every figure of a trial assist on the column
+hold_guard   15 mV  hold SNM at the bottom of each level window, and each hold target raised after a mismatch shortfall
+===========  =====  ===================================================================================================
 
-The read guard was 15 mV in the run of ``tclsh sizing/cell_ratio.tcl -work build/ratio/run2`` started Fri Dec 25 01:06:49 UTC 2026, which chose a pull-up of 2.2 um and a header of 24 um. Its column read at sf -40 C was 95.3 mV with VDDC at 1587.9 mV. The read_snm bench on the extracted tile of those sizes, run with ``signoff sim signoff/sram16x16.toml read_snm --corner sf --samples 0`` in the tree copy build/ratio/tree at 01:30:51 UTC, gave 84.82 mV with VDDC at 1588.2 mV. The VDDC levels agree, so the 10.5 mV lies inside the extracted cell, where the wiring resistance of the script does not reach, and the extracted figure kept only 4.8 mV above the limit. The read guard therefore adds 10 mV. The hold floor and the raised hold targets took the read guard before and now take the hold guard, so their targets stay at 15 mV above the limit.
+The read guard covers what the script does not see of the extracted cell. At sf -40 C the extracted tile reads 10.8 mV below the column read of the script with the VDDC levels 1.3 mV apart, as the section Extracted tile sets out, and still meets the 80 mV limit by 16.8 mV.
 
 Every MOS device carries drain and source areas, perimeters and squares for 0.29 um of diffusion beside the gate, as the kit's xschem symbols give them. The benches are the following.
 
@@ -141,7 +104,7 @@ Every MOS device carries drain and source areas, perimeters and squares for 0.29
    * - Fall time
      - Transient of a 16-cell column with 20 fF of VDDC wiring, from WA crossing VDD/2 to VDDC within a tenth of its swing from the settled level.
 
-The 72 ohm stands for the extracted wiring of VDDC, and the option -wire_res replaces it. With WA low and 150 uA drawn from the tile's VDDC0 pin at sf -40 C, the pin sits 43.3 mV below VDD on the extracted tile and 32.5 mV on the schematic, and 10.8 mV over 150 uA is 72 ohm. Without the wiring the column read follows the bench on the schematic tile. For the sizes before run2 (pull-up 2.0/0.15, header 22 um, pull 0.84/6) at sf -40 C, the run of ``tclsh sizing/cell_ratio.tcl -check sizing/sizing.tcl -corners sf:-40 -work build/ratio/cmp0 -wire_res 0 -jobs 1`` started 01:03:35 UTC gave 74.1 mV with VDDC at 1595.9 mV, and bench/read_snm.spice on the schematic tile in the signoff sim run started 00:55:14 UTC gave 74.11 mV with VDDC at 1594.6 mV.
+The 72 ohm stands for the extracted wiring of VDDC, and the option -wire_res replaces it. With it the VDDC level of the column read lies within 1.3 mV of the tile's at every read point of C3. Without the wiring the column read follows the bench on the schematic tile. At sf -40 C on the earlier table, run K1 gave 74.1 mV with VDDC at 1595.9 mV, and the read_snm bench in run K2 gave 74.11 mV with VDDC at 1594.6 mV.
 
 Both halves of a nominal cell are the same circuit, so the two half cells of the read butterfly serve as its two curves. A mismatch deck instead draws 50 samples from the kit's mismatch section of the corner with seed 1. Each sample is a whole cell whose nodes are forced in turn through switched resistors, so both curves of its butterfly come from the same sample.
 
@@ -154,12 +117,12 @@ For the three smallest cells the write margin and hold SNM are swept over VDDC l
 
 The assist devices come from a grid of 72 trials, clamp widths from 4 to 24 um, pull widths of 0.42 and 0.84 um and pull lengths from 2 to 12 um. The VDDC level of each trial is found at every point, and the trial whose level lies farthest inside all windows is tried first. The header is the narrowest width from 2 to 24 um, in 2 um steps, whose column read SNM meets the read target at every read point. The header grid stops at 24 um, so that a wider pull-up and not a wider header carries the read margin. The chosen trial is then run on the column at every point, where each figure must clear its limit by the write guard, and a trial that misses is dropped. A trial that passes is run over 50 mismatch samples of the hold at every point. Where the least sample misses 50 mV, the hold target of that point becomes the limit and the hold guard plus the spread between the nominal figure and the least sample, and the trials are ranked again. The first cell whose assist meets every row is written to the table. The script exits non-zero, prints a FAIL line for each miss and writes no table when no cell and assist meet every row.
 
-The first cell, pull-up 2.4/0.15, pull-down 0.42/0.45 and access 0.42/0.4, had its assist at the first trial, clamp 20/0.15 and pull 0.84/4, with the header at 18 um. No point needed its hold target raised. Its level windows were 0.50 V up to 1.30 V at fs 100 C, the tightest top, and the bottom of every window lay at the lowest level of the sweep.
+In run S1 the first cell, pull-up 2.4/0.15, pull-down 0.42/0.45 and access 0.42/0.4, has its assist at the first trial, clamp 20/0.15 and pull 0.84/4, with the header at 18 um. No point needs its hold target raised. Its level windows run from 0.50 V up to 1.30 V at fs 100 C, the tightest top, and the bottom of every window lies at the lowest level of the sweep.
 
 Figures
 -------
 
-Figures of the chosen sizes at every point, from |run|. Read is the read SNM with VDDC at VDD. Column read goes through the header and the wiring, as the read_snm bench does. Write, VDDC and hold are taken at the column's level. The mismatch column gives the least and the mean of 50 hold samples. The tt points at -40 and 100 C have no read limit.
+Figures of the chosen sizes at every point, from run S1. Read is the read SNM with VDDC at VDD. Column read goes through the header and the wiring, as the read_snm bench does. Write, VDDC and hold are taken at the column's level. The mismatch column gives the least and the mean of 50 hold samples. The tt points at -40 and 100 C have no read limit.
 
 ======  =====  =========  =========  ===========  =========  ===============  ==========
 corner  T (C)  read (mV)  col. read  write (mV)   VDDC (V)   hold (mV)        least/mean
@@ -182,76 +145,32 @@ tt      -40    n/a        263.0      1318.6       0.900      366.6            34
 tt      100    n/a        367.8      758.7        1.219      498.0            479.3/492.8
 ======  =====  =========  =========  ===========  =========  ===============  ==========
 
-.. list-table:: Least figures of the run
-   :header-rows: 1
-   :widths: 34 16 16 34
+Least figures of the run.
 
-   * - Figure
-     - Least
-     - Point
-     - Target or limit
-   * - Column read SNM
-     - 107.6 mV
-     - sf -40 C
-     - 105 mV target, the limit and the read guard
-   * - Read SNM, VDDC at VDD
-     - 142.0 mV
-     - sf -40 C
-     - 80 mV limit
-   * - Write margin
-     - 565.1 mV
-     - fs 100 C
-     - 315 mV target, the limit and the write guard
-   * - Hold SNM
-     - 200.4 mV
-     - sf -40 C
-     - 65 mV target, the limit and the hold guard
-   * - Least hold sample
-     - 175.2 mV
-     - sf -40 C
-     - 50 mV limit
+=====================  ========  ========  ============================================
+Figure                 Least     Point     Target or limit
+=====================  ========  ========  ============================================
+Column read SNM        107.6 mV  sf -40 C  105 mV target, the limit and the read guard
+Read SNM, VDDC at VDD  142.0 mV  sf -40 C  80 mV limit
+Write margin           565.1 mV  fs 100 C  315 mV target, the limit and the write guard
+Hold SNM               200.4 mV  sf -40 C  65 mV target, the limit and the hold guard
+Least hold sample      175.2 mV  sf -40 C  50 mV limit
+=====================  ========  ========  ============================================
 
 The read mismatch row gives a mean of 293.0 mV, a sigma of 7.9 mV, a least sample of 272.3 mV and a sigma/mean of 0.027 at ss 100 C and 1.4 V, against a limit of 0.25. The script's mismatch deck holds VDDC at VDD.
 
-The read SNM with VDDC at VDD is also taken by the run of ``tclsh sizing/body_bias.tcl`` started Fri Dec 25 02:25:05 UTC 2026, on the same sizes at VBB 0.50 V. It gives 145.1 mV at sf -40 C against 142.0 mV here, and lies 2.7 to 8.9 mV above this page at the other read points. That script mirrors one transfer curve in 5 mV steps instead of sweeping two half cells, and these runs do not show which difference makes the gap.
+The read SNM with VDDC at VDD is also taken by run B1, on the same sizes at VBB 0.50 V. It gives 145.1 mV at sf -40 C against 142.0 mV here, and lies 2.7 to 8.9 mV above this page at the other read points. That script mirrors one transfer curve in 5 mV steps instead of sweeping two half cells, and these runs do not show which difference makes the gap.
 
 VDDC takes 5.3 ns at tt -40 C to 10.1 ns at ss 100 C to settle within a tenth of its swing, since the pull is long and weak. A write must last that long before the word line rises, or the write margin above does not apply. No second run or hand calculation checks the fall time.
 
 Extracted tile
 --------------
 
-The layout built from the table of run4 went through |tile|. Its output is build/final_run.txt and its report build/signoff/sram16x16/report.json, and each spec run folder under build/signoff/sram16x16/spec holds its figures in post.log. DRC, LVS and extraction of bitcell_tile passed. The verdict is SIGNOFF OPEN, because the access, standby, retention, offset and pattern benches are not written yet. The rows that this page sizes for gave the following.
+The layout built from the table of S1 went through the sign-off run of C3, which passed DRC, LVS and extraction of bitcell_tile. Its verdict is SIGNOFF OPEN, because the access, standby, offset and pattern benches are not written yet. Each spec run folder of that run holds its figures in post.log, and Benches of bitcell_tile gives the rows of the tile in its section Figures of the extracted tile.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 20 20 36
+The column read of S1 at each read point is compared below with the snm_mv of the read_snm run folder of that point in C3. The script's VDDC level comes from cread_q.txt in the column run folders of S1, and the tile's from the vddc_read_mv line of each read_snm run.log.
 
-   * - Row
-     - Limit
-     - Worst
-     - Point
-   * - read_snm_tt
-     - 150 mV
-     - 334.43 mV
-     - tt 27 C
-   * - read_snm_corners
-     - 80 mV
-     - 96.81 mV
-     - sf -40 C
-   * - write_margin
-     - 300 mV
-     - 484.20 mV
-     - fs 100 C
-   * - read_snm_mc
-     - sigma/mean 0.25
-     - 0.0277
-     - ss 100 C at 1.4 V, 50 samples
-   * - assist_hold
-     - 50 mV
-     - 212.59 mV
-     - sf -40 C
-
-The column read of run4 at each read point is compared below with the snm_mv of the read_snm run folder of that point. The script's VDDC level comes from cread_q.txt in the column run folders of build/ratio/run4, and the tile's from the vddc_read_mv line of each read_snm run.log.
+Column read of S1 against the read SNM of the extracted tile in run C3.
 
 ======  =====  ===========  ==============  ==========  ============  ==============
 corner  T (C)  script (mV)  extracted (mV)  difference  script VDDC   extracted VDDC
@@ -272,9 +191,11 @@ fs      100    347.2        344.70          -2.5        1598.4        1598.6
 tt      27     334.5        334.43          -0.1        1766.6        1766.6
 ======  =====  ===========  ==============  ==========  ============  ==============
 
-At sf -40 C the extracted tile reads 10.8 mV below the script with the VDDC levels 1.3 mV apart, close to the 10.5 mV of run2 and to the 10.2 mV of run3 in the whole sign-off run of the tree copy build/probe/whole23 started Fri Dec 25 01:53:55 UTC 2026, and meets the 80 mV limit by 16.8 mV. At the other twelve points the two lie within 6.0 mV, and the VDDC levels agree within 1.3 mV at every point. The 50 samples of the read mismatch row on the extracted tile, which take VDDC through the header, gave a mean of 281.52 mV, a sigma of 7.81 mV and a least sample of 257.61 mV, against 293.0, 7.9 and 272.3 mV from the script.
+At sf -40 C the extracted tile reads 10.8 mV below the script with the VDDC levels 1.3 mV apart, and meets the 80 mV limit by 16.8 mV. At the other twelve points the two lie within 6.0 mV, and the VDDC levels agree within 1.3 mV at every point. The 50 samples of the read mismatch row on the extracted tile, which take VDDC through the header, give a mean of 281.52 mV, a sigma of 7.81 mV, a least sample of 257.61 mV and a sigma/mean of 0.0277, against 293.0, 7.9 and 272.3 mV from the script.
 
-The write margin of run4 at each point is compared below with the margin_mv of the write_margin run folder of that point. The bench holds VDDC at the level that the tile's own write assist reaches at 6 us of a transient in which WA rises from 3 to 4 us, read here from the last row of write_margin_prep.dat.
+The write margin of S1 at each point is compared below with the margin_mv of the write_margin run folder of that point in C3. The bench holds VDDC at the level that the tile's own write assist reaches at 6 us of a transient in which WA rises from 3 to 4 us, read here from the last row of write_margin_prep.dat.
+
+Write margin of S1 against that of the extracted tile in run C3.
 
 ======  =====  ===========  ==============  ==========  ===========  ==============
 corner  T (C)  script (mV)  extracted (mV)  difference  script VDDC  extracted VDDC
@@ -297,24 +218,24 @@ tt      -40    1318.6       1278.43         -40.2       0.900        0.931
 tt      100    758.7        702.88          -55.8       1.219        1.255
 ======  =====  ===========  ==============  ==========  ===========  ==============
 
-The tile's assist settles 14 to 54 mV above the script's column level at every point, and its write margin lies 12 to 81 mV below the script's. Most of the gap comes from the level. The cell bench of run4 at fs 100 C, in build/ratio/run4/worker0/window_fs_100_015, gives 499.2 mV of write margin with VDDC held at 1.18 V, read from write_0_11.txt with the script's own margin procedure. The extracted tile gives 484.2 mV at 1.181 V. At the same level the extracted cell therefore loses about 15 mV, the size of the write guard, and the higher level accounts for the other 66 mV. These runs do not show why the tile's assist settles higher than the script's column. The vddc_write key of 1.219 V is the script's level at tt 100 C, where the tile reaches 1.255 V. The fs 100 C level of the tile still lies 119 mV below the top of that point's window.
+The tile's assist settles 14 to 54 mV above the script's column level at every point, and its write margin lies 12 to 81 mV below the script's. Most of the gap comes from the level. The cell bench of S1 at fs 100 C, in build/ratio/run4/worker0/window_fs_100_015, gives 499.2 mV of write margin with VDDC held at 1.18 V, read from write_0_11.txt with the script's own margin procedure. The extracted tile gives 484.2 mV at 1.181 V. At the same level the extracted cell therefore loses about 15 mV, the size of the write guard, and the higher level accounts for the other 66 mV. These runs do not show why the tile's assist settles higher than the script's column. The vddc_write key of 1.219 V is the script's level at tt 100 C, where the tile reaches 1.255 V. The fs 100 C level of the tile still lies 119 mV below the top of that point's window.
 
 Hold at the assist level
 ------------------------
 
-VDDC is shared by the 16 cells of a column, so each write puts the unselected cells of the written column at the assist level, with their n-well at VDD and one bitline at VDD. The write margin alone would accept any level low enough, so the hold SNM of such a cell sets the floor of each window, and the assist_hold row of signoff/sram16x16.toml judges it at 50 mV. The level of the chosen assist is lowest at sf -40 C, 0.667 V, where the nominal hold SNM is 200.4 mV and the least of 50 mismatch samples is 175.2 mV. The assist_hold row of |tile| is also least at that point, 212.59 mV with the tile's level at 0.681 V.
+VDDC is shared by the 16 cells of a column, so each write puts the unselected cells of the written column at the assist level, with their n-well at VDD and one bitline at VDD. The write margin alone would accept any level low enough, so the hold SNM of such a cell sets the floor of each window, and the assist_hold row of signoff/sram16x16.toml judges it at 50 mV. The level of the chosen assist is lowest at sf -40 C, 0.667 V, where the nominal hold SNM is 200.4 mV and the least of 50 mismatch samples is 175.2 mV. The assist_hold row of C3 is also least at that point, 212.59 mV with VDDC0 held at 0.680 V in its bench.
 
 Cell area
 ---------
 
-The bitcell pitch is set by the bitcell generator, and its floor plan gives the area that ranks the cells. The pull-up is drawn as two fingers, so pu_w sets the cell height. The access and pull-down lengths add to it as well. The chosen cell is 2.24 um wide and 5.285 um high, 11.84 um2, and misses the 10 um2 of the stretch row bitcell_area. The bitcell_tile of |tile| measures 356.9 um2. Its extracted netlist draws the two 18 um headers as 26 fingers of 1.38 to 1.385 um and the two 20 um clamps as 28 fingers of 1.425 to 1.43 um.
+The bitcell pitch is set by the bitcell generator, and its floor plan gives the area that ranks the cells. The pull-up is drawn as two fingers, so pu_w sets the cell height. The access and pull-down lengths add to it as well. The chosen cell is 2.24 um wide and 5.285 um high, 11.84 um2, and misses the 10 um2 of the stretch row bitcell_area. The bitcell_tile of C3 measures 356.9 um2. Its extracted netlist draws the two 18 um headers as 26 fingers of 1.38 to 1.385 um and the two 20 um clamps as 28 fingers of 1.425 to 1.43 um.
 
 Early point
 -----------
 
 The early point of the architecture, pull-up 2.0/0.15, pull-down 0.42/0.5 and access 0.42/0.15 without write assist, is kept in tests/cases/cell_ratio_early_point.tcl. ``tclsh sizing/cell_ratio.tcl -check tests/cases/cell_ratio_early_point.tcl`` runs it at every point with VDDC at VDD and judges it against the limits without guard. At VBB 0.50 V it fails read_snm_corners at sf and ff, read_snm_tt by 1.1 mV, and write_margin at fs and at ss 100 C.
 
-Early point, from the run of ``tclsh sizing/cell_ratio.tcl -check tests/cases/cell_ratio_early_point.tcl -work build/ratio/early3`` started Fri Dec 25 02:48:42 UTC 2026, with VBB 0.50 V. Figures below a limit are marked with an asterisk.
+Early point at VBB 0.50 V, from run E1. Figures below a limit are marked with an asterisk.
 
 ======  =====  =========  ==========
 corner  T (C)  read (mV)  write (mV)
@@ -336,4 +257,4 @@ tt      -40    100.6      470.9
 tt      100    183.3      382.0
 ======  =====  =========  ==========
 
-The unit tests hold the result files of a check at sf -40 C, fs 100 C and tt 27 C, made with 101 points per sweep and VBB 0.45 V, and assert that the check fails read_snm_corners at sf -40 C and write_margin at fs 100 C and nothing else at those points. They also hold the column read files of the check without wiring started 01:03:35 UTC and the read_snm.dat of the schematic bench run started 00:55:14 UTC, and assert that the two SNMs at sf -40 C agree within 3 mV.
+The unit tests hold the result files of a check at sf -40 C, fs 100 C and tt 27 C, made with 101 points per sweep and VBB 0.45 V, and assert that the check fails read_snm_corners at sf -40 C and write_margin at fs 100 C and nothing else at those points. They also hold the column read files of run K1 and the read_snm.dat of run K2, and assert that the two SNMs at sf -40 C agree within 3 mV.

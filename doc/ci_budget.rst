@@ -13,6 +13,9 @@ CI runs .ci/run on a clean clone. It checks the tools, builds the layouts, netli
    * - C3
      - ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`` on all eight cores of this machine, with no other simulation running
      - Fri Dec 25 06:37:12 UTC 2026
+   * - R3
+     - ``signoff sim signoff/sram16x16.toml retention -j 2``, the 150 samples of the row retention_mc at two runs at a time
+     - Fri Dec 25 05:34:48 UTC 2026
 
 Run C3 ended green, SIGNOFF OPEN with every open item in signoff/pending, in 519 s.
 
@@ -83,7 +86,7 @@ The time of each group is the one that ``signoff run`` prints. The spec group ru
 Budget
 ------
 
-The spec group sums to 59 CPU-minutes in run C3. On two cores its wall time would be about half of that, 30 minutes, and with the build, the tests and the faults CI would take about 33 minutes. That figure is the summed time divided by two and was not run on two cores. Eight runs in parallel slow each other, so the summed time of run C3 is above that of a run with two at a time: the retention row took 21 CPU-minutes in a run of its own at two runs at a time.
+The spec group sums to 59 CPU-minutes in run C3. On two cores its wall time would be about half of that, 30 minutes, and with the build, the tests and the faults CI would take about 33 minutes. That figure is the summed time divided by two and was not run on two cores. Eight runs in parallel slow each other, so the summed time of run C3 is above that of a run with two at a time. The retention row took 21 CPU-minutes in run R3.
 
 The retention row is the largest part, 32 CPU-minutes for its 150 samples, above the architecture's estimate of 16 CPU-minutes for the retention and offset rows together. The assist hold over 20 samples adds 7 CPU-minutes. The remaining items of the architecture's budget are not built yet.
 

@@ -5,18 +5,25 @@ The rows of the specification hold each process corner at one supply, tt at 1.8 
 
 .. list-table:: Runs
    :header-rows: 1
-   :widths: 10 90
+   :widths: 10 64 26
 
    * - Run
-     - Command and start
+     - Command
+     - Started
    * - X1
-     - ``signoff sim signoff/sram16x16.toml read_snm --corner ss,ff,sf,fs,tt --at vdd=1.62,1.8 --at temp=-40,27,100 --samples 0``, started Fri Dec 25 05:09:05 UTC 2026
+     - ``signoff sim signoff/sram16x16.toml read_snm --corner ss,ff,sf,fs,tt --at vdd=1.62,1.8 --at temp=-40,27,100 --samples 0``
+     - Fri Dec 25 05:09:05 UTC 2026
    * - X2
-     - ``signoff sim signoff/sram16x16.toml write_margin assist_hold --corner ss,ff,sf,fs --at vdd=1.8 --at temp=-40,27,100 --samples 0``, followed by the same benches with ``--corner tt --at vdd=1.62``, started Fri Dec 25 05:11:02 UTC 2026
+     - ``signoff sim signoff/sram16x16.toml write_margin assist_hold --corner ss,ff,sf,fs --at vdd=1.8 --at temp=-40,27,100 --samples 0``, followed by the same benches with ``--corner tt --at vdd=1.62``
+     - Fri Dec 25 05:11:02 UTC 2026
    * - X3
-     - ``signoff sim signoff/sram16x16.toml read_snm --corner sf --at temp=-40``, with the 50 mismatch samples of read_snm_mc, started Fri Dec 25 05:18:21 UTC 2026
+     - ``signoff sim signoff/sram16x16.toml read_snm --corner sf --at temp=-40``, with the 50 mismatch samples of read_snm_mc
+     - Fri Dec 25 05:18:21 UTC 2026
+   * - C3
+     - ``bash .ci/run`` on a clean clone, whose ``signoff run signoff/sram16x16.toml`` gives the figures of the rows
+     - Fri Dec 25 06:37:12 UTC 2026
 
-All three ran on the tile of the sizing table with pull-up 2.4/0.15, header 18/0.15 and VBB 0.50 V. The read SNM bench is the tile's shortest, and X1 runs it at both supplies on every corner. X2 adds the write margin and the assist hold at the supply that their rows leave out.
+All four ran on the tile of the sizing table with pull-up 2.4/0.15, header 18/0.15 and VBB 0.50 V. The read SNM bench is the tile's shortest, and X1 runs it at both supplies on every corner. X2 adds the write margin and the assist hold at the supply that their rows leave out.
 
 Crossings
 ---------
@@ -136,9 +143,9 @@ The table lists only the points that no row of the specification covers. Every f
      -
      -
 
-The slow and cold crossing (ss -40 C) and the fast and hot one at low supply (ff 100 C, 1.62 V) are points of read_snm_corners, write_margin and assist_hold, as are sf at 100 C and fs at -40 C. X1 repeats them with the figures of the sign-off run, and they are not listed again here.
+The slow and cold crossing (ss -40 C) and the fast and hot one at low supply (ff 100 C, 1.62 V) are points of read_snm_corners, write_margin and assist_hold, as are sf at 100 C and fs at -40 C. X1 repeats them with the figures of run C3, and they are not listed again here.
 
-A higher supply raises the read SNM at every corner, by 69 mV at sf -40 C, the corner that sets the pull-up. At fs 100 C the write margin at 1.8 V is 482.0 mV, within 3 mV of the 484.2 mV that the write_margin row gives at 1.62 V. The write-assist clamp holds VDDC a diode drop below VDD, 1.340 V at 1.8 V in X2, so the wordline trip rises with the supply. The least assist hold at a crossing is 279.9 mV at sf -40 C.
+A higher supply raises the read SNM at every corner, by 69 mV at sf -40 C, the corner that sets the pull-up. At fs 100 C the write margin at 1.8 V is 482.0 mV, within 3 mV of the 484.2 mV that the write_margin row gives at 1.62 V in run C3. The write-assist clamp holds VDDC a diode drop below VDD, 1.340 V at 1.8 V in X2, so the wordline trip rises with the supply. The least assist hold at a crossing is 279.9 mV at sf -40 C.
 
 Mismatch at a cold skewed corner
 --------------------------------

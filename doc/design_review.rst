@@ -102,7 +102,7 @@ The document Design review of the architecture gives fifteen findings in three g
 Second review of the architecture
 ---------------------------------
 
-A second reading of the architecture and the specification gave five more cases, filed as an issue and found without simulation. Each is entered below with the run that shows it or the pending row that holds it until its part is built.
+A second reading of the architecture and the specification gives five more cases. Each is entered below with the run that shows it or the pending row that holds it until its part is built.
 
 .. list-table::
    :header-rows: 1

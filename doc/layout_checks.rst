@@ -23,16 +23,20 @@ Runs
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 90
+   :widths: 10 64 26
 
    * - Run
-     - What was run
+     - Command
+     - Started
    * - A
-     - ``make checks``, started Fri Dec 25 05:06:59 UTC 2026, on the tile that ``make layout netlists benches`` had built at 05:06:33 UTC from the generators and sizing table of commit 0d831e1
+     - ``make checks`` on the tile that ``make layout netlists benches`` built from the generators and sizing table of commit 0d831e1
+     - Fri Dec 25 05:06:59 UTC 2026
    * - B
-     - ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs,faults -v``, started Fri Dec 25 05:06:34 UTC 2026 on the same build
+     - ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs,faults -v`` on the same build
+     - Fri Dec 25 05:06:34 UTC 2026
    * - C
-     - each patch of tests/faults/ applied with ``patch -p1`` to a copy of the tree, then ``make layout netlists benches``, ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs -v`` and ``make checks``, started between 05:07:15 and 05:07:57 UTC on Fri Dec 25 2026. The last of these copies also had the four ring vias of the strap supplies removed from layout/bitcell_tile.tcl.
+     - each patch of tests/faults/ applied with ``patch -p1`` to a copy of the tree, then ``make layout netlists benches``, ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs -v`` and ``make checks``. The last of these copies also had the four ring vias of the strap supplies removed from layout/bitcell_tile.tcl.
+     - Fri Dec 25 2026, from 05:07:15 to 05:07:57 UTC
 
 Reading the layout
 ------------------

@@ -168,14 +168,14 @@ The read current post script has its tests in tests/test_read_current.tcl. They 
 
 Access device of cell 00 at tt 27 C, from run D1 and, for the bench, run C3.
 
-======================================================  ===================  ===================  ======
-Circuit                                                 Body at ground (uA)  Body at 0.50 V (uA)  Gain
-======================================================  ===================  ===================  ======
-Device alone, drain at VDD, as in sizing/body_bias.tcl  111.875              126.446              13.02%
-Device alone, drain at the bench's Q                    110.115              124.211              12.80%
-The same with the extracted resistances                 105.627              119.097              12.75%
-read_current bench                                      105.627              119.095              12.75%
-======================================================  ===================  ===================  ======
+=========================================================  ===================  ===================  ======
+Circuit                                                    Body at ground (uA)  Body at 0.50 V (uA)  Gain
+=========================================================  ===================  ===================  ======
+Device alone, drain at VDD, as in sizing/body_bias.tcl     111.875              126.446              13.02%
+Device alone, drain at the bench's Q, 1.5505 and 1.5142 V  110.115              124.211              12.80%
+The same with the extracted resistances                    105.627              119.097              12.75%
+read_current bench, run C3                                 105.627              119.095              12.75%
+=========================================================  ===================  ===================  ======
 
 The device is in saturation, so the sag of Q by 0.25 V costs only 1.6% of the current. It costs 0.22 points of gain, because Q sags 36 mV further with the body biased. The resistances take a further 4.1% of the current, mostly by raising the source about 25 mV above BL0, and 0.05 points of gain. With both, the device alone carries the bench's current within 0.01%. The diffusions of the extracted tile, 0.285 um beside the gate against the kit symbol's 0.29 um, leave the current unchanged to the 1 nA that the output resolves. tests/test_read_current.tcl holds each step of this comparison against the committed output of run D1 and a committed record of the bench at tt 27 C.
 
@@ -272,16 +272,7 @@ bitcell_area       at most 10 um2 (stretch)  11.8384 um2  2.240 x 5.285 um at ev
 
 The read SNM at sf -40 C has the least margin, 16.8 mV. The write margin and the assist hold lie well above their limits at every point.
 
-Read current of cell 00 at tt 27 C, from run C3.
-
-=================  ==============  ==============  ======
-Figure             Body at ground  Body at 0.50 V  Gain
-=================  ==============  ==============  ======
-Read current (uA)  105.627         119.095         12.75%
-Q (V)              1.5505          1.5142
-=================  ==============  ==============  ======
-
-The row read_current_gain is not met, and signoff/pending lists it as unmet:stretch:read_current_gain. As Body bias derives in its section Choice of VBB, the injected current at ss 100 C holds VBB to 0.50 V, and the highest level of its sweep, 0.70 V, gives 14.6% on the access device alone. The row bitcell_area is not met either and is listed as unmet:stretch:bitcell_area.
+The read current and the levels of Q behind the row read_current_gain are those of the read_current bench in the section Checks of the measurements. The row read_current_gain is not met, and signoff/pending lists it as unmet:stretch:read_current_gain. As Body bias derives in its section Choice of VBB, the injected current at ss 100 C holds VBB to 0.50 V, and the highest level of its sweep, 0.70 V, gives 14.6% on the access device alone. The row bitcell_area is not met either and is listed as unmet:stretch:bitcell_area.
 
 Retention voltage in V, nominal from run R1 and over 50 mismatch samples of each corner from run C3.
 

@@ -133,4 +133,4 @@ A second reading of the architecture and the specification gives five more cases
      - A write timing reference covering the VDDC fall and the cell flip with margin, and macro writes checked at fs and ss 100 C with a mismatched slow-writing cell.
      - Not built yet, held by unbuilt:primitive:replica and unbuilt:bench:pattern.
 
-The review's checks that were not counted as faults give a retention voltage of 0.4 V or less without mismatch. On the extracted tile the nominal retention voltage is 0.43 V at fs 100 C, as Benches of bitcell_tile gives in its section Retention. The row retention_mc allows 0.9 V, and its worst sample in run C3 is 0.48 V at fs.
+The review's checks that were not counted as faults give a retention voltage of 0.4 V or less without mismatch. On the extracted tile the nominal retention voltage is 0.43 V at fs 100 C, as Benches of bitcell_tile gives in its section Figures of the extracted tile. The row retention_mc allows 0.9 V, and its worst sample in run C3 is 0.48 V at fs.

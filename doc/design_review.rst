@@ -27,7 +27,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - Junction current of a forward-biased body falls as temperature rises, so a bias chosen at ff 100 C flips a cold read.
      - high
      - The bias derivation sweeps every corner at -40, 27 and 100 C and takes the worst, and compares the MOS junction current with the kit's p-well diode model.
-     - sizing/body_bias.tcl and doc/body_bias.rst, and the read_snm_corners row at -40 C, whose least figure on the extracted tile is 96.8 mV at sf -40 C in run C3.
+     - sizing/body_bias.tcl and its page Body bias, and the read_snm_corners row at -40 C, whose least figure on the extracted tile is 96.8 mV at sf -40 C in run C3.
    * - O2
      - The falling clock edge ends the access and opens the input latches together, so new data reaches the bitlines while the old wordline falls.
      - high
@@ -82,7 +82,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - The first budget could not finish CI in 60 minutes on two cores.
      - high
      - Fewer mismatch corners, a shorter pattern and a measured budget.
-     - doc/ci_budget.rst, which gives the measured time of each group, and the wall time that .ci/run prints. Retention runs at tt, sf and fs only, 150 runs in CI and 1,500 in ``make mc500``.
+     - CI time budget, which gives the measured time of each group, and the wall time that .ci/run prints. Retention runs at tt, sf and fs only, 150 runs in CI and 1,500 in ``make mc500``.
    * - B3
      - A 50 mV predischarge residual uses up the sense split.
      - high

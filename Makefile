@@ -132,7 +132,7 @@ mc500: layout netlists benches
 	signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500 $(if $(JOBS),-j $(JOBS)) --out $(MC500)/run > $(MC500)/sim.out 2>&1 \
 		|| { tail -20 $(MC500)/sim.out; exit 1; }; \
 	tclsh bench/mc_report.tcl $(MC500)/sim.out $(MC500)/run/spec \
-		"The figures come from run mc500, \`\`signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500\`\`, started $$started on commit $$commit, $(if $(JOBS),$(JOBS),$$(nproc)) runs at a time." \
+		"\`\`signoff sim $(CONFIG) $(MC500_BENCHES) --samples 500\`\` on commit $$commit, $(if $(JOBS),$(JOBS),$$(nproc)) runs at a time" "$$started" \
 		$(MC500_ROWS) > $(MC500)/report.rst
 	mv $(MC500)/report.rst doc/mc500.rst
 

@@ -28,7 +28,7 @@ proc mc_case {name values {verdict ""}} {
 }
 
 proc mc_report_of {folder} {
-    mc::report [file join $folder sim.out] [file join $folder spec] {read_snm_mc read_snm snm_mv} "run X"
+    mc::report [file join $folder sim.out] [file join $folder spec] {read_snm_mc read_snm snm_mv} "run X" "Fri"
 }
 
 # statistics against a hand calculation: mean 5, sum of squares 32 over 7
@@ -65,7 +65,7 @@ check mc_verdict_garbled_fails {
 # whole reports
 check mc_report_figures {
     set text [mc_report_of [mc_case good {10 20 30}]]
-    expr {[string match "*\n     - 20\n     - 10\n     - 10\n     - 30\n*" $text]
+    expr {[string match "*   \* - M1\n     - run X\n     - Fri\n*" $text] && [string match "*\n     - 20\n     - 10\n     - 10\n     - 30\n*" $text]
         && [string match "*ss temp=100.0 vdd=1.4*" $text]}
 }
 check mc_report_missing_figure_fails {
@@ -91,7 +91,7 @@ check mc_report_no_runs_fails {
     fails { mc_report_of $folder }
 }
 check mc_report_missing_log_fails {
-    fails { mc::report [file join $mc_root nothing sim.out] [file join $mc_root nothing spec] {read_snm_mc read_snm snm_mv} "run X" }
+    fails { mc::report [file join $mc_root nothing sim.out] [file join $mc_root nothing spec] {read_snm_mc read_snm snm_mv} "run X" "Fri" }
 }
 
 file delete -force $mc_root

@@ -170,10 +170,15 @@ proc retention::send {session command} {
     set channel [dict get $session channel]
     set log [dict get $session log]
     set token retention_mark_[incr mark]
-    if {$command ne ""} {
-        puts $channel $command
+    # an ngspice that has already died shows first as a broken pipe
+    if {[catch {
+        if {$command ne ""} {
+            puts $channel $command
+        }
+        puts $channel "echo $token"
+    }]} {
+        error "retention: ngspice ended before answering '$command'"
     }
-    puts $channel "echo $token"
 
     set lines {}
     set errors {}

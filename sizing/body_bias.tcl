@@ -1,5 +1,6 @@
 set project_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project_root sizing table.tcl]
+source [file join $project_root sizing ngspice.tcl]
 source [file join $project_root bench snm.tcl]
 
 namespace eval bias {
@@ -7,7 +8,6 @@ namespace eval bias {
     variable library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
     variable bjt_models [file join $pdk_root sky130A libs.tech combined continuous models_bjt.spice]
     variable fet_models [file join $pdk_root sky130A libs.tech combined continuous models_fet.spice]
-    variable spinit [file join $pdk_root sky130A libs.tech combined spinit]
 
     variable supply {tt 1.8 ss 1.62 ff 1.62 sf 1.62 fs 1.62}
     variable grid 0.05
@@ -158,10 +158,7 @@ proc bias::sweep_deck {corner temperature vdd sizes levels} {
     set area [format %.6g [expr {$width * $diffusion}]]
     set perimeter [format %.6g [expr {2 * ($width + $diffusion)}]]
 
-    set lines [list "* body bias sweep at $corner, $temperature C, $vdd V" \
-        ".lib $library $corner" \
-        ".temp $temperature" \
-        "" \
+    set lines [list "" \
         "vsupply supply 0 $vdd" \
         "vbody body 0 0" \
         "" \
@@ -249,8 +246,9 @@ proc bias::sweep_deck {corner temperature vdd sizes levels} {
         "  wrdata ${name}_column_{\$vbb}.dat v(column_output)" \
         "  dc vwordline 0 $vdd $sweep_step" \
         "  wrdata ${name}_write_{\$vbb}.dat v(write_q) v(write_qb)" \
-        "end" "echo bias_done" ".endc" ".end"
-    return [join $lines \n]\n
+        "end" "echo bias_done" ".endc"
+    ngspice::deck "body bias sweep at $corner, $temperature C, $vdd V" \
+        [list ".lib $library $corner" ".temp $temperature"] $lines body_bias
 }
 
 proc bias::fit_points {steps} {
@@ -271,10 +269,7 @@ proc bias::fit_deck {sizes bodies} {
     set shifted [format %.6g [expr {$vdd - $shift_level}]]
     set width [dict get $sizes ax_w]
     set length [dict get $sizes ax_l]
-    set lines [list "* body effect fit and npn hand calculation point at tt, 27 C" \
-        ".lib $library tt" \
-        ".temp 27" \
-        "" \
+    set lines [list "" \
         "vgate gate 0 1.8" \
         "vbody body 0 0" \
         [device fit nfet fit_drain gate 0 body $width $length] \
@@ -317,114 +312,39 @@ proc bias::fit_deck {sizes bodies} {
         "  wrdata fit_{\$vb}.dat drain" \
         "end" \
         "echo bias_done" \
-        ".endc" \
-        ".end"]
-    return [join $lines \n]\n
+        ".endc"]
+    ngspice::deck "body effect fit and npn hand calculation point at tt, 27 C" \
+        [list ".lib $library tt" ".temp 27"] $lines body_bias
 }
 
 # runs
 
-proc bias::run_decks {folder names jobs} {
-    variable running 0
-    variable waiting $names
-    variable outcome [dict create]
-    variable run_folder $folder
-    variable started [dict create]
-    set ::env(OMP_NUM_THREADS) 1
-
-    while {[llength $waiting] || $running} {
-        while {$running < $jobs && [llength $waiting]} {
-            set name [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            start_deck $name
-        }
-        vwait [namespace current]::running
-    }
-    return $outcome
+# each deck runs in a folder of its own, named after it
+proc bias::deck_file {folder name file} {
+    file join $folder $name $file
 }
 
-proc bias::start_deck {name} {
-    variable running
-    variable run_folder
-    variable started
-    if {[auto_execok ngspice] eq ""} {
-        error "body_bias: ngspice is not on the path"
-    }
-    set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh [file join $run_folder $name] $name.spice]
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0 -translation auto
-    dict set started $name [clock milliseconds]
-    fileevent $channel readable [list [namespace current]::collect $name $channel ""]
-    incr running
-}
-
-proc bias::collect {name channel text} {
-    variable running
-    variable outcome
-    variable started
-    variable run_folder
-    append text [read $channel]
-    if {![eof $channel]} {
-        fileevent $channel readable [list [namespace current]::collect $name $channel $text]
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status "ngspice ended with an error: $message"
-    }
-    set handle [open [deck_file $run_folder $name $name.log] w]
-    puts -nonewline $handle $text
-    close $handle
-    set seconds [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
-    dict set outcome $name [dict create status $status seconds $seconds]
-    incr running -1
+proc bias::deck_paths {folder name slot} {
+    list [deck_file $folder $name $name.spice] [deck_file $folder $name $name.log]
 }
 
 # output
 
 proc bias::read_log {path} {
-    if {![file isfile $path]} {
-        error "body_bias: no ngspice output $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    ngspice::read_log $path body_bias
 }
 
 # rows of one kind from an ngspice log, each a list of numbers of the given
-# width; any error line, a missing end mark or a malformed row fails
+# width; any line with the word error, a malformed row or a missing end mark
+# fails
 proc bias::parse_rows {text kind width} {
-    set rows {}
-    set done 0
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[regexp -nocase {(^|\W)error\M} $line]} {
-            error "body_bias: ngspice reported at line $line_number: [string trim $line]"
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq "bias_done"} {
-            set done 1
-            continue
-        }
-        if {[lindex $fields 0] ne $kind} {
-            continue
-        }
-        set values [lrange $fields 1 end]
-        if {[llength $values] != $width} {
-            error "body_bias: line $line_number holds [llength $values] values, $width expected: $line"
-        }
-        foreach value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-                    || [string match -nocase *inf* $value]} {
-                error "body_bias: line $line_number: '$value' is not a finite number"
-            }
-        }
-        lappend rows $values
+    set found [ngspice::error_lines $text {(^|\W)error\M}]
+    if {[llength $found]} {
+        lassign [lindex $found 0] number line
+        error "body_bias: ngspice reported at line $number: $line"
     }
-    if {!$done} {
+    set rows [ngspice::rows $text $kind $width body_bias]
+    if {![regexp -line {^\s*bias_done(\s|$)} $text]} {
         error "body_bias: the ngspice run did not reach its end"
     }
     return $rows
@@ -962,35 +882,17 @@ proc bias::compare {label simulated expected tolerance} {
     }
 }
 
-# each deck runs in a folder of its own, named after it
-proc bias::deck_file {folder name file} {
-    file join $folder $name $file
-}
-
-proc bias::deck_folder {folder name} {
-    variable spinit
-    set path [file join $folder $name]
-    file delete -force $path
-    file mkdir $path
-    file copy -force $spinit [file join $path .spiceinit]
-}
-
 proc bias::write_decks {folder sizes levels bodies corners temperatures} {
     variable supply
-    deck_folder $folder fit
-    set handle [open [deck_file $folder fit fit.spice] w]
-    puts -nonewline $handle [fit_deck $sizes $bodies]
-    close $handle
+    ngspice::prepare [file join $folder fit] fit.spice [fit_deck $sizes $bodies] body_bias
     set runs {}
     foreach corner $corners {
         foreach temperature $temperatures {
             set vdd [dict get $supply $corner]
             set limit [snm_limit $corner $temperature]
             set name [deck_name $corner $temperature]
-            deck_folder $folder $name
-            set handle [open [deck_file $folder $name $name.spice] w]
-            puts -nonewline $handle [sweep_deck $corner $temperature $vdd $sizes $levels]
-            close $handle
+            ngspice::prepare [file join $folder $name] $name.spice \
+                [sweep_deck $corner $temperature $vdd $sizes $levels] body_bias
             lappend runs [dict create corner $corner temperature $temperature vdd $vdd limit $limit name $name]
         }
     }
@@ -1477,10 +1379,11 @@ proc bias::main {arguments} {
     file delete [file join $folder report.rst]
 
     set runs [write_decks $folder $sizes $levels $bodies [dict get $options -corners] [dict get $options -temperatures]]
-    set outcome [run_decks $folder [concat fit [lmap run $runs {dict get $run name}]] [dict get $options -jobs]]
+    set outcome [ngspice::run_pool [concat fit [lmap run $runs {dict get $run name}]] [dict get $options -jobs] \
+        [list [namespace current]::deck_paths $folder] body_bias]
     dict for {name result} $outcome {
-        if {[dict get $result status] ne "ok"} {
-            error "body_bias: $name: [dict get $result status]"
+        if {[dict get $result status] ne ""} {
+            error "body_bias: $name: ngspice ended with an error: [dict get $result status]"
         }
     }
 

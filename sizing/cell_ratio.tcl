@@ -2,12 +2,12 @@ package require Tcl 8.6
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench snm.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing table.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing ngspice.tcl]
 
 namespace eval cell_ratio {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
-    variable spinit [file join $pdk_root sky130A libs.tech combined spinit]
 
     # search grid and run settings, all replaceable from the command line
     #
@@ -383,17 +383,14 @@ proc cell_ratio::subcircuits {} {
     join $lines \n
 }
 
-proc cell_ratio::header_lines {point title mismatch seed} {
+proc cell_ratio::deck {point title mismatch seed body} {
     variable library
     set section [dict get $point process]
     if {$mismatch} {
         append section _mm
     }
-    set lines [list "* cell_ratio $title at [dict get $point name] C, [dict get $point vdd] V"]
-    lappend lines ".lib $library $section"
-    lappend lines ".option seed=$seed"
-    lappend lines ".temp [dict get $point temp]"
-    return $lines
+    set models [list ".lib $library $section" ".option seed=$seed" ".temp [dict get $point temp]"]
+    ngspice::deck "cell_ratio $title at [dict get $point name] C, [dict get $point vdd] V" $models $body cell_ratio
 }
 
 proc cell_ratio::param_line {values} {
@@ -532,7 +529,7 @@ proc cell_ratio::read_column_control {prefixes vdd name} {
 # deck holds only the benches it is asked for.
 proc cell_ratio::cell_deck {point cells vbb benches {write_levels {}} {hold_levels {}} {header ""}} {
     set vdd [dict get $point vdd]
-    set lines [header_lines $point "cell bench" 0 1]
+    set lines {}
     lappend lines [param_line [dict create vdd $vdd vbb $vbb wire_res [wire_res]]]
     lappend lines [param_line [lindex $cells 0]]
     lappend lines [subcircuits]
@@ -581,8 +578,8 @@ proc cell_ratio::cell_deck {point cells vbb benches {write_levels {}} {hold_leve
         }
         incr index
     }
-    lappend lines .endc .end
-    join $lines \n
+    lappend lines .endc
+    deck $point "cell bench" 0 1 $lines
 }
 
 # one column: the cell of the selected row with its storage nodes named,
@@ -623,7 +620,7 @@ proc cell_ratio::column {prefix bl blb wl body wa q qb cells {assist write_assis
 proc cell_ratio::column_deck {point cell assist vbb guess} {
     variable wire_cap
     set vdd [dict get $point vdd]
-    set lines [header_lines $point "column bench" 0 1]
+    set lines {}
     lappend lines [param_line [dict create vdd $vdd vbb $vbb wire_cap $wire_cap wire_res [wire_res]]]
     lappend lines [param_line $cell]
     lappend lines [param_line $assist]
@@ -647,15 +644,15 @@ proc cell_ratio::column_deck {point cell assist vbb guess} {
     lappend lines [wordline_sweep vwrite $vdd] "wrdata cwrite.txt v(tq) v(tqb) v(level)"
     lappend lines [node_sweep vhold $vdd] "wrdata chold.txt [hold_vectors h] v(level)"
     lappend lines {*}[read_column_control r $vdd cread]
-    lappend lines .endc .end
-    join $lines \n
+    lappend lines .endc
+    deck $point "column bench" 0 1 $lines
 }
 
 # fall deck: a full column, all word lines low, whose WA rises at 100 ps
 proc cell_ratio::fall_deck {point cell assist} {
     variable wire_cap
     variable column_cells
-    set lines [header_lines $point "fall bench" 0 1]
+    set lines {}
     lappend lines [param_line [dict create vdd [dict get $point vdd] wire_cap $wire_cap]]
     lappend lines [param_line $cell]
     lappend lines [param_line $assist]
@@ -666,15 +663,15 @@ proc cell_ratio::fall_deck {point cell assist} {
     lappend lines ".nodeset v(tqb)=0"
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
     lappend lines "tran 10p 40n" "wrdata cfall.txt v(twa) v(tvddc)"
-    lappend lines .endc .end
-    join $lines \n
+    lappend lines .endc
+    deck $point "fall bench" 0 1 $lines
 }
 
 # assist deck: the VDDC level that every trial clamp and pull reach with WA
 # high, from the assist devices alone
 proc cell_ratio::assist_deck {point pulls} {
     variable fixed
-    set lines [header_lines $point "assist bench" 0 1]
+    set lines {}
     lappend lines [param_line [dict create vdd [dict get $point vdd]]]
     lappend lines [subcircuits]
     lappend lines "vdd vdd 0 {vdd}"
@@ -689,14 +686,14 @@ proc cell_ratio::assist_deck {point pulls} {
     }
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
     lappend lines "op" "wrdata assist.txt $vectors"
-    lappend lines .endc .end
-    join $lines \n
+    lappend lines .endc
+    deck $point "assist bench" 0 1 $lines
 }
 
 # header deck: a read column of the cell through every trial header
 proc cell_ratio::header_deck {point cell vbb widths} {
     set vdd [dict get $point vdd]
-    set lines [header_lines $point "header bench" 0 1]
+    set lines {}
     lappend lines [param_line [dict create vdd $vdd vbb $vbb wire_res [wire_res]]]
     lappend lines [param_line $cell]
     lappend lines [subcircuits]
@@ -710,8 +707,8 @@ proc cell_ratio::header_deck {point cell vbb widths} {
     }
     lappend lines .control "set wr_singlescale" "set wr_vecnames"
     lappend lines {*}[read_column_control $prefixes $vdd header]
-    lappend lines .endc .end
-    join $lines \n
+    lappend lines .endc
+    deck $point "header bench" 0 1 $lines
 }
 
 # mismatch deck: every sample is its own cell instance, whose storage nodes
@@ -723,7 +720,7 @@ proc cell_ratio::header_deck {point cell vbb widths} {
 # switches without drawing new samples.
 proc cell_ratio::mismatch_deck {point cell samples seed vbb kind {level ""}} {
     set vdd [dict get $point vdd]
-    set lines [header_lines $point "$kind mismatch bench" 1 $seed]
+    set lines {}
     lappend lines [param_line [dict create vdd $vdd vbb $vbb]]
     lappend lines [param_line $cell]
     lappend lines [subcircuits]
@@ -757,58 +754,16 @@ proc cell_ratio::mismatch_deck {point cell samples seed vbb kind {level ""}} {
         lappend lines {*}$forced_q [node_sweep vsweep $vdd] "wrdata mismatch_${order}_q.txt $outputs_q"
         lappend lines {*}$forced_qb [node_sweep vsweep $vdd] "wrdata mismatch_${order}_qb.txt $outputs_qb"
     }
-    lappend lines .endc .end
-    join $lines \n
+    lappend lines .endc
+    deck $point "$kind mismatch bench" 1 $seed $lines
 }
 
 # runs
 
-proc cell_ratio::prepare {folder deck} {
-    variable spinit
-    file delete -force $folder
-    file mkdir $folder
-    file copy $spinit [file join $folder .spiceinit]
-    set handle [open [file join $folder .spiceinit] a]
-    puts $handle "set num_threads=1"
-    close $handle
-    set handle [open [file join $folder deck.spice] w]
-    puts $handle $deck
-    close $handle
-    return $folder
-}
-
-proc cell_ratio::start {folder slot} {
-    variable started
-    variable output
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set channel [open [list |ngspice -b deck.spice 2>@1] r]
-    cd $here
-    fconfigure $channel -blocking 0
-    set started($folder) [clock milliseconds]
-    set output($folder) ""
-    fileevent $channel readable [list cell_ratio::reap $channel $folder $slot]
-}
-
-proc cell_ratio::reap {channel folder slot} {
-    variable started
-    variable output
-    variable finished
-    variable runs
-    append output($folder) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [expr {[catch {close $channel} message] ? $message : ""}]
-    set handle [open [file join $folder run.log] w]
-    puts -nonewline $handle $output($folder)
-    close $handle
-    unset output($folder)
-    set seconds [expr {([clock milliseconds] - $started($folder)) / 1000.0}]
-    lappend runs [list $folder $seconds]
-    lappend finished [list $folder $status $slot]
+proc cell_ratio::place {decks name slot} {
+    set folder [file join [path work] worker$slot $name]
+    set deck [ngspice::prepare $folder deck.spice [dict get $decks $name] cell_ratio]
+    list $deck [file join $folder run.log]
 }
 
 # ngspice lines that make a run worthless, as the sign-off reads its logs
@@ -816,16 +771,8 @@ proc cell_ratio::log_errors {path} {
     if {![file isfile $path]} {
         return [list "no log $path"]
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line|^Undefined parameter|Unable to open|^Too (few|many) parameters|singular matrix|no convergence|can't find|unknown subckt|no such vector}
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase -- $pattern $line]} {
-            lappend found [string trim $line]
-        }
-    }
+    set text [ngspice::read_log $path cell_ratio]
+    set found [lmap item [ngspice::error_lines $text] {lindex $item 1}]
     if {![regexp {Note: Simulation executed from \.control section} $text]} {
         lappend found "the control section did not finish"
     }
@@ -837,121 +784,39 @@ proc cell_ratio::log_errors {path} {
 # folder of every deck and fails on any error
 proc cell_ratio::run_decks {decks} {
     variable settings
-    variable finished
-    set jobs [dict get $settings jobs]
-    set work [path work]
-    set free {}
-    for {set slot 0} {$slot < $jobs} {incr slot} {
-        lappend free $slot
-    }
-    set queue $decks
-    set active 0
+    variable runs
+    set names [lmap {name deck} $decks {set name}]
+    set results [ngspice::run_pool $names [dict get $settings jobs] [list [namespace current]::place $decks] cell_ratio]
     set failures {}
-    set folders {}
-    set finished {}
-    while {[llength $queue] || $active} {
-        while {[llength $free] && [llength $queue]} {
-            set queue [lassign $queue name deck]
-            set free [lassign $free slot]
-            set folder [file join $work worker$slot $name]
-            if {[dict exists $folders $name]} {
-                error "cell_ratio: deck $name given twice"
-            }
-            dict set folders $name $folder
-            start [prepare $folder $deck] $slot
-            incr active
+    dict for {name result} $results {
+        set folder [file dirname [dict get $result deck]]
+        lappend runs [list $folder [dict get $result seconds]]
+        set problems [log_errors [dict get $result log]]
+        if {[dict get $result status] ne ""} {
+            lappend problems "exit: [dict get $result status]"
         }
-        while {![llength $finished]} {
-            vwait cell_ratio::finished
+        if {[llength $problems]} {
+            lappend failures "$folder: [join [lrange $problems 0 2] {; }]"
         }
-        foreach item $finished {
-            lassign $item folder status slot
-            incr active -1
-            lappend free $slot
-            set problems [log_errors [file join $folder run.log]]
-            if {$status ne ""} {
-                lappend problems "exit: $status"
-            }
-            if {[llength $problems]} {
-                lappend failures "$folder: [join [lrange $problems 0 2] {; }]"
-            }
-        }
-        set free [lsort -integer $free]
-        set finished {}
     }
     if {[llength $failures]} {
         error "cell_ratio: ngspice failed\n[join $failures \n]"
+    }
+    set folders {}
+    foreach name $names {
+        dict set folders $name [file dirname [dict get $results $name deck]]
     }
     return $folders
 }
 
 # results
 
-# a table written by wrdata with one scale and vector names: a title line,
-# then rows of numbers with one column more than there are vectors
 proc cell_ratio::read_table {path vectors} {
-    if {![file isfile $path]} {
-        error "cell_ratio: no result file $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-
-    set title [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $title] != $vectors + 1} {
-        error "cell_ratio: $path names [llength $title] columns, [expr {$vectors + 1}] expected"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $vectors + 1} {
-            error "cell_ratio: $path line $number has [llength $fields] columns, [expr {$vectors + 1}] expected"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || abs($field) > 1e6} {
-                error "cell_ratio: $path line $number: '$field' is not a voltage or time"
-            }
-        }
-        lappend rows $fields
-    }
-    if {[llength $rows] < 5} {
-        error "cell_ratio: $path holds [llength $rows] rows, at least 5 needed"
-    }
-    set previous ""
-    foreach row $rows {
-        set scale [lindex $row 0]
-        if {$previous ne "" && $scale <= $previous} {
-            error "cell_ratio: $path scale does not rise at $scale"
-        }
-        set previous $scale
-    }
-    return $rows
+    ngspice::read_sweep $path $vectors cell_ratio
 }
 
-# the single row that wrdata writes after an operating point, less its
-# leading scale column
 proc cell_ratio::read_op {path vectors} {
-    if {![file isfile $path]} {
-        error "cell_ratio: no result file $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[llength $lines] != 2} {
-        error "cell_ratio: $path holds [llength $lines] lines, a title and one row expected"
-    }
-    set fields [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {[llength [regexp -all -inline {\S+} [lindex $lines 0]]] != $vectors + 1 || [llength $fields] != $vectors + 1} {
-        error "cell_ratio: $path does not hold [expr {$vectors + 1}] columns"
-    }
-    foreach field $fields {
-        if {![string is double -strict $field] || abs($field) > 1e6} {
-            error "cell_ratio: $path: '$field' is not a voltage"
-        }
-    }
-    lrange $fields 1 end
+    ngspice::read_point $path $vectors cell_ratio
 }
 
 # butterfly from two columns of a table, the first the output of the half

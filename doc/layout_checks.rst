@@ -23,16 +23,20 @@ Runs
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 90
+   :widths: 10 64 26
 
    * - Run
-     - What was run
+     - Command
+     - Started
    * - A
-     - ``make checks``, started Fri Dec 25 05:06:59 UTC 2026, on the tile that ``make layout netlists benches`` had built at 05:06:33 UTC from the generators and sizing table of commit 0d831e1
+     - ``make checks`` on the tile that ``make layout netlists benches`` built from the generators and sizing table of commit 0d831e1
+     - Fri Dec 25 05:06:59 UTC 2026
    * - B
-     - ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs,faults -v``, started Fri Dec 25 05:06:34 UTC 2026 on the same build
+     - ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs,faults -v`` on the same build
+     - Fri Dec 25 05:06:34 UTC 2026
    * - C
-     - each patch of tests/faults/ applied with ``patch -p1`` to a copy of the tree, then ``make layout netlists benches``, ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs -v`` and ``make checks``, started between 05:07:15 and 05:07:57 UTC on Fri Dec 25 2026. The last of these copies also had the four ring vias of the strap supplies removed from layout/bitcell_tile.tcl.
+     - each patch of tests/faults/ applied with ``patch -p1`` to a copy of the tree, then ``make layout netlists benches``, ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs -v`` and ``make checks``. The last of these copies also had the four ring vias of the strap supplies removed from layout/bitcell_tile.tcl.
+     - Fri Dec 25 2026, from 05:07:15 to 05:07:57 UTC
 
 Reading the layout
 ------------------
@@ -185,7 +189,7 @@ tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layou
    * - layout_empty, layout_garbled, layout_other_tech, layout_missing_subcell, taps_no_dnwell, and a path that does not exist
      - each fails with its reason
    * - fixtures/bitcell_tile
-     - the strips reach 5.025 um as by hand, and the n-tap ring spans the core box grown by 1.25 um
+     - the strips reach the 5.025 um of the hand calculation, and the n-tap ring spans the core box grown by 1.25 um
 
 Faults
 ------

@@ -1,5 +1,6 @@
 set project_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project_root sizing table.tcl]
+source [file join $project_root sizing ngspice.tcl]
 source [file join $project_root bench snm.tcl]
 
 namespace eval bias {
@@ -7,7 +8,6 @@ namespace eval bias {
     variable library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
     variable bjt_models [file join $pdk_root sky130A libs.tech combined continuous models_bjt.spice]
     variable fet_models [file join $pdk_root sky130A libs.tech combined continuous models_fet.spice]
-    variable spinit [file join $pdk_root sky130A libs.tech combined spinit]
 
     variable supply {tt 1.8 ss 1.62 ff 1.62 sf 1.62 fs 1.62}
     variable grid 0.05
@@ -54,6 +54,10 @@ namespace eval bias {
 
     variable boltzmann_over_charge 8.617087e-5
     variable kelvin 273.15
+
+    # runs that the page names
+    variable page_run B1
+    variable extraction_run {C3 "``bash .ci/run`` on a clean clone, whose sign-off run extracts bitcell_tile" "Fri Dec 25 06:37:12 UTC 2026"}
 
     variable options [dict create \
         -corners {tt ss ff sf fs} \
@@ -158,10 +162,7 @@ proc bias::sweep_deck {corner temperature vdd sizes levels} {
     set area [format %.6g [expr {$width * $diffusion}]]
     set perimeter [format %.6g [expr {2 * ($width + $diffusion)}]]
 
-    set lines [list "* body bias sweep at $corner, $temperature C, $vdd V" \
-        ".lib $library $corner" \
-        ".temp $temperature" \
-        "" \
+    set lines [list "" \
         "vsupply supply 0 $vdd" \
         "vbody body 0 0" \
         "" \
@@ -249,8 +250,9 @@ proc bias::sweep_deck {corner temperature vdd sizes levels} {
         "  wrdata ${name}_column_{\$vbb}.dat v(column_output)" \
         "  dc vwordline 0 $vdd $sweep_step" \
         "  wrdata ${name}_write_{\$vbb}.dat v(write_q) v(write_qb)" \
-        "end" "echo bias_done" ".endc" ".end"
-    return [join $lines \n]\n
+        "end" "echo bias_done" ".endc"
+    ngspice::deck "body bias sweep at $corner, $temperature C, $vdd V" \
+        [list ".lib $library $corner" ".temp $temperature"] $lines body_bias
 }
 
 proc bias::fit_points {steps} {
@@ -271,10 +273,7 @@ proc bias::fit_deck {sizes bodies} {
     set shifted [format %.6g [expr {$vdd - $shift_level}]]
     set width [dict get $sizes ax_w]
     set length [dict get $sizes ax_l]
-    set lines [list "* body effect fit and npn hand calculation point at tt, 27 C" \
-        ".lib $library tt" \
-        ".temp 27" \
-        "" \
+    set lines [list "" \
         "vgate gate 0 1.8" \
         "vbody body 0 0" \
         [device fit nfet fit_drain gate 0 body $width $length] \
@@ -317,114 +316,39 @@ proc bias::fit_deck {sizes bodies} {
         "  wrdata fit_{\$vb}.dat drain" \
         "end" \
         "echo bias_done" \
-        ".endc" \
-        ".end"]
-    return [join $lines \n]\n
+        ".endc"]
+    ngspice::deck "body effect fit and npn hand calculation point at tt, 27 C" \
+        [list ".lib $library tt" ".temp 27"] $lines body_bias
 }
 
 # runs
 
-proc bias::run_decks {folder names jobs} {
-    variable running 0
-    variable waiting $names
-    variable outcome [dict create]
-    variable run_folder $folder
-    variable started [dict create]
-    set ::env(OMP_NUM_THREADS) 1
-
-    while {[llength $waiting] || $running} {
-        while {$running < $jobs && [llength $waiting]} {
-            set name [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            start_deck $name
-        }
-        vwait [namespace current]::running
-    }
-    return $outcome
+# each deck runs in a folder of its own, named after it
+proc bias::deck_file {folder name file} {
+    file join $folder $name $file
 }
 
-proc bias::start_deck {name} {
-    variable running
-    variable run_folder
-    variable started
-    if {[auto_execok ngspice] eq ""} {
-        error "body_bias: ngspice is not on the path"
-    }
-    set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh [file join $run_folder $name] $name.spice]
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0 -translation auto
-    dict set started $name [clock milliseconds]
-    fileevent $channel readable [list [namespace current]::collect $name $channel ""]
-    incr running
-}
-
-proc bias::collect {name channel text} {
-    variable running
-    variable outcome
-    variable started
-    variable run_folder
-    append text [read $channel]
-    if {![eof $channel]} {
-        fileevent $channel readable [list [namespace current]::collect $name $channel $text]
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status "ngspice ended with an error: $message"
-    }
-    set handle [open [deck_file $run_folder $name $name.log] w]
-    puts -nonewline $handle $text
-    close $handle
-    set seconds [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
-    dict set outcome $name [dict create status $status seconds $seconds]
-    incr running -1
+proc bias::deck_paths {folder name slot} {
+    list [deck_file $folder $name $name.spice] [deck_file $folder $name $name.log]
 }
 
 # output
 
 proc bias::read_log {path} {
-    if {![file isfile $path]} {
-        error "body_bias: no ngspice output $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    ngspice::read_log $path body_bias
 }
 
 # rows of one kind from an ngspice log, each a list of numbers of the given
-# width; any error line, a missing end mark or a malformed row fails
+# width; any line with the word error, a malformed row or a missing end mark
+# fails
 proc bias::parse_rows {text kind width} {
-    set rows {}
-    set done 0
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[regexp -nocase {(^|\W)error\M} $line]} {
-            error "body_bias: ngspice reported at line $line_number: [string trim $line]"
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq "bias_done"} {
-            set done 1
-            continue
-        }
-        if {[lindex $fields 0] ne $kind} {
-            continue
-        }
-        set values [lrange $fields 1 end]
-        if {[llength $values] != $width} {
-            error "body_bias: line $line_number holds [llength $values] values, $width expected: $line"
-        }
-        foreach value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-                    || [string match -nocase *inf* $value]} {
-                error "body_bias: line $line_number: '$value' is not a finite number"
-            }
-        }
-        lappend rows $values
+    set found [ngspice::error_lines $text {(^|\W)error\M}]
+    if {[llength $found]} {
+        lassign [lindex $found 0] number line
+        error "body_bias: ngspice reported at line $number: $line"
     }
-    if {!$done} {
+    set rows [ngspice::rows $text $kind $width body_bias]
+    if {![regexp -line {^\s*bias_done(\s|$)} $text]} {
         error "body_bias: the ngspice run did not reach its end"
     }
     return $rows
@@ -962,35 +886,17 @@ proc bias::compare {label simulated expected tolerance} {
     }
 }
 
-# each deck runs in a folder of its own, named after it
-proc bias::deck_file {folder name file} {
-    file join $folder $name $file
-}
-
-proc bias::deck_folder {folder name} {
-    variable spinit
-    set path [file join $folder $name]
-    file delete -force $path
-    file mkdir $path
-    file copy -force $spinit [file join $path .spiceinit]
-}
-
 proc bias::write_decks {folder sizes levels bodies corners temperatures} {
     variable supply
-    deck_folder $folder fit
-    set handle [open [deck_file $folder fit fit.spice] w]
-    puts -nonewline $handle [fit_deck $sizes $bodies]
-    close $handle
+    ngspice::prepare [file join $folder fit] fit.spice [fit_deck $sizes $bodies] body_bias
     set runs {}
     foreach corner $corners {
         foreach temperature $temperatures {
             set vdd [dict get $supply $corner]
             set limit [snm_limit $corner $temperature]
             set name [deck_name $corner $temperature]
-            deck_folder $folder $name
-            set handle [open [deck_file $folder $name $name.spice] w]
-            puts -nonewline $handle [sweep_deck $corner $temperature $vdd $sizes $levels]
-            close $handle
+            ngspice::prepare [file join $folder $name] $name.spice \
+                [sweep_deck $corner $temperature $vdd $sizes $levels] body_bias
             lappend runs [dict create corner $corner temperature $temperature vdd $vdd limit $limit name $name]
         }
     }
@@ -1011,7 +917,8 @@ proc bias::snm_limit {corner temperature} {
 # page
 
 proc bias::caption {text} {
-    return "$text, from |run|.\n"
+    variable page_run
+    return "$text, from run $page_run.\n"
 }
 
 proc bias::sweep_point {sweeps key levels level} {
@@ -1061,6 +968,8 @@ proc bias::document {data} {
     variable fit_drain
     variable boltzmann_over_charge
     variable kelvin
+    variable page_run
+    variable extraction_run
     dict with data {}
 
     set vbb [format %.2f [dict get $choice vbb]]
@@ -1082,26 +991,19 @@ proc bias::document {data} {
     lappend page ".. generated by sizing/body_bias.tcl, which writes this page at the end of each run" ""
     lappend page "Body bias" "=========" ""
     lappend page "The access devices of each row sit in an isolated p-well strip inside deep n-well. The strip is held at ground in standby and forward-biased to VBB while its row is accessed, which lowers the access threshold and raises the read current. sizing/body_bias.tcl derives VBB from ngspice runs on the sky130 models, writes it as the vbb key of sizing/sizing.tcl and writes this page from the same run." ""
-    lappend page ".. |run| replace:: the run of ``$command`` started $date" ""
-
-    lappend page "Run" "---" ""
-    lappend page "Every figure on this page comes from one run, which the captions name as |run|." ""
-    lappend page ".. list-table::" "   :header-rows: 1" "   :widths: 20 80" ""
-    foreach {item value} [list \
-        Item Value \
-        Command "``$command``" \
-        Started $date \
-        Simulator "$version with the sky130A combined model library, one thread per run, at most [dict get $options -jobs] runs at a time" \
-        Sizes "Pull-up [dict get $sizes pu_w]/[dict get $sizes pu_l], pull-down [dict get $sizes pd_w]/[dict get $sizes pd_l], access $width/$length (um), write-assist level [dict get $sizes vddc_write] V, as $table held them at the start of the run" \
-        "Wall time" "[format %.0f $seconds] s for $runs ngspice runs" \
-        Result "VBB $vbb V, written to $table"] {
-        lappend page "   * - $item" "     - $value"
+    lassign $extraction_run extraction extraction_command extraction_date
+    lappend page ".. list-table:: Runs" "   :header-rows: 1" "   :widths: 10 64 26" ""
+    foreach {name run_command started} [list Run Command Started $page_run "``$command``" $date \
+            $extraction $extraction_command $extraction_date] {
+        lappend page "   * - $name" "     - $run_command" "     - $started"
     }
-    lappend page "" "The tables on this page show the grounded body and the levels within 0.15 V of the chosen one. [dict get $options -folder]/report.rst holds every level and corner after a run." ""
+    lappend page ""
+    lappend page "Every figure on this page comes from run $page_run, except the extracted diffusions in the Method section, which come from run $extraction. Run $page_run used $version with the sky130A combined model library, one thread per run and at most [dict get $options -jobs] runs at a time. It took the sizes that $table held at its start, pull-up [dict get $sizes pu_w]/[dict get $sizes pu_l], pull-down [dict get $sizes pd_w]/[dict get $sizes pd_l] and access $width/$length um with a write-assist level of [dict get $sizes vddc_write] V, made $runs ngspice runs in [format %.0f $seconds] s and wrote VBB $vbb V to $table." ""
+    lappend page "The tables on this page show the grounded body and the levels within 0.15 V of the chosen one. [dict get $options -folder]/report.rst holds every level and corner after a run." ""
 
     lappend page "Method" "------" ""
     set corner_supply [lmap corner $skewed {dict get $supply $corner}]
-    lappend page "The script writes one deck for the fit and one for each process corner ([join [dict keys $supply] {, }]) at each temperature ([join [dict get $options -temperatures] {, }] C). VDD is [dict get $supply tt] V at tt and [lindex $corner_supply 0] V at the other corners. Each corner deck steps the body from 0 to [lindex $levels end] V in [format %.0f [expr {1000 * $grid}]] mV steps and records the figures below. Every MOS device carries the drain and source areas and perimeters of the kit symbol, with $diffusion um of diffusion beside the gate, [format %.4g $area] um2 and [format %.4g $perimeter] um for an access diffusion. The extraction of bitcell_tile in the sign-off run started Fri Dec 25 00:46:49 UTC 2026, with 0.42/0.4 access devices, gives 0.1197 um2 and 1.41 um for each access diffusion, or 0.285 um beside the gate, so the areas here are about 2% larger than those the benches see." ""
+    lappend page "The script writes one deck for the fit and one for each process corner ([join [dict keys $supply] {, }]) at each temperature ([join [dict get $options -temperatures] {, }] C). VDD is [dict get $supply tt] V at tt and [lindex $corner_supply 0] V at the other corners. Each corner deck steps the body from 0 to [lindex $levels end] V in [format %.0f [expr {1000 * $grid}]] mV steps and records the figures below. Every MOS device carries the drain and source areas and perimeters of the kit symbol, with $diffusion um of diffusion beside the gate, [format %.4g $area] um2 and [format %.4g $perimeter] um for an access diffusion. The extraction of bitcell_tile in run $extraction, with 0.42/0.4 access devices, gives 0.1197 um2 and 1.41 um for each access diffusion, or 0.285 um beside the gate, so the areas here are about 2% larger than those the benches see." ""
     lappend page ".. list-table::" "   :header-rows: 1" "   :widths: 22 78" ""
     foreach {figure circuit} [list \
         Figure Circuit \
@@ -1294,11 +1196,11 @@ proc bias::document {data} {
     set decades [expr {log10([dict get $hot drain] / [dict get $cold drain])}]
     set diode_rise [expr {log10([dict get $hot diode] / [dict get $cold diode])}]
     set sentences [list "Design review of the architecture (finding O1) found that the junction current of nfet_01v8 falls as temperature rises, from 4.5 uA at -40 C to 3 nA at 100 C for two junctions at 0.5 V."]
-    lappend sentences "This run gives the same figures, within [format %.0f [expr {100 * $review_error}]]%, for the device drawn without areas and perimeters. BSIM4 then uses a fixed saturation current of 1e-14 A with no temperature law, so only the thermal voltage changes, and the current falls as the temperature rises."
+    lappend sentences "Run $page_run gives the same figures, within [format %.0f [expr {100 * $review_error}]]%, for the device drawn without areas and perimeters. BSIM4 then uses a fixed saturation current of 1e-14 A with no temperature law, so only the thermal voltage changes, and the current falls as the temperature rises."
     lappend sentences "With the diffusion areas given, as in the schematic netlist and the extracted tile, the saturation current follows the BSIM4 energy-gap law, and the current of one diffusion at 0.50 V rises by [format %.1f $decades] decades from -40 to 100 C."
     lappend page [join $sentences " "] ""
-    lappend page [caption "Figures of Design review of the architecture (findings O1 and L4) against this run, tt"] \
-        [table {figure "T (C)" "VBB (V)" "design review" "this run"} $review_rows] ""
+    lappend page [caption "Figures of Design review of the architecture (findings O1 and L4) at tt"] \
+        [table [list figure "T (C)" "VBB (V)" "design review" "run $page_run"] $review_rows] ""
 
     set diode_rows {}
     set ratios {}
@@ -1383,9 +1285,9 @@ proc bias::document {data} {
     set is_ref [expr {[dict get $npn_model is] * [dict get $npn_model dkisnpn1x1]}]
     set factor_values [concat {*}[dict values $factors]]
     if {[tcl::mathfunc::min {*}$factor_values] == 1 && [tcl::mathfunc::max {*}$factor_values] == 1} {
-        set factor_text "Its corner factors of saturation current and gain are 1 at every corner of this run."
+        set factor_text "Its corner factors of saturation current and gain are 1 at every corner of run $page_run."
     } else {
-        set factor_text "Its corner factors of saturation current and gain range from [format %.3g [tcl::mathfunc::min {*}$factor_values]] to [format %.3g [tcl::mathfunc::max {*}$factor_values]] over the corners of this run, and the calculation at tt takes those of tt."
+        set factor_text "Its corner factors of saturation current and gain range from [format %.3g [tcl::mathfunc::min {*}$factor_values]] to [format %.3g [tcl::mathfunc::max {*}$factor_values]] over the corners of run $page_run, and the calculation at tt takes those of tt."
     }
     set is_hot [dict get $npn saturation]
     set emission [expr {[dict get $npn_model nf] * (1 + [dict get $npn_model tnf1] * $dt + [dict get $npn_model tnf2] * $dt * $dt)}]
@@ -1407,7 +1309,7 @@ proc bias::document {data} {
         "IC of one diffusion of [format %.4g $area] um2" [engineering [expr {$collector * $area}] A] \
         "IE = IC (1 + 1/BF)" [engineering $ideal A] \
         "IE with the Early effect (VAF [dict get $npn_model vaf] V), the ISE base current and the simulator's gmin" [engineering $full A] \
-        "Simulated emitter current at tt 27 C, 0.60 V, from |run|" [engineering $simulated A]] {
+        "Simulated emitter current at tt 27 C, 0.60 V, from run $page_run" [engineering $simulated A]] {
         lappend page "   * - $step" "     - $value"
     }
     lappend page ""
@@ -1477,10 +1379,11 @@ proc bias::main {arguments} {
     file delete [file join $folder report.rst]
 
     set runs [write_decks $folder $sizes $levels $bodies [dict get $options -corners] [dict get $options -temperatures]]
-    set outcome [run_decks $folder [concat fit [lmap run $runs {dict get $run name}]] [dict get $options -jobs]]
+    set outcome [ngspice::run_pool [concat fit [lmap run $runs {dict get $run name}]] [dict get $options -jobs] \
+        [list [namespace current]::deck_paths $folder] body_bias]
     dict for {name result} $outcome {
-        if {[dict get $result status] ne "ok"} {
-            error "body_bias: $name: [dict get $result status]"
+        if {[dict get $result status] ne ""} {
+            error "body_bias: $name: ngspice ended with an error: [dict get $result status]"
         }
     }
 

@@ -10,9 +10,9 @@ column16 is the bit slice of one data bit on a full column. It holds 16 rows by 
    * - Run
      - Command
      - Started
-   * - L1
-     - ``make layout netlists``, then ``signoff run signoff/sram16x16.toml`` on commit 0fcb7e8
-     - Fri Dec 25 07:32 UTC 2026
+   * - C4
+     - ``bash .ci/run`` on a clean clone of commit 0c20a37 with an empty HOME, on eight cores, which runs ``signoff run signoff/sram16x16.toml``
+     - Fri Dec 25 07:49:38 UTC 2026
 
 Parametric core
 ---------------
@@ -53,7 +53,7 @@ The origin is the lower left corner of the core box. The guard ring extends 2.01
      - -2.015
      - 10.280 wide, 148.015 high
 
-Run L1 gives column16.area_um2 = 1539.5.
+Run C4 gives column16.area_um2 = 1539.5.
 
 Wiring
 ------
@@ -107,4 +107,4 @@ Pins
 Sign-off
 --------
 
-column16 is a cell of the sign-off configuration with every BODY net distinct in LVS. In run L1 it passed DRC in Magic and KLayout, LVS and extraction, with predischarge, column_mux and write_driver passing alone and inside it.
+column16 is a cell of the sign-off configuration with every BODY net distinct in LVS. In run C4 it passed DRC in Magic and KLayout, LVS and extraction, with predischarge, column_mux and write_driver passing alone and inside it.

@@ -431,7 +431,7 @@ Each cell is a [[cell]] of signoff/sram16x16.toml with parasitics "rc". In run P
      - 31.35
      - 15 devices and 7 ports
 
-The three cells also passed DRC, LVS and extraction inside column16, in the run L1 listed on the page Column slice column16.
+The three cells also passed DRC, LVS and extraction inside column16, in the run C4 listed on the page Column slice column16.
 
 Function at tt
 --------------

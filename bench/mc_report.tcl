@@ -16,6 +16,7 @@ proc mc::read_file {path} {
 
 # Verdict lines of signoff sim, one for each row that it judged:
 # row NAME, met: VALUE (LIMIT) at WHERE[, STATISTIC of N samples]
+# row NAME, met: VALUE (LIMIT) at WHERE[ sample K][; N values from A to B]
 proc mc::verdicts {text} {
     set rows {}
     foreach line [split $text \n] {
@@ -28,11 +29,19 @@ proc mc::verdicts {text} {
         }
         set statistic ""
         set count ""
+        set values ""
+        set sample ""
         if {[regexp {^(.*), (\S+) of (\d+) samples$} $where -> place statistic count]} {
             set where $place
         }
+        if {[regexp {^(.*); (\d+) values from \S+ to \S+$} $where -> place values]} {
+            set where $place
+        }
+        if {[regexp {^(.*) sample (\d+)$} $where -> place sample]} {
+            set where $place
+        }
         dict set rows $name [dict create status $status value $value unit [string trim $unit] \
-            limit $limit where $where statistic $statistic samples $count]
+            limit $limit where $where statistic $statistic samples $count values $values sample $sample]
     }
     return $rows
 }
@@ -107,9 +116,7 @@ proc mc::report {sim_log spec_folder rows command started} {
             mc::fail "signoff sim gave no verdict for row $row"
         }
         set verdict [dict get $verdicts $row]
-        if {[dict get $verdict samples] eq ""} {
-            mc::fail "row $row was judged without samples"
-        }
+
         # the verdict names the worst point; every sampled point is listed
         set points {}
         foreach run [glob -nocomplain -types d -directory [file join $spec_folder $bench] *_sample_1] {
@@ -118,19 +125,41 @@ proc mc::report {sim_log spec_folder rows command started} {
         if {![llength $points]} {
             mc::fail "no sample runs of bench $bench in $spec_folder"
         }
+
+        # A statistic row states its samples of one point. A row that every
+        # sample must hold names its worst sample and counts the values of
+        # all its points.
+        set expected [dict get $verdict samples]
+        if {$expected eq ""} {
+            set values [dict get $verdict values]
+            if {[dict get $verdict sample] eq "" || $values eq ""} {
+                mc::fail "row $row was judged without samples"
+            }
+            if {$values % [llength $points]} {
+                mc::fail "row $row judged $values values at [llength $points] points"
+            }
+            set expected [expr {$values / [llength $points]}]
+        }
+
         foreach folder_point [lsort $points] {
             set values [mc::samples [file join $spec_folder $bench] $folder_point $figure]
             set stats [mc::statistics $values]
-            if {[dict get $stats count] != [dict get $verdict samples]} {
-                mc::fail "$bench at $folder_point has [dict get $stats count] samples, the row [dict get $verdict samples]"
+            if {[dict get $stats count] != $expected} {
+                mc::fail "$bench at $folder_point has [dict get $stats count] samples, the row $expected"
             }
             lappend lines "   * - $row" "     - $bench.$figure" "     - [regsub -all {_(temp|vdd)_} $folder_point { \1=}]"
             lappend lines "     - [dict get $stats count]"
             foreach key {mean sigma least greatest} {
                 lappend lines "     - [format %.4g [dict get $stats $key]]"
             }
-            lappend lines "     - [dict get $verdict statistic]" "     - [dict get $verdict limit]"
-            lappend lines "     - [dict get $verdict status] with [dict get $verdict value] at [dict get $verdict where]"
+            set statistic [dict get $verdict statistic]
+            set where [dict get $verdict where]
+            if {$statistic eq ""} {
+                set statistic "every sample"
+                append where " sample [dict get $verdict sample]"
+            }
+            lappend lines "     - $statistic" "     - [dict get $verdict limit]"
+            lappend lines "     - [dict get $verdict status] with [dict get $verdict value] at $where"
         }
     }
     return [join $lines \n]

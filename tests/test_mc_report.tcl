@@ -58,6 +58,12 @@ check mc_verdict_parsed {
         && [dict get $snm statistic] eq "sigma/mean" && [dict get $snm where] eq "sf temp=-40.0 vdd=1.4"
         && [dict get $drv unit] eq "V" && [dict get $drv samples] eq "" && [dict get $drv value] == 0.31}
 }
+check mc_verdict_worst_sample_parsed {
+    set rows [mc::verdicts "row retention_mc, met: 0.49 V (at most 0.9) at fs sample 425; 1500 values from 0.11 to 0.49"]
+    set drv [dict get $rows retention_mc]
+    expr {[dict get $drv where] eq "fs" && [dict get $drv sample] == 425 && [dict get $drv values] == 1500
+        && [dict get $drv samples] eq "" && [dict get $drv value] == 0.49}
+}
 check mc_verdict_garbled_fails {
     fails { mc::verdicts "row read_snm_mc, met 0.03 at most 0.25" }
 }
@@ -84,6 +90,16 @@ check mc_report_no_verdict_fails {
 }
 check mc_report_no_samples_fails {
     fails { mc_report_of [mc_case no_samples {10 20 30} "row read_snm_mc, met: 0.1 (at most 0.25) at ss temp=100.0 vdd=1.4"] }
+}
+check mc_report_worst_sample {
+    set text [mc_report_of [mc_case worst {10 20 30} "row read_snm_mc, met: 10 mV (at least 5) at ss temp=100.0 vdd=1.4 sample 1; 3 values from 10 to 30"]]
+    expr {[string match "*     - 3\n     - 20\n*" $text] && [string match "*every sample*met with 10 at ss temp=100.0 vdd=1.4 sample 1*" $text]}
+}
+check mc_report_worst_sample_count_differs_fails {
+    fails { mc_report_of [mc_case worst_count {10 20 30} "row read_snm_mc, met: 10 mV (at least 5) at ss temp=100.0 vdd=1.4 sample 1; 4 values from 10 to 30"] }
+}
+check mc_report_values_without_sample_fails {
+    fails { mc_report_of [mc_case values_only {10 20 30} "row read_snm_mc, met: 10 mV (at least 5) at ss temp=100.0 vdd=1.4; 3 values from 10 to 30"] }
 }
 check mc_report_no_runs_fails {
     set folder [mc_case no_runs {10 20}]

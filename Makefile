@@ -76,10 +76,14 @@ figures: layout netlists benches
 	signoff sim $(CONFIG) write_margin --corner tt --samples 0
 
 # sizing, outside CI
+# sizing/predischarge.tcl extracts column16 as the table left by the other
+# scripts draws it.
 sizing:
 	tclsh sizing/cell_ratio.tcl
 	tclsh sizing/body_bias.tcl
 	tclsh sizing/cell_ratio.tcl
+	$(MAKE) layout
+	tclsh sizing/predischarge.tcl
 
 # size sweep of the layout generators, outside CI
 # Each table is built in a copy of the tree under build/sweep, so that the

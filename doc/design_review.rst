@@ -42,7 +42,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - Predischarge leaves 50 mV between the bitlines and never discharges the data lines behind the mux.
      - medium
      - An equalizing NFET and data-line discharge, sized for under 10 mV at ss.
-     - Not built yet, held by unbuilt:sizing:predischarge, unbuilt:primitive:predischarge and unbuilt:bench:access.
+     - sizing/predischarge.tcl sizes the predischarge, equalizer and data-line reset devices on the extracted column16 and states for each corner the time by which every bit line and data line lies within 10 mV of ground and of its pair, as Predischarge sizing gives. The access bench is not built yet, held by unbuilt:bench:access.
    * - O5
      - The extracted netlist has no parasitic NPN, so the body current of an accessed row reads near zero.
      - medium
@@ -127,7 +127,7 @@ A second reading of the architecture and the specification gives five more cases
    * - R4
      - No minimum clock period is stated, so recovery of the bitlines and of VDDC after a write is bounded by nothing.
      - A minimum CLK period for each corner, predischarge and VDDC recovery sized for it, the access and pattern benches run at it, and the period published in the datasheet and Liberty files.
-     - Not built yet, held by unbuilt:sizing:predischarge, unbuilt:bench:access and unbuilt:view:datasheet.
+     - sizing/predischarge.tcl states the reset time of each corner, bit lines and VDDC included, as Predischarge sizing gives. The period, the benches at it and the datasheet are not built yet, held by unbuilt:bench:access and unbuilt:view:datasheet.
    * - R5
      - Nothing ties the length of the write pulse to the time a write needs, and the static write margin allows unlimited time.
      - A write timing reference covering the VDDC fall and the cell flip with margin, and macro writes checked at fs and ss 100 C with a mismatched slow-writing cell.

@@ -1,7 +1,7 @@
 Bit-line periphery
 ==================
 
-Three primitives sit under the columns of the array, outside its guard ring. One predischarge cell under each column holds the column's bitlines at ground between accesses. One column_mux cell under the two columns of a data bit joins the bitlines of the column that A0 selects to the data lines DL and DLB. One write_driver cell above the mux drives the data lines during a write and holds them at ground in the reset phase. Each cell has an xschem schematic under xschem/ and a Magic Tcl generator under layout/, and both read their sizes from the sizing table sizing/sizing.tcl. The sizes of the current table are starting values, which sizing/predischarge.tcl is to replace.
+Three primitives sit under the columns of the array, outside its guard ring. One predischarge cell under each column holds the column's bitlines at ground between accesses. One column_mux cell under the two columns of a data bit joins the bitlines of the column that A0 selects to the data lines DL and DLB. One write_driver cell above the mux drives the data lines during a write and holds them at ground in the reset phase. Each cell has an xschem schematic under xschem/ and a Magic Tcl generator under layout/, and both read their sizes from the sizing table sizing/sizing.tcl. sizing/predischarge.tcl sets the widths on the extracted column16 and states the reset time of each corner, as Predischarge sizing describes. The lengths and the widths of the write driver's inverters are starting values that no script sets.
 
 .. list-table:: Runs cited on this page
    :header-rows: 1
@@ -13,8 +13,11 @@ Three primitives sit under the columns of the array, outside its guard ring. One
    * - P1
      - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 2`` on the build by ``make layout netlists`` of commit 6f7affc
      - Fri Dec 25 07:20:16 UTC 2026
+   * - P2
+     - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 2`` on the build by ``make layout netlists`` from the widths of Predischarge sizing
+     - Fri Dec 25 09:08:49 UTC 2026
    * - T1
-     - ``ngspice -b tests/cases/predischarge_tran.spice``, then column_mux_tran.spice and write_driver_tran.spice, in $PDK_ROOT/sky130A/libs.tech/combined, on the netlists of commit f51746a, which later commits leave unchanged
+     - ``ngspice -b tests/cases/predischarge_tran.spice``, then column_mux_tran.spice and write_driver_tran.spice, in $PDK_ROOT/sky130A/libs.tech/combined, on the netlists of commit f51746a, with the starting widths before Predischarge sizing
      - Fri Dec 25 07:09:23 UTC 2026
    * - A1
      - Magic's full DRC and the kit's KLayout deck on abutted copies of the three cells, from a script outside the project, on the layouts of commit 6702f7a
@@ -78,17 +81,17 @@ Every NFET has its body at VSS and every PFET at VDD. Internal nodes of the writ
      - Role
    * - MPRE_BL
      - nfet_01v8
-     - 1.0/0.15, pre_w pre_l
+     - 0.82/0.15, pre_w pre_l
      - BL RST VSS VSS
      - pulls BL to ground
    * - MPRE_BLB
      - nfet_01v8
-     - 1.0/0.15, pre_w pre_l
+     - 0.82/0.15, pre_w pre_l
      - BLB RST VSS VSS
      - pulls BLB to ground
    * - MEQ
      - nfet_01v8
-     - 1.0/0.15, eq_w eq_l
+     - 0.42/0.15, eq_w eq_l
      - BL RST BLB VSS
      - equalizes BL and BLB
 
@@ -158,7 +161,7 @@ Every NFET has its body at VSS and every PFET at VDD. Internal nodes of the writ
      - pull DL down while WE is high and D low
    * - MRST_DL
      - nfet_01v8
-     - 1.0/0.15, wd_rst_w wd_l
+     - 1.785/0.15, wd_rst_w wd_l
      - DL RST VSS VSS
      - holds DL at VSS in the reset phase
    * - MEN_P_DLB, MPUSH_DLB
@@ -173,7 +176,7 @@ Every NFET has its body at VSS and every PFET at VDD. Internal nodes of the writ
      - pull DLB down while WE and D are high
    * - MRST_DLB
      - nfet_01v8
-     - 1.0/0.15, wd_rst_w wd_l
+     - 1.785/0.15, wd_rst_w wd_l
      - DLB RST VSS VSS
      - holds DLB at VSS in the reset phase
 
@@ -189,7 +192,7 @@ The plan procedure periphery_plan checks the rules between the bands, the spacin
 Floorplan
 ---------
 
-Each cell spans a whole number of bitcell columns, and its bitline tracks lie on the bitcell's bitline columns. The dimensions below are those of the current sizing table, as the generators printed them into build/mag/NAME.out in the build of run P1. The n-well bands are those that periphery_plan gives at the same table.
+Each cell spans a whole number of bitcell columns, and its bitline tracks lie on the bitcell's bitline columns. The dimensions below are those of the current sizing table, as the generators printed them into build/mag/NAME.out in the builds of runs P1 and P2, which agree. The n-well bands are those that periphery_plan gives at the same table.
 
 .. list-table:: Cell dimensions, um
    :header-rows: 1
@@ -408,9 +411,9 @@ Run S1 built the three cells from six size tables, each the current table with t
 Sign-off figures
 ----------------
 
-Each cell is a [[cell]] of signoff/sram16x16.toml with parasitics "rc". In run P1 all three passed drc in Magic and KLayout, lvs with the port order of the configuration, and pex. The drc, lvs and pex groups took 5, 2 and 3 s with bitcell_tile included.
+Each cell is a [[cell]] of signoff/sram16x16.toml with parasitics "rc". In run P2 all three passed drc in Magic and KLayout, lvs with the port order of the configuration, and pex, alone and inside column16. The drc, lvs and pex groups took 5, 2 and 5 s with bitcell_tile and column16 included.
 
-.. list-table:: Figures of run P1
+.. list-table:: Figures of run P2
    :header-rows: 1
    :widths: 20 20 20 40
 
@@ -420,7 +423,7 @@ Each cell is a [[cell]] of signoff/sram16x16.toml with parasitics "rc". In run P
      - lvs
    * - predischarge
      - 9.96
-     - 2.697
+     - 2.617
      - 3 devices and 4 ports
    * - column_mux
      - 51.273
@@ -428,10 +431,8 @@ Each cell is a [[cell]] of signoff/sram16x16.toml with parasitics "rc". In run P
      - 8 devices and 10 ports
    * - write_driver
      - 99.354
-     - 31.35
+     - 31.47
      - 15 devices and 7 ports
-
-The cells are not yet signed off inside column16, so signoff/pending still lists them.
 
 Function at tt
 --------------
@@ -508,4 +509,4 @@ The kit's sram macro library, which the sky130A magicrc puts on Magic's search p
 Reset and write together
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With RST and WE both high, the header cuts both pull-up stacks and the reset NFETs hold both data lines at VSS, as run T1 shows at 7.9 ns. The header puts a third PFET in series in each pull-up path, against two NFETs in series in each pull-down path. The starting sizes make the PFETs twice as wide as the NFETs.
+With RST and WE both high, the header cuts both pull-up stacks and the reset NFETs hold both data lines at VSS, as run T1 shows at 7.9 ns. The header puts a third PFET in series in each pull-up path, against two NFETs in series in each pull-down path. The table makes the PFETs twice as wide as the NFETs.

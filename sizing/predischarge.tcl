@@ -13,10 +13,10 @@ namespace eval predischarge {
 
     # command line
     #
-    # The margin covers what the recovery bench sees and this load does not:
-    # its rc extraction adds wire resistance and, in the resistor pieces,
-    # about 80% more capacitance, and its reset times ran 26 to 35% longer
-    # than this script's at each corner's own temperature.
+    # The margin covers what the recovery bench sees and this load does not.
+    # Its rc extraction adds wire resistance and, in the resistor pieces,
+    # about 80% more capacitance, and the reset deck on it gave times 25 to
+    # 36% longer than this script's at the same points.
     variable settings [dict create \
         corners all \
         temperatures {-40 27 100} \
@@ -197,7 +197,6 @@ proc predischarge::select_corners {corners wanted} {
     }
     set chosen {}
     foreach name $wanted {
-        set found [lsearch -inline -index 1 -exact $corners $name]
         set match {}
         foreach corner $corners {
             if {[dict get $corner name] eq $name} {
@@ -1324,6 +1323,9 @@ proc predischarge::main {arguments} {
     set context [dict create folder $folder jobs [dict get $settings jobs] vbb [dict get $table vbb] \
         corners $all cache {} runs 0]
     dict set context extracted [extract [path $settings layout] [file join $folder extract]]
+    set assembled [assemble [dict get $context extracted] [export [file join $folder schematics table] $table]]
+    puts $log [format "load: inner-net capacitance of the periphery cells left out, %.2f fF" \
+        [expr {[dict get $assembled dropped] * 1e15}]]
 
     set result [size context $table [dict get $settings tolerance] [dict get $settings steps] $log]
     set sizes [dict get $result sizes]

@@ -299,7 +299,7 @@ check "hand log with a garbled value fails" {
 }
 
 # The fixtures are the hand deck's log and the trace of tt 27 C of run R1
-# on doc/predischarge.rst, whose extraction gave BL0 and DL the wire
+# of Predischarge sizing, whose extraction gave BL0 and DL the wire
 # capacitance below. The simulated time is that of the lines alone, since
 # VDDC0 sets the reset time.
 proc reset_hand_ratio {{scale 1.0}} {

@@ -19,7 +19,7 @@ The project needs Magic, netgen, KLayout with its Python module, xschem, ngspice
 | `make checks` | runs the project's tap-distance and guard-ring checks on the built tile (`make check_taps`, `make check_guard_ring`) |
 | `make sizing` | reruns the sizing scripts, outside CI, and rewrites sizing/sizing.tcl |
 | `make benches` | exports the testbenches under xschem/bench/ to the decks under bench/ |
-| `make mc500` | runs the tile's mismatch rows with 500 samples through `signoff sim`, outside CI, and writes doc/mc500.rst |
+| `make mc500` | runs the mismatch rows of the tile and of column16 with 500 samples through `signoff sim`, outside CI, and writes doc/mc500.rst |
 | `make size_sweep` | builds the tile from the sizing table and from each size table under tests/cases/ and runs the layout checks on it, outside CI |
 
 CI runs `.ci/run`, which checks the tools, prints signoff/pending and its wall time, and calls `make test`.

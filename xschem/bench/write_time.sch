@@ -144,14 +144,15 @@ C {code_shown.sym} -900 1900 0 0 {name=control only_toplevel=true
 value="* access phase, stopped once QB has fallen past the crossing
 * write_time_post.tcl reads the wordline's 50% point and the crossing of Q
 * and QB from write_time.dat. A cell that does not flip runs to the end of
-* the write window.
+* the write window. Steps of at most 50 ps put the crossing 7 ps earlier than
+* a run in 5 ps steps at fs 100 C, and take a fifth of its time.
 .csparam supply=\{vdd\}
 .csparam t_stop=\{t_reset\}
 .control
 set num_threads=1
 let qb_stop = 0.1 * supply
 stop when v(qb) < $&qb_stop
-tran 10p $&t_stop 0 20p
+tran 10p $&t_stop 0 50p
 wrdata write_time.dat v(q) v(qb) v(wl0) v(vdd)
 .endc
 "}

@@ -112,7 +112,8 @@ check recovery_earlier_excess_ignored {
     expr {[slice_near [dict get $figures residual_mv] 6.0 1e-6] && [dict get $figures net] eq "bl0"}
 }
 
-# a line and the other in both orders, and a pair apart while both lie near ground
+# a bitline and VDDC0 in both orders, and a pair apart while both lie near
+# ground
 foreach {name bl1 vddc0 net value} {bitline_first 0.012 0.008 bl1 12.0 vddc_first 0.008 0.012 vdd-vddc0 12.0} {
     check recovery_worst_$name {
         set figures [recovery_figures worst_$name [list bl1 [list 0 $bl1 3.2 $bl1] \
@@ -225,8 +226,10 @@ check recovery_script_without_folder_fails {
 # recovery_tt.dat is the record of the recovery deck at tt 27 C from run R1
 # of the notes Timing of a cycle, under a reset time of 0.39 ns.
 # recovery_tt_meas.out is the output of the same deck run again by ngspice
-# with meas lines that find each vector at 2.99 ns. ngspice's own reading at
-# that time is the second method of the post script's.
+# alone in a copy of the run folder, with meas lines that find each vector at
+# 2.99 ns. The rerun gives the same curves within a few microvolts, and
+# ngspice's own reading at that time is the second method of the post
+# script's.
 proc recovery_meas {path} {
     set found {}
     foreach line [split [slice_file $path] \n] {
@@ -345,11 +348,10 @@ check write_time_script_without_record_fails {
 
 # write_time_fs100.dat is the record of the write_time deck at fs 100 C from
 # run W1 of the notes Timing of a cycle. write_time_fs100_meas.out is the
-# output of the same deck run again by ngspice with meas lines for the rise
-# of WL0 through half of VDD and for the crossing of Q and QB, ngspice's own
-# reading of the two edges. The crossing lies where Q has risen from ground
-# past half of the assist level of VDDC0, not at the later fall of QB to a
-# tenth of VDD, at which the deck stops.
+# output of the same deck run again by ngspice alone, with meas lines for the
+# rise of WL0 through half of VDD and for the crossing of Q and QB, ngspice's
+# own reading of the two edges. The crossing lies well before the end of the
+# record, where the deck stops on the fall of QB.
 check write_time_fixture_against_ngspice {
     set record [transient::read_record [file join $test_root fixtures write_time_fs100.dat] $write_time::vectors]
     lassign [write_time::flip $record] flip wordline crossing

@@ -154,7 +154,7 @@ bench/write_time_post.tcl reads Q, QB, WL0 and VDD from write_time.dat. It fails
 Recovery
 --------
 
-In run R1 the row recovery is met at all 15 points, as in run C1,, and VDD less VDDC0 sets the residual at each of them. The bitlines and data lines fall within 10 mV 0.20 to 0.32 ns after the start of the reset phase in run L1, so the write-assist header's restore of VDDC0 sets the reset time at every corner.
+In run R1 the row recovery is met at all 15 points, as in run C1, and VDD less VDDC0 sets the residual at each of them. The bitlines and data lines fall within 10 mV 0.20 to 0.32 ns after the start of the reset phase in run L1, so the write-assist header's restore of VDDC0 sets the reset time at every corner.
 
 .. list-table:: Residual in mV at the reset time of the sizing table, from run R1
    :header-rows: 1
@@ -198,12 +198,12 @@ During the write, the cell of row 0 in column 1 is read, and its access device r
 Fault narrowed_predischarge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault narrowed_predischarge patches the generator and the schematic of the predischarge cell so that its BLB pull-down MPRE_BLB is 0.42/2.0 um in place of 1.0/0.15 um. It is a [[fault]] entry of signoff/sram16x16.toml with fails = "spec:recovery". In run F1, BLB1 then drains through the equalizer and MPRE_BL alone and sets the residual at 11 of the 15 points, up to 46.6 mV at fs 100 C, and the row recovery is missed. The faults check of run C1 caught it by spec:recovery with the same figure. The four points within 10 mV are tt, ff and sf at -40 C and sf at 27 C. With MPRE_BLB narrowed to 0.42/0.15 um alone, the residual at the stated time at tt 27 C stayed at 8.2 mV in run S2, set by VDDC0, and BLB1 read 1.7 mV.
+The fault narrowed_predischarge patches the generator and the schematic of the predischarge cell so that its BLB pull-down MPRE_BLB is 0.42/2.0 um in place of 1.0/0.15 um. It is a [[fault]] entry of signoff/sram16x16.toml with fails = "spec:recovery". In run F1, BLB1 then drains through the equalizer and MPRE_BL alone and sets the residual at 11 of the 15 points, up to 46.6 mV at fs 100 C, and the row recovery is missed. The faults check of run C1 caught it by spec:recovery, also with 46.6 mV at fs 100 C. The four points within 10 mV are tt, ff and sf at -40 C and sf at 27 C. With MPRE_BLB narrowed to 0.42/0.15 um alone, the residual at the stated time at tt 27 C stayed at 8.2 mV in run S2, set by VDDC0, and BLB1 read 1.7 mV.
 
 Write time
 ----------
 
-In run W1 the row write_time is met at all 15 points, at most 1.564 ns at fs 100 C against the window of 2.0 ns. The row write_time_mc takes 20 mismatch samples at fs and at ss, both at 100 C, with the statistic 3sigma, which signoff sim judges as the mean plus three sigma against the limit. It is met with 1.741 ns at fs.
+In run W1 the row write_time is met at all 15 points, with the same figures as in run C1, at most 1.564 ns at fs 100 C against the window of 2.0 ns. The row write_time_mc takes 20 mismatch samples at fs and at ss, both at 100 C, with the statistic 3sigma, which signoff sim judges as the mean plus three sigma against the limit. It is met with 1.741 ns at fs.
 
 .. list-table:: Flip time of 20 mismatch samples, ns, from run W1
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The document Design review of the architecture gives fifteen findings in three groups. The table gives each finding with the case that failed, its severity, the fix that the design carries and the run or test that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it.
+The document Design review of the architecture gives fifteen findings in three groups and three more in its review of the bit slice and timing. The tables give each finding with the case that failed, its severity, the fix that the design carries and the run or test that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it.
 
 .. list-table:: Runs cited on this page
    :header-rows: 1
@@ -131,6 +131,31 @@ A second reading of the architecture and the specification gives five more cases
    * - R5
      - Nothing ties the length of the write pulse to the time a write needs, and the static write margin allows unlimited time.
      - A write timing reference covering the VDDC fall and the cell flip with margin, and macro writes checked at fs and ss 100 C with a mismatched slow-writing cell.
-     - Not built yet, held by unbuilt:primitive:replica and unbuilt:bench:pattern.
+     - The rows write_time and write_time_mc hold the flip of the cell farthest from the write driver in extracted column16 within the write window of 2.0 ns that the page Timing of a cycle sets, at most 1.565 ns at fs 100 C and 1.726 ns for the mean plus three sigma of 20 samples at fs 100 C, in run W2 of that page. The replica that delivers the window and the macro writes are not built yet, held by unbuilt:primitive:replica and unbuilt:bench:pattern.
+
+.. list-table:: Findings of the review of the bit slice and timing
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The CI budget had no line for the slices and their benches, and 50 write samples at two corners would use up a two-core budget.
+     - medium
+     - 20 write samples at each of fs and ss 100 C in CI, 500 in ``make mc500``, and each part's time measured when it is added.
+     - The row write_time_mc takes 20 samples at each corner, and ``make mc500`` runs the write_time bench with 500. The measured times of the recovery and write time benches and of their fault are in CI time budget.
+   * - S2
+     - Body settling was read at a fast node near a strap and never reached the macro.
+     - medium
+     - body_settle reads the point of the strip farthest from any BODY tap, and the macro's decks add the strip's pw2dn diode and p-well ladder.
+     - Not built yet, held by unbuilt:primitive:body_driver and unbuilt:bench:body_current.
+   * - S3
+     - The recovery row could not fail, since the reset phase ended where the residuals fell within 10 mV.
+     - medium
+     - sizing/predischarge.tcl states a reset time for each corner, and recovery measures the residuals at exactly that time on the extracted column16.
+     - The row recovery, met with 6.447 mV at most in run R2 of the page Timing of a cycle, and the fault narrowed_predischarge, which the row catches with 16.0 to 134.0 mV in run F2 of that page.
 
 The review's checks that were not counted as faults give a retention voltage of 0.4 V or less without mismatch. On the extracted tile the nominal retention voltage is 0.43 V at fs 100 C, as Benches of bitcell_tile gives in its section Figures of the extracted tile. The row retention_mc allows 0.9 V, and its worst sample in run C3 is 0.48 V at fs.

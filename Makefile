@@ -12,7 +12,7 @@ XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_typ
 
 # core.tcl, guard_ring.tcl, periphery.tcl and slice.tcl are proc libraries of the generators
 LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver column16
-SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver column16
+SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16
 CONFIG = signoff/sram16x16.toml
 
 .PHONY: all layout netlists figures test unit signoff sizing clean

@@ -10,8 +10,8 @@ SIZING_PATH = $(abspath $(SIZING))
 XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_type memory' \
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-# core.tcl, guard_ring.tcl, periphery.tcl and slice.tcl are proc libraries of the generators
-LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver column16
+# core.tcl, guard_ring.tcl, periphery.tcl, sense.tcl and slice.tcl are proc libraries of the generators
+LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16
 SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16
 CONFIG = signoff/sram16x16.toml
 
@@ -32,6 +32,7 @@ build/mag/column16.mag: layout/slice.tcl layout/core.tcl layout/guard_ring.tcl b
 	build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag
 
 build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag: layout/periphery.tcl
+build/mag/sense_amp.mag: layout/sense.tcl layout/periphery.tcl
 
 # schematics
 # A second --tcl replaces the first, and the kit's xschemrc empties the library

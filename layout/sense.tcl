@@ -615,6 +615,7 @@ proc sense_draw {name spec} {
 # column16. DL and DLB sit on the tracks of those cells, and VDD and VSS on
 # the strap column's supply lines. Matched rows are drawn in pairs, the
 # second the mirror image of the first, so that each pair is a cross-quad.
+# No dummy has both sides on one net, which Magic's extraction reports.
 proc sense_amp_floorplan {} {
     global plan strap
     strap_plan
@@ -633,8 +634,10 @@ proc sense_amp_floorplan {} {
 
     set input [list VDD [list MDUM_IN VDD $in_l] tail [list MIN_L DL $in_l] mid_l [list MIN_L DL $in_l] tail \
         [list MIN_R DLB $in_l] mid_r [list MIN_R DLB $in_l] tail [list MDUM_IN VDD $in_l] VDD]
-    set latch_n_row [list VSS [list MDUM_LATN VSS $l] VSS [list MLATN_L latch_r $l] latch_l [list MLATN_L latch_r $l] VSS \
-        [list MLATN_R latch_l $l] latch_r [list MLATN_R latch_l $l] VSS [list MDUM_LATN VSS $l] VSS]
+    set latch_n_left [list VSS [list MDUM_LATN_L VSS $l] latch_l [list MLATN_L latch_r $l] VSS \
+        [list MLATN_L latch_r $l] latch_l [list MDUM_LATN_L VSS $l] VSS]
+    set latch_n_right [list VSS [list MDUM_LATN_R VSS $l] latch_r [list MLATN_R latch_l $l] VSS \
+        [list MLATN_R latch_l $l] latch_r [list MDUM_LATN_R VSS $l] VSS]
     set latch_p_left [list VDD [list MDUM_LATP_L VDD $l] mid_l [list MLATP_L latch_r $l] latch_l \
         [list MLATP_L latch_r $l] mid_l [list MDUM_LATP_L VDD $l] VDD]
     set latch_p_right [list VDD [list MDUM_LATP_R VDD $l] mid_r [list MLATP_R latch_l $l] latch_r \
@@ -653,8 +656,8 @@ proc sense_amp_floorplan {} {
                 [list $out_n [list SO [list MSO_N latch_l $l] VSS [list MSOB_N latch_r $l] SOB]] \
                 [list $rst [list latch_r [list MRST_R SAEB $l] VSS [list MRST_MID_R SAEB $l] mid_r]] \
                 [list $out_n [list SAEB [list MSAEB_N SAE $l] VSS]]]] \
-            [list n [list [list $latch_n $latch_n_row]]] \
-            [list n [list [list $latch_n [lreverse $latch_n_row]]]] \
+            [list n [list [list $latch_n $latch_n_left] [list $latch_n $latch_n_right]]] \
+            [list n [list [list $latch_n $latch_n_right] [list $latch_n $latch_n_left]]] \
             [list p [list [list $latch_p $latch_p_left] [list $latch_p $latch_p_right]]] \
             [list p [list [list $latch_p $latch_p_right] [list $latch_p $latch_p_left]]] \
             [list p [list [list $in $input]]] \

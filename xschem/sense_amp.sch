@@ -221,8 +221,10 @@ N 780 -660 780 -590 {lab=latch_l}
 N 780 -590 780 -560 {lab=latch_l}
 N 780 -560 780 -540 {lab=latch_l}
 N 780 -540 760 -540 {lab=latch_l}
-N 520 -590 780 -590 {lab=latch_l}
-N 720 -600 460 -600 {lab=latch_r}
+N 520 -590 580 -590 {lab=latch_l}
+N 580 -590 780 -590 {lab=latch_l}
+N 720 -600 660 -600 {lab=latch_r}
+N 660 -600 460 -600 {lab=latch_r}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -800 0 0 {name=MDUM_LATP_L
 L="tcleval($::size(sa_l))"
 W="tcleval($::size(sa_latch_p_w))"
@@ -265,7 +267,7 @@ C {lab_pin.sym} 940 -800 0 1 {name=l22 sig_type=std_logic lab=VDD}
 N 880 -800 850 -800 {lab=VDD}
 C {lab_pin.sym} 850 -800 0 0 {name=l23 sig_type=std_logic lab=VDD}
 N 880 -770 880 -710 {lab=mid_r}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=MDUM_LATN
+C {sky130_fd_pr/nfet_01v8.sym} 560 -400 0 0 {name=MDUM_LATN_L
 L="tcleval($::size(sa_l))"
 W="tcleval($::size(sa_latch_n_w))"
 nf=1
@@ -279,14 +281,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1320 -430 1320 -450 {lab=VSS}
-C {lab_pin.sym} 1320 -450 0 1 {name=l24 sig_type=std_logic lab=VSS}
-N 1320 -370 1320 -350 {lab=VSS}
-C {lab_pin.sym} 1320 -350 0 1 {name=l25 sig_type=std_logic lab=VSS}
-N 1280 -400 1260 -400 {lab=VSS}
-C {lab_pin.sym} 1260 -400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-N 1320 -400 1350 -400 {lab=VSS}
-C {lab_pin.sym} 1350 -400 0 1 {name=l27 sig_type=std_logic lab=VSS}
+N 580 -430 580 -590 {lab=latch_l}
+N 580 -370 580 -350 {lab=VSS}
+C {lab_pin.sym} 580 -350 0 1 {name=l24 sig_type=std_logic lab=VSS}
+N 540 -400 520 -400 {lab=VSS}
+C {lab_pin.sym} 520 -400 0 0 {name=l25 sig_type=std_logic lab=VSS}
+N 580 -400 610 -400 {lab=VSS}
+C {lab_pin.sym} 610 -400 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -400 0 1 {name=MDUM_LATN_R
+L="tcleval($::size(sa_l))"
+W="tcleval($::size(sa_latch_n_w))"
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 660 -430 660 -600 {lab=latch_r}
+N 660 -370 660 -350 {lab=VSS}
+C {lab_pin.sym} 660 -350 0 0 {name=l27 sig_type=std_logic lab=VSS}
+N 700 -400 720 -400 {lab=VSS}
+C {lab_pin.sym} 720 -400 0 1 {name=l28 sig_type=std_logic lab=VSS}
+N 660 -400 630 -400 {lab=VSS}
+C {lab_pin.sym} 630 -400 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -400 0 0 {name=MRST_MID_L
 L="tcleval($::size(sa_l))"
 W="tcleval($::size(sa_rst_w))"
@@ -354,21 +376,21 @@ N 940 -430 940 -710 {lab=mid_r}
 N 940 -710 880 -710 {lab=mid_r}
 N 880 -710 720 -710 {lab=mid_r}
 N 300 -370 300 -350 {lab=VSS}
-C {lab_pin.sym} 300 -350 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 -350 0 1 {name=l30 sig_type=std_logic lab=VSS}
 N 300 -400 330 -400 {lab=VSS}
-C {lab_pin.sym} 330 -400 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 330 -400 0 1 {name=l31 sig_type=std_logic lab=VSS}
 N 440 -370 440 -350 {lab=VSS}
-C {lab_pin.sym} 440 -350 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -350 0 1 {name=l32 sig_type=std_logic lab=VSS}
 N 440 -400 470 -400 {lab=VSS}
-C {lab_pin.sym} 470 -400 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 -400 0 1 {name=l33 sig_type=std_logic lab=VSS}
 N 800 -370 800 -350 {lab=VSS}
-C {lab_pin.sym} 800 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -350 0 0 {name=l34 sig_type=std_logic lab=VSS}
 N 800 -400 770 -400 {lab=VSS}
-C {lab_pin.sym} 770 -400 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -400 0 0 {name=l35 sig_type=std_logic lab=VSS}
 N 940 -370 940 -350 {lab=VSS}
-C {lab_pin.sym} 940 -350 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 -350 0 0 {name=l36 sig_type=std_logic lab=VSS}
 N 940 -400 910 -400 {lab=VSS}
-C {lab_pin.sym} 910 -400 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 910 -400 0 0 {name=l37 sig_type=std_logic lab=VSS}
 N 260 -400 240 -400 {lab=SAEB}
 N 240 -400 240 -310 {lab=SAEB}
 N 400 -400 380 -400 {lab=SAEB}
@@ -410,13 +432,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 120 -630 120 -650 {lab=VDD}
-C {lab_pin.sym} 120 -650 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 -650 0 0 {name=l38 sig_type=std_logic lab=VDD}
 N 120 -600 90 -600 {lab=VDD}
-C {lab_pin.sym} 90 -600 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 90 -600 0 0 {name=l39 sig_type=std_logic lab=VDD}
 N 120 -470 120 -450 {lab=VSS}
-C {lab_pin.sym} 120 -450 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 -450 0 0 {name=l40 sig_type=std_logic lab=VSS}
 N 120 -500 90 -500 {lab=VSS}
-C {lab_pin.sym} 90 -500 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 90 -500 0 0 {name=l41 sig_type=std_logic lab=VSS}
 N 120 -570 120 -550 {lab=SOB}
 N 120 -550 120 -530 {lab=SOB}
 N 120 -550 60 -550 {lab=SOB}
@@ -455,13 +477,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1120 -630 1120 -650 {lab=VDD}
-C {lab_pin.sym} 1120 -650 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -650 0 1 {name=l42 sig_type=std_logic lab=VDD}
 N 1120 -600 1150 -600 {lab=VDD}
-C {lab_pin.sym} 1150 -600 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1150 -600 0 1 {name=l43 sig_type=std_logic lab=VDD}
 N 1120 -470 1120 -450 {lab=VSS}
-C {lab_pin.sym} 1120 -450 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -450 0 1 {name=l44 sig_type=std_logic lab=VSS}
 N 1120 -500 1150 -500 {lab=VSS}
-C {lab_pin.sym} 1150 -500 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1150 -500 0 1 {name=l45 sig_type=std_logic lab=VSS}
 N 1120 -570 1120 -550 {lab=SO}
 N 1120 -550 1120 -530 {lab=SO}
 N 1120 -550 1180 -550 {lab=SO}

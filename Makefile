@@ -29,7 +29,7 @@ build/mag/%.mag: layout/%.tcl layout/common.tcl $(SIZING)
 
 build/mag/bitcell_tile.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
 build/mag/column16.mag: layout/slice.tcl layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag \
-	build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag
+	build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag build/mag/sense_amp.mag
 
 build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag: layout/periphery.tcl
 build/mag/sense_amp.mag: layout/sense.tcl layout/periphery.tcl
@@ -50,7 +50,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SIZING)
 	test -s $@
 
 build/xschem/bitcell_tile.spice: $(foreach cell,bitcell strap guard_ring write_assist,xschem/$(cell).sch xschem/$(cell).sym)
-build/xschem/column16.spice: $(foreach cell,bitcell strap guard_ring write_assist predischarge column_mux write_driver,xschem/$(cell).sch xschem/$(cell).sym)
+build/xschem/column16.spice: $(foreach cell,bitcell strap guard_ring write_assist predischarge column_mux write_driver sense_amp,xschem/$(cell).sch xschem/$(cell).sym)
 
 # testbenches, exported as the decks that signoff runs
 # The export stops at the end of the top level, because signoff supplies

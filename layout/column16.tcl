@@ -2,12 +2,12 @@ source [file join [file dirname [file normalize [info script]]] slice.tcl]
 
 # The core of 16 rows and 2 columns in its ring, with the bit-line periphery
 # of the slice above it: a predischarge cell on each column, the column mux
-# across both and the write driver on top.
+# across both, the write driver and the sense amplifier on top.
 proc column16 {name} {
     global plan strap rule pitch place ring_offset
     set rows 16
     core ${name}_core $rows 2
-    foreach cell {predischarge column_mux write_driver} {
+    foreach cell {predischarge column_mux write_driver sense_amp} {
         set height($cell) [read_cell_pins $cell]
     }
     set via [expr {$rule(via1) / 2.0}]
@@ -21,13 +21,15 @@ proc column16 {name} {
     set pre_y [expr {$core_height + $ring_offset(keepout)}]
     set mux_y [expr {$pre_y + $height(predischarge)}]
     set driver_y [expr {$mux_y + $height(column_mux)}]
-    set top_y [expr {$driver_y + $height(write_driver)}]
+    set sense_y [expr {$driver_y + $height(write_driver)}]
+    set top_y [expr {$sense_y + $height(sense_amp)}]
 
     # bit lines and data lines of the cells on the column's tracks
     foreach {cell net x} [list predischarge BL $plan(x2) predischarge BLB $plan(x6) \
             column_mux BL0 $plan(x2) column_mux BLB0 $plan(x6) \
             column_mux BL1 [expr {$width + $plan(x2)}] column_mux BLB1 [expr {$width + $plan(x6)}] \
-            write_driver DL [pin_centre column_mux DL x] write_driver DLB [pin_centre column_mux DLB x]] {
+            write_driver DL [pin_centre column_mux DL x] write_driver DLB [pin_centre column_mux DLB x] \
+            sense_amp DL [pin_centre column_mux DL x] sense_amp DLB [pin_centre column_mux DLB x]] {
         check_track $cell $net $x
     }
 
@@ -38,6 +40,14 @@ proc column16 {name} {
     }
     place_cell column_mux mux $side $mux_y
     place_cell write_driver driver $side $driver_y
+    place_cell sense_amp sense $side $sense_y
+
+    # data lines on up through the write driver's DL and DLB tracks to the sense amplifier
+    set pin 0.3
+    foreach net {DL DLB} {
+        set x [expr {$side + [pin_centre column_mux $net x]}]
+        paint_rect metal2 [expr {$x - $via}] $driver_y [expr {$x + $via}] [expr {$sense_y + $pin}]
+    }
 
     # bit lines from the top row across the ring to the predischarge cells
     foreach x $place(column_x) {
@@ -47,25 +57,24 @@ proc column16 {name} {
     }
 
     # Periphery supplies from the strap's VDD and VSS lines, which go on up
-    # past their vias on the ring to a via on each rail.
+    # past their vias on the ring to a via on each rail, and end on the
+    # sense amplifier's own VDD and VSS tracks.
     set strap_x [lindex $place(strap_x) end]
     set vdd_x [expr {$strap_x + $strap(vdd_x)}]
     set vss_x [expr {$strap_x + $strap(vss_x)}]
     set right [expr {$side + 2 * $width}]
-    set vdd_top 0
     foreach {cell y_cell} [list column_mux $mux_y write_driver $driver_y] {
-        set vdd_top [rail_to_line $cell VDD $y_cell $right $vdd_x]
+        rail_to_line $cell VDD $y_cell $right $vdd_x
     }
-    set vss_top 0
     foreach {cell y_cell} [list predischarge $pre_y column_mux $mux_y write_driver $driver_y] {
-        set vss_top [rail_to_line $cell VSS $y_cell $right $vss_x]
+        rail_to_line $cell VSS $y_cell $right $vss_x
     }
     set vdd_ring [expr {($ring_offset(vdd_inner) + $ring_offset(vdd_outer)) / 2.0}]
     set vss_ring [expr {($ring_offset(vss_inner) + $ring_offset(vss_outer)) / 2.0}]
     paint_rect metal2 [expr {$vdd_x - $via}] [expr {$core_height + $vdd_ring}] \
-        [expr {$vdd_x + $via}] [expr {$vdd_top + $reach}]
+        [expr {$vdd_x + $via}] [expr {$sense_y + $pin}]
     paint_rect metal2 [expr {$vss_x - $via}] [expr {$core_height + $vss_ring}] \
-        [expr {$vss_x + $via}] [expr {$vss_top + $reach}]
+        [expr {$vss_x + $via}] [expr {$sense_y + $pin}]
 
     # RST of the predischarge cells and the write driver, joined on a metal2
     # line left of the core box, clear of the cells' own tracks
@@ -77,7 +86,6 @@ proc column16 {name} {
 
     # ports, in the order of the schematic
     set top $place(top)
-    set pin 0.3
     foreach x $place(column_x) column {0 1} {
         foreach {net x_cell} [list BL $plan(x2) BLB $plan(x6)] {
             pin_label $net$column metal2 [expr {$x + $x_cell - $via}] [expr {$top - $pin}] \
@@ -110,6 +118,9 @@ proc column16 {name} {
     foreach net {D WE} {
         label_cell_pin write_driver $net $side $driver_y
     }
+    foreach net {SAE SO SOB} {
+        label_cell_pin sense_amp $net $side $sense_y
+    }
     set half [expr {$rule(mcon) / 2.0 + $rule(m1_mcon)}]
     foreach {net x_cell} [list Q $plan(x2) QB $plan(x6)] {
         set x [expr {$side + $x_cell}]
@@ -125,6 +136,7 @@ proc column16 {name} {
     set pitch(predischarge_y) [format %.4f $pre_y]
     set pitch(column_mux_y) [format %.4f $mux_y]
     set pitch(write_driver_y) [format %.4f $driver_y]
+    set pitch(sense_amp_y) [format %.4f $sense_y]
     set pitch(slice_height) [format %.4f [expr {$top_y + $ring_offset(extent)}]]
 }
 

@@ -228,7 +228,7 @@ proc predischarge::corner {corners name} {
 # replaced.
 proc predischarge::extract {layout folder} {
     variable magicrc
-    foreach cell {column16 column16_core predischarge column_mux write_driver} {
+    foreach cell {column16 column16_core predischarge column_mux write_driver sense_amp} {
         if {![file isfile [file join $layout $cell.mag]]} {
             error "predischarge: no layout [file join $layout $cell.mag]; run make layout"
         }
@@ -253,12 +253,12 @@ proc predischarge::extract {layout folder} {
     puts -nonewline $handle $text
     close $handle
 
-    # The kit's sram library holds a write_driver of its own, so the
-    # project's cells are loaded by path before column16 asks for them.
+    # The kit's sram library holds a write_driver and a sense_amp of its own,
+    # so the project's cells are loaded by path before column16 asks for them.
     set script [join [list \
         "crashbackups stop" "drc off" "locking disable" \
         [list cd $folder] [list addpath $layout] \
-        "foreach cell {predischarge column_mux write_driver} { load [list $layout]/\$cell }" \
+        "foreach cell {predischarge column_mux write_driver sense_amp} { load [list $layout]/\$cell }" \
         "load column16_core" "select top cell" "expand" "flatten column16_core_flat" \
         "load column16_core_flat" "save column16_core_flat" \
         "load column16" "select top cell" "expand" \
@@ -661,9 +661,9 @@ proc predischarge::deck {assembled corner temp vbb} {
             lappend ports $kind$row
         }
     }
-    lappend ports WA0 WA1 VDDC0 VDDC1 RST A0 A0B D WE Q QB VDD VSS
+    lappend ports WA0 WA1 VDDC0 VDDC1 RST A0 A0B D WE SAE SO SOB Q QB VDD VSS
     lappend body "xcolumn [join $ports] column16"
-    lappend body "vvdd VDD 0 $vdd" "vvss VSS 0 0"
+    lappend body "vvdd VDD 0 $vdd" "vvss VSS 0 0" "vsae SAE 0 0"
     lappend body "vrst RST 0 [steps 0 $vdd 1 [list [dict get $timing rst_fall] $reset] $edge]"
     foreach net {WE WA0 WL0} {
         lappend body "v[string tolower $net] $net 0 [steps 0 $vdd 0 [list $access $reset] $edge]"

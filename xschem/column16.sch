@@ -4,57 +4,60 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 -1500 0 0 {name=p1 lab=BL0}
-C {iopin.sym} 40 -1470 0 0 {name=p2 lab=BLB0}
-C {iopin.sym} 40 -1440 0 0 {name=p3 lab=BL1}
-C {iopin.sym} 40 -1410 0 0 {name=p4 lab=BLB1}
-C {iopin.sym} 40 -1380 0 0 {name=p5 lab=DL}
-C {iopin.sym} 40 -1350 0 0 {name=p6 lab=DLB}
-C {iopin.sym} 40 -1320 0 0 {name=p7 lab=WL0}
-C {iopin.sym} 40 -1290 0 0 {name=p8 lab=WL1}
-C {iopin.sym} 40 -1260 0 0 {name=p9 lab=WL2}
-C {iopin.sym} 40 -1230 0 0 {name=p10 lab=WL3}
-C {iopin.sym} 40 -1200 0 0 {name=p11 lab=WL4}
-C {iopin.sym} 40 -1170 0 0 {name=p12 lab=WL5}
-C {iopin.sym} 40 -1140 0 0 {name=p13 lab=WL6}
-C {iopin.sym} 40 -1110 0 0 {name=p14 lab=WL7}
-C {iopin.sym} 40 -1080 0 0 {name=p15 lab=WL8}
-C {iopin.sym} 40 -1050 0 0 {name=p16 lab=WL9}
-C {iopin.sym} 40 -1020 0 0 {name=p17 lab=WL10}
-C {iopin.sym} 40 -990 0 0 {name=p18 lab=WL11}
-C {iopin.sym} 40 -960 0 0 {name=p19 lab=WL12}
-C {iopin.sym} 40 -930 0 0 {name=p20 lab=WL13}
-C {iopin.sym} 40 -900 0 0 {name=p21 lab=WL14}
-C {iopin.sym} 40 -870 0 0 {name=p22 lab=WL15}
-C {iopin.sym} 40 -840 0 0 {name=p23 lab=BODY0}
-C {iopin.sym} 40 -810 0 0 {name=p24 lab=BODY1}
-C {iopin.sym} 40 -780 0 0 {name=p25 lab=BODY2}
-C {iopin.sym} 40 -750 0 0 {name=p26 lab=BODY3}
-C {iopin.sym} 40 -720 0 0 {name=p27 lab=BODY4}
-C {iopin.sym} 40 -690 0 0 {name=p28 lab=BODY5}
-C {iopin.sym} 40 -660 0 0 {name=p29 lab=BODY6}
-C {iopin.sym} 40 -630 0 0 {name=p30 lab=BODY7}
-C {iopin.sym} 40 -600 0 0 {name=p31 lab=BODY8}
-C {iopin.sym} 40 -570 0 0 {name=p32 lab=BODY9}
-C {iopin.sym} 40 -540 0 0 {name=p33 lab=BODY10}
-C {iopin.sym} 40 -510 0 0 {name=p34 lab=BODY11}
-C {iopin.sym} 40 -480 0 0 {name=p35 lab=BODY12}
-C {iopin.sym} 40 -450 0 0 {name=p36 lab=BODY13}
-C {iopin.sym} 40 -420 0 0 {name=p37 lab=BODY14}
-C {iopin.sym} 40 -390 0 0 {name=p38 lab=BODY15}
-C {iopin.sym} 40 -360 0 0 {name=p39 lab=WA0}
-C {iopin.sym} 40 -330 0 0 {name=p40 lab=WA1}
-C {iopin.sym} 40 -300 0 0 {name=p41 lab=VDDC0}
-C {iopin.sym} 40 -270 0 0 {name=p42 lab=VDDC1}
-C {iopin.sym} 40 -240 0 0 {name=p43 lab=RST}
-C {iopin.sym} 40 -210 0 0 {name=p44 lab=A0}
-C {iopin.sym} 40 -180 0 0 {name=p45 lab=A0B}
-C {iopin.sym} 40 -150 0 0 {name=p46 lab=D}
-C {iopin.sym} 40 -120 0 0 {name=p47 lab=WE}
-C {iopin.sym} 40 -90 0 0 {name=p48 lab=Q}
-C {iopin.sym} 40 -60 0 0 {name=p49 lab=QB}
-C {iopin.sym} 40 -30 0 0 {name=p50 lab=VDD}
-C {iopin.sym} 40 0 0 0 {name=p51 lab=VSS}
+C {iopin.sym} 40 -1590 0 0 {name=p1 lab=BL0}
+C {iopin.sym} 40 -1560 0 0 {name=p2 lab=BLB0}
+C {iopin.sym} 40 -1530 0 0 {name=p3 lab=BL1}
+C {iopin.sym} 40 -1500 0 0 {name=p4 lab=BLB1}
+C {iopin.sym} 40 -1470 0 0 {name=p5 lab=DL}
+C {iopin.sym} 40 -1440 0 0 {name=p6 lab=DLB}
+C {iopin.sym} 40 -1410 0 0 {name=p7 lab=WL0}
+C {iopin.sym} 40 -1380 0 0 {name=p8 lab=WL1}
+C {iopin.sym} 40 -1350 0 0 {name=p9 lab=WL2}
+C {iopin.sym} 40 -1320 0 0 {name=p10 lab=WL3}
+C {iopin.sym} 40 -1290 0 0 {name=p11 lab=WL4}
+C {iopin.sym} 40 -1260 0 0 {name=p12 lab=WL5}
+C {iopin.sym} 40 -1230 0 0 {name=p13 lab=WL6}
+C {iopin.sym} 40 -1200 0 0 {name=p14 lab=WL7}
+C {iopin.sym} 40 -1170 0 0 {name=p15 lab=WL8}
+C {iopin.sym} 40 -1140 0 0 {name=p16 lab=WL9}
+C {iopin.sym} 40 -1110 0 0 {name=p17 lab=WL10}
+C {iopin.sym} 40 -1080 0 0 {name=p18 lab=WL11}
+C {iopin.sym} 40 -1050 0 0 {name=p19 lab=WL12}
+C {iopin.sym} 40 -1020 0 0 {name=p20 lab=WL13}
+C {iopin.sym} 40 -990 0 0 {name=p21 lab=WL14}
+C {iopin.sym} 40 -960 0 0 {name=p22 lab=WL15}
+C {iopin.sym} 40 -930 0 0 {name=p23 lab=BODY0}
+C {iopin.sym} 40 -900 0 0 {name=p24 lab=BODY1}
+C {iopin.sym} 40 -870 0 0 {name=p25 lab=BODY2}
+C {iopin.sym} 40 -840 0 0 {name=p26 lab=BODY3}
+C {iopin.sym} 40 -810 0 0 {name=p27 lab=BODY4}
+C {iopin.sym} 40 -780 0 0 {name=p28 lab=BODY5}
+C {iopin.sym} 40 -750 0 0 {name=p29 lab=BODY6}
+C {iopin.sym} 40 -720 0 0 {name=p30 lab=BODY7}
+C {iopin.sym} 40 -690 0 0 {name=p31 lab=BODY8}
+C {iopin.sym} 40 -660 0 0 {name=p32 lab=BODY9}
+C {iopin.sym} 40 -630 0 0 {name=p33 lab=BODY10}
+C {iopin.sym} 40 -600 0 0 {name=p34 lab=BODY11}
+C {iopin.sym} 40 -570 0 0 {name=p35 lab=BODY12}
+C {iopin.sym} 40 -540 0 0 {name=p36 lab=BODY13}
+C {iopin.sym} 40 -510 0 0 {name=p37 lab=BODY14}
+C {iopin.sym} 40 -480 0 0 {name=p38 lab=BODY15}
+C {iopin.sym} 40 -450 0 0 {name=p39 lab=WA0}
+C {iopin.sym} 40 -420 0 0 {name=p40 lab=WA1}
+C {iopin.sym} 40 -390 0 0 {name=p41 lab=VDDC0}
+C {iopin.sym} 40 -360 0 0 {name=p42 lab=VDDC1}
+C {iopin.sym} 40 -330 0 0 {name=p43 lab=RST}
+C {iopin.sym} 40 -300 0 0 {name=p44 lab=A0}
+C {iopin.sym} 40 -270 0 0 {name=p45 lab=A0B}
+C {iopin.sym} 40 -240 0 0 {name=p46 lab=D}
+C {iopin.sym} 40 -210 0 0 {name=p47 lab=WE}
+C {iopin.sym} 40 -180 0 0 {name=p48 lab=SAE}
+C {iopin.sym} 40 -150 0 0 {name=p49 lab=SO}
+C {iopin.sym} 40 -120 0 0 {name=p50 lab=SOB}
+C {iopin.sym} 40 -90 0 0 {name=p51 lab=Q}
+C {iopin.sym} 40 -60 0 0 {name=p52 lab=QB}
+C {iopin.sym} 40 -30 0 0 {name=p53 lab=VDD}
+C {iopin.sym} 40 0 0 0 {name=p54 lab=VSS}
 T {cell at row 0, column 0, drawn out so that its storage nodes are the ports Q and QB} 380 -700 0 0 0.3 0.3 {}
 N 780 -390 780 -320 {lab=Q}
 N 780 -320 780 -300 {lab=Q}
@@ -254,3 +257,11 @@ C {lab_pin.sym} 2380 140 0 1 {name=l115 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 2380 180 0 1 {name=l116 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} 2380 220 0 1 {name=l117 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 260 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {sense_amp.sym} 2300 450 0 0 {name=xsense}
+C {lab_pin.sym} 2220 390 0 0 {name=l119 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 2220 430 0 0 {name=l120 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 2220 470 0 0 {name=l121 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 2380 390 0 1 {name=l122 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 2380 430 0 1 {name=l123 sig_type=std_logic lab=SOB}
+C {lab_pin.sym} 2380 470 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 510 0 1 {name=l125 sig_type=std_logic lab=VSS}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -540 100 -540 {}
-L 4 -100 540 100 540 {}
-L 4 -100 -540 -100 540 {}
-L 4 100 -540 100 540 {}
+L 4 -100 580 100 580 {}
+L 4 -100 -540 -100 580 {}
+L 4 100 -540 100 580 {}
 T {@symname} -95 -565 0 0 0.3 0.3 {}
-T {@name} -95 545 0 0 0.2 0.2 {}
+T {@name} -95 585 0 0 0.2 0.2 {}
 B 5 -122.5 -522.5 -117.5 -517.5 {name=BL0 dir=inout}
 L 4 -120 -520 -100 -520 {}
 T {BL0} -95 -524 0 0 0.2 0.2 {}
@@ -154,16 +154,25 @@ T {D} 95 236 0 1 0.2 0.2 {}
 B 5 117.5 277.5 122.5 282.5 {name=WE dir=inout}
 L 4 120 280 100 280 {}
 T {WE} 95 276 0 1 0.2 0.2 {}
-B 5 117.5 317.5 122.5 322.5 {name=Q dir=inout}
+B 5 117.5 317.5 122.5 322.5 {name=SAE dir=inout}
 L 4 120 320 100 320 {}
-T {Q} 95 316 0 1 0.2 0.2 {}
-B 5 117.5 357.5 122.5 362.5 {name=QB dir=inout}
+T {SAE} 95 316 0 1 0.2 0.2 {}
+B 5 117.5 357.5 122.5 362.5 {name=SO dir=inout}
 L 4 120 360 100 360 {}
-T {QB} 95 356 0 1 0.2 0.2 {}
-B 5 117.5 397.5 122.5 402.5 {name=VDD dir=inout}
+T {SO} 95 356 0 1 0.2 0.2 {}
+B 5 117.5 397.5 122.5 402.5 {name=SOB dir=inout}
 L 4 120 400 100 400 {}
-T {VDD} 95 396 0 1 0.2 0.2 {}
-B 5 117.5 437.5 122.5 442.5 {name=VSS dir=inout}
+T {SOB} 95 396 0 1 0.2 0.2 {}
+B 5 117.5 437.5 122.5 442.5 {name=Q dir=inout}
 L 4 120 440 100 440 {}
-T {VSS} 95 436 0 1 0.2 0.2 {}
-T {Q, QB: storage nodes of the cell at row 0, column 0} -95 570 0 0 0.15 0.15 {}
+T {Q} 95 436 0 1 0.2 0.2 {}
+B 5 117.5 477.5 122.5 482.5 {name=QB dir=inout}
+L 4 120 480 100 480 {}
+T {QB} 95 476 0 1 0.2 0.2 {}
+B 5 117.5 517.5 122.5 522.5 {name=VDD dir=inout}
+L 4 120 520 100 520 {}
+T {VDD} 95 516 0 1 0.2 0.2 {}
+B 5 117.5 557.5 122.5 562.5 {name=VSS dir=inout}
+L 4 120 560 100 560 {}
+T {VSS} 95 556 0 1 0.2 0.2 {}
+T {Q, QB: storage nodes of the cell at row 0, column 0} -95 610 0 0 0.15 0.15 {}

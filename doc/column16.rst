@@ -1,7 +1,7 @@
 Column slice column16
 =====================
 
-column16 is the bit slice of one data bit on a full column. It holds 16 rows by 2 columns of the core inside their own guard ring, and above the ring the bit-line periphery of the slice: a predischarge cell on each column, the column mux across both columns and the write driver on top. The periphery benches run on its extracted layout, so that every bit line carries the load of 16 cells, the strap column and the wires across the ring. layout/column16.tcl draws it from the parametric core generator layout/core.tcl, and xschem/column16.sch is its schematic.
+column16 is the bit slice of one data bit on a full column. It holds 16 rows by 2 columns of the core inside their own guard ring, and above the ring the bit-line periphery of the slice: a predischarge cell on each column, the column mux across both columns, the write driver and the sense amplifier on top. The periphery benches run on its extracted layout, so that every bit line carries the load of 16 cells, the strap column and the wires across the ring. layout/column16.tcl draws it from the parametric core generator layout/core.tcl, and xschem/column16.sch is its schematic.
 
 .. list-table:: Runs cited on this page
    :header-rows: 1
@@ -13,6 +13,9 @@ column16 is the bit slice of one data bit on a full column. It holds 16 rows by 
    * - C4
      - ``bash .ci/run`` on a clean clone of commit 0c20a37 with an empty HOME, on eight cores, which runs ``signoff run signoff/sram16x16.toml``
      - Fri Dec 25 07:49:38 UTC 2026
+   * - P3
+     - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 2`` on the build by ``make layout netlists`` of commit ab8e59f, the run P3 of the page Bit-line periphery
+     - Fri Dec 25 10:44:31 UTC 2026
 
 Parametric core
 ---------------
@@ -22,7 +25,7 @@ Parametric core
 Floorplan
 ---------
 
-The origin is the lower left corner of the core box. The guard ring extends 2.015 um beyond the core box on every side. The periphery starts 5.53 um above the core box, which is the deep n-well offset of the ring plus the kit's 4.5 um spacing from deep n-well to n-well. The predischarge cells sit on the columns' own x places, and the mux and the write driver start at the core's side margin.
+The origin is the lower left corner of the core box. The guard ring extends 2.015 um beyond the core box on every side. The periphery starts 5.53 um above the core box, which is the deep n-well offset of the ring plus the kit's 4.5 um spacing from deep n-well to n-well. The predischarge cells sit on the columns' own x places, and the mux, the write driver and the sense amplifier start at the core's side margin. The sense amplifier spans the two columns and the strap column, 5.84 um.
 
 .. list-table:: Floorplan of column16, um
    :header-rows: 1
@@ -48,17 +51,20 @@ The origin is the lower left corner of the core box. The guard ring extends 2.01
      - 10.840 high
    * - write_driver
      - 124.360
+     - 21.640 high
+   * - sense_amp
+     - 146.000
      - to the top of the slice
    * - slice
      - -2.015
-     - 10.280 wide, 148.015 high
+     - 10.280 wide, 181.375 high
 
-Run C4 gives column16.area_um2 = 1539.5.
+Run P3 gives column16.area_um2 = 1894.4.
 
 Wiring
 ------
 
-Each bit line runs on metal2 from the top row of the core across the ring to its predischarge cell, and on through the column mux. The data lines DL and DLB join the mux to the write driver on the cells' own tracks. The periphery takes VDD and VSS from the strap column's lines, which continue on metal2 past their vias on the ring to a via on each rail of the cells. RST of the two predischarge cells and of the write driver is joined on a metal2 line at x = -0.4, left of the core box and clear of the cells' tracks.
+Each bit line runs on metal2 from the top row of the core across the ring to its predischarge cell, and on through the column mux. The data lines DL and DLB join the mux to the write driver on the cells' own tracks, and go on up through the write driver on those tracks to the sense amplifier's DL and DLB at its bottom edge. The periphery takes VDD and VSS from the strap column's lines, which continue on metal2 past their vias on the ring to a via on each rail of the cells, and end on the sense amplifier's own VDD and VSS tracks at its bottom edge. RST of the two predischarge cells and of the write driver is joined on a metal2 line at x = -0.4, left of the core box and clear of the cells' tracks.
 
 Pins
 ----
@@ -97,6 +103,12 @@ Pins
    * - D, WE
      - metal1
      - write data and write enable
+   * - SAE
+     - metal2
+     - sense enable, asserted high, at the top edge of the slice
+   * - SO, SOB
+     - metal2
+     - sense amplifier outputs, SO high when DL is above DLB, at the top edge of the slice
    * - Q, QB
      - metal1
      - storage nodes of the cell of row 0 and column 0, the cell farthest from the periphery
@@ -107,4 +119,4 @@ Pins
 Sign-off
 --------
 
-column16 is a cell of the sign-off configuration with every BODY net distinct in LVS. In run C4 it passed DRC in Magic and KLayout, LVS and extraction, with predischarge, column_mux and write_driver passing alone and inside it.
+column16 is a cell of the sign-off configuration with every BODY net distinct in LVS. Its ports, in the order of the schematic, the symbol and the configuration, are BL0 BLB0 BL1 BLB1 DL DLB, WL0 to WL15, BODY0 to BODY15, WA0 WA1 VDDC0 VDDC1 RST A0 A0B D WE SAE SO SOB Q QB VDD VSS. In run P3 it passed DRC in Magic and KLayout, LVS with 249 devices and 54 ports, and extraction, with predischarge, column_mux, write_driver and sense_amp passing alone and inside it.

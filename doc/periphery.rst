@@ -1,7 +1,7 @@
 Bit-line periphery
 ==================
 
-Three primitives sit under the columns of the array, outside its guard ring. One predischarge cell under each column holds the column's bitlines at ground between accesses. One column_mux cell under the two columns of a data bit joins the bitlines of the column that A0 selects to the data lines DL and DLB. One write_driver cell above the mux drives the data lines during a write and holds them at ground in the reset phase. Each cell has an xschem schematic under xschem/ and a Magic Tcl generator under layout/, and both read their sizes from the sizing table sizing/sizing.tcl. sizing/predischarge.tcl sets the widths on the extracted column16 and states the reset time of each corner, as Predischarge sizing describes. The lengths and the widths of the write driver's inverters are starting values that no script sets.
+Four primitives sit under the columns of the array, outside its guard ring. One predischarge cell under each column holds the column's bitlines at ground between accesses. One column_mux cell under the two columns of a data bit joins the bitlines of the column that A0 selects to the data lines DL and DLB. One write_driver cell above the mux drives the data lines during a write and holds them at ground in the reset phase. One sense_amp cell above the write driver compares DL and DLB in a read and gives full-swing outputs SO and SOB. Each cell has an xschem schematic under xschem/ and a Magic Tcl generator under layout/, and both read their sizes from the sizing table sizing/sizing.tcl. sizing/predischarge.tcl sets the widths on the extracted column16 and states the reset time of each corner, as Predischarge sizing describes. The lengths, the widths of the write driver's inverters and the sizes of the sense amplifier are starting values that no script sets yet. The section Sense amplifier describes that cell.
 
 .. list-table:: Runs cited on this page
    :header-rows: 1
@@ -25,6 +25,18 @@ Three primitives sit under the columns of the array, outside its guard ring. One
    * - S1
      - ``make SIZING=<table>`` of the three cells and ``signoff run --only drc,lvs,pex -j 2`` on them alone, for six size tables, in a copy of the tree of commit 6f7affc outside the project
      - Fri Dec 25 07:19:22 UTC 2026
+   * - P3
+     - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 2`` on the build by ``make layout netlists`` of commit ab8e59f, with sense_amp alone and inside column16
+     - Fri Dec 25 10:44:31 UTC 2026
+   * - T2
+     - ngspice on a deck outside the project that drives the schematic netlist of sense_amp at tt 27 C, with 5 fF on SO and SOB, on the netlist of commit e49191f
+     - Fri Dec 25 10:04:44 UTC 2026
+   * - R1
+     - a script outside the project that calls the extraction, assembly and evaluation procedures of sizing/predischarge.tcl at ss 100 C with the table's widths, on the layouts of commit a08a0e3 without the sense amplifier in column16 and of commit ab8e59f with it
+     - Fri Dec 25 10:44:40 UTC 2026
+   * - F1
+     - ``git apply tests/faults/sense_pair_shortened.patch`` and ``make -j 2 layout netlists benches`` in a copy of commit e49191f outside the project, then ``signoff run signoff/sram16x16.toml --only lvs -j 2`` there, and the deck of run T2 on its netlist
+     - Fri Dec 25 10:02:46 UTC 2026
 
 The generators of commits f51746a to 6f7affc draw the same layouts, apart from the timestamp that Magic writes.
 
@@ -434,7 +446,7 @@ Each cell is a [[cell]] of signoff/sram16x16.toml with parasitics "rc". In run P
      - 31.47
      - 15 devices and 7 ports
 
-The three cells also passed DRC, LVS and extraction inside column16, in the run C4 listed on the page Column slice column16.
+The three cells also passed DRC, LVS and extraction inside column16, in the run C4 listed on the page Column slice column16. In run P3 they passed drc, lvs and pex again, alone and inside column16 with the sense amplifier.
 
 Function at tt
 --------------
@@ -500,13 +512,245 @@ Run T1 simulated each schematic at tt 27 C. The predischarge deck loads each bit
 
 A closed switch with no load current leaves its line at the level it passes, and a released line settles at its pull's level. A deselected bit line takes half the channel charge of its NFET as the gate turns off. By hand that is 8.4 fF/um2 x 0.15 um2 x 1.3 V of overdrive, 1.64 fC, half of it over 50 fF, -16.4 mV, which leaves out the gate overlaps. tests/test_periphery.tcl holds the fixtures of run T1 against these levels.
 
+Sense amplifier
+---------------
+
+sense_amp is a StrongARM latch turned over for inputs near ground. The data lines rest at ground, so the input pair is of PFETs, and the tail switch, the latch and the reset devices are mirrored to match. xschem/sense_amp.sch is its schematic and layout/sense_amp.tcl, with the row drawing of layout/sense.tcl, its generator.
+
+Operation
+~~~~~~~~~
+
+SAE is asserted high to sense. While SAE is low, SAEB from the cell's own inverter is high, the tail switch is off and four NFETs hold the input pair's drains mid_l and mid_r and the latch nodes latch_l and latch_r at VSS, so that SO and SOB both sit at VDD. When SAE rises, the tail switch joins the input pair to VDD. The input at the lower level conducts more, its side charges first, and the cross-coupled latch takes that side to VDD and the other to VSS. The output inverters turn the latch nodes into full-swing outputs. A differential input smaller than the offset gives either result.
+
+.. list-table:: Outputs of sense_amp
+   :header-rows: 1
+   :widths: 12 40 24 24
+
+   * - SAE
+     - Inputs
+     - SO
+     - SOB
+   * - 0
+     - either
+     - VDD
+     - VDD
+   * - 1
+     - DL above DLB
+     - VDD
+     - VSS
+   * - 1
+     - DL below DLB
+     - VSS
+     - VDD
+
+Run T2 held DLB at 0 V and DL at 20 mV, then the other way round, with two pulses of SAE. SO read 1.800 V and SOB 0.0002 V at the end of the first pulse, SO 0.0002 V and SOB 1.800 V at the end of the second, and both 1.800 V between the pulses, the levels of the table.
+
+Devices
+~~~~~~~
+
+Every NFET has its body at VSS and every PFET at VDD. The inner nets carry the names of the generator's tracks. The sizes are the starting values of the table.
+
+.. list-table:: Devices of sense_amp
+   :header-rows: 1
+   :widths: 16 12 26 24 22
+
+   * - Device
+     - Type
+     - W/L (um), keys
+     - Terminals (d g s b)
+     - Role
+   * - MSAEB_P, MSAEB_N
+     - pfet_01v8, nfet_01v8
+     - 1.0/0.15 and 0.5/0.15, sa_out_p_w sa_out_n_w sa_l
+     - SAEB SAE VDD VDD, SAEB SAE VSS VSS
+     - SAEB, the complement of SAE
+   * - MTAIL
+     - pfet_01v8
+     - 4.0/0.15, sa_tail_w sa_l
+     - tail SAEB VDD VDD
+     - tail switch
+   * - MIN_L, MIN_R
+     - pfet_01v8
+     - 4.0/0.5, sa_in_w sa_in_l
+     - mid_l DL tail VDD, mid_r DLB tail VDD
+     - input pair
+   * - MLATP_L, MLATP_R
+     - pfet_01v8
+     - 2.0/0.15, sa_latch_p_w sa_l
+     - latch_l latch_r mid_l VDD, latch_r latch_l mid_r VDD
+     - PFET half of the latch
+   * - MLATN_L, MLATN_R
+     - nfet_01v8
+     - 2.0/0.15, sa_latch_n_w sa_l
+     - latch_l latch_r VSS VSS, latch_r latch_l VSS VSS
+     - NFET half of the latch
+   * - MRST_MID_L, MRST_MID_R
+     - nfet_01v8
+     - 0.42/0.15, sa_rst_w sa_l
+     - mid_l SAEB VSS VSS, mid_r SAEB VSS VSS
+     - hold mid_l and mid_r at VSS while SAE is low
+   * - MRST_L, MRST_R
+     - nfet_01v8
+     - 0.42/0.15, sa_rst_w sa_l
+     - latch_l SAEB VSS VSS, latch_r SAEB VSS VSS
+     - hold the latch nodes at VSS while SAE is low
+   * - MSO_P, MSO_N
+     - pfet_01v8, nfet_01v8
+     - 1.0/0.15 and 0.5/0.15, sa_out_p_w sa_out_n_w sa_l
+     - SO latch_l VDD VDD, SO latch_l VSS VSS
+     - SO, the complement of latch_l
+   * - MSOB_P, MSOB_N
+     - pfet_01v8, nfet_01v8
+     - 1.0/0.15 and 0.5/0.15, sa_out_p_w sa_out_n_w sa_l
+     - SOB latch_r VDD VDD, SOB latch_r VSS VSS
+     - SOB, the complement of latch_r
+   * - MDUM_IN
+     - pfet_01v8
+     - 4.0/0.5, sa_in_w sa_in_l
+     - tail VDD VDD VDD
+     - dummies of the input rows
+   * - MDUM_LATP_L, MDUM_LATP_R
+     - pfet_01v8
+     - 2.0/0.15, sa_latch_p_w sa_l
+     - mid_l VDD VDD VDD, mid_r VDD VDD VDD
+     - dummies of the PFET latch rows
+   * - MDUM_LATN_L, MDUM_LATN_R
+     - nfet_01v8
+     - 2.0/0.15, sa_latch_n_w sa_l
+     - latch_l VSS VSS VSS, latch_r VSS VSS VSS
+     - dummies of the NFET latch rows
+
+Each dummy of the schematic stands for the four dummy fingers of the layout on the same nets, which netgen merges as it merges the fingers of a device. A dummy's gate is tied to the level that keeps it off, and its outer side to the same supply, so that it joins its inner net to that supply through an off device. No dummy has both sides on one net, since Magic's extraction reports such a device as missing a terminal and sizing/predischarge.tcl refuses an extraction with feedback.
+
+Drawing
+~~~~~~~
+
+layout/sense.tcl draws a cell as rows of fingers with vertical gates, so that the fingers of matched devices share a diffusion. A row holds one or more islands of diffusion, and an island alternates source or drain regions and gates. Each region carries a contact column, and two gates of different nets lie 0.48 um apart between centres, so that their poly contacts keep the poly spacing. Poly contacts of adjacent gates of one net are joined by a poly bar. Above each row runs a channel of metal1 lanes that its regions reach in li, and below it a channel of lanes that its gates reach in li from their poly contacts. Lanes that do not overlap share a height. Each lane joins the metal2 track of its net through a via1, and the tracks run up the cell. The plan procedure sense_plan checks the finger widths and lengths against the kit's least sizes and the grid, the row lengths against the cell width, the n-well against the NFET rows, and the spacing of tracks of different nets where they run side by side. tests/test_sense.tcl holds its cases.
+
+Each matched pair takes two rows, the second the mirror image of the first. Each device has two fingers in each row, so that the four fingers of the two devices form a cross-quad with one centroid. Every island of a matched row has a dummy finger at each end, of the same width and length as the fingers beside it.
+
+.. list-table:: Rows of sense_amp from the bottom edge, with the gates of each island in order
+   :header-rows: 1
+   :widths: 8 10 16 66
+
+   * - Row
+     - Type
+     - y (um)
+     - Islands
+   * - 0
+     - NFET
+     - 2.015 to 2.515
+     - MRST_MID_L MRST_L, then MSO_N MSOB_N, then MRST_R MRST_MID_R, then MSAEB_N
+   * - 1
+     - NFET
+     - 6.365 to 6.865
+     - D L L D, then D R R D, of MLATN_L (L), MLATN_R (R) and their dummies (D)
+   * - 2
+     - NFET
+     - 9.115 to 9.615
+     - D R R D, then D L L D
+   * - 3
+     - PFET
+     - 13.215 to 13.715
+     - D L L D, then D R R D, of MLATP_L, MLATP_R and their dummies
+   * - 4
+     - PFET
+     - 16.365 to 16.865
+     - D R R D, then D L L D
+   * - 5
+     - PFET
+     - 20.315 to 21.315
+     - D L L R R D, of MIN_L, MIN_R and MDUM_IN, with the regions VDD tail mid_l tail mid_r tail VDD
+   * - 6
+     - PFET
+     - 24.365 to 25.365
+     - D R R L L D
+   * - 7
+     - PFET
+     - 28.415 to 30.415
+     - MSO_P MSOB_P, then MTAIL in two fingers of 2.0 um, then MSAEB_P
+
+A VSS rail over p-taps lies at the bottom edge, y 0.135 to 0.545, and a VDD rail over n-taps at the top, y 32.135 to 32.545. A second VDD rail over n-taps, y 10.935 to 11.345, lies where the n-well begins below row 3. Without it the PFET rows of the latch lay more than the kit's 15 um from an n-tap, which Magic's DRC reports as LU.3. The n-well runs across the cell from y 10.755 to 32.725.
+
+Floorplan and pins
+~~~~~~~~~~~~~~~~~~
+
+The cell is 5.840 um wide, the two bitcell columns and the strap column of column16, and 33.360 um high at the current table. Its GDS extends 0.125 um past both side edges with the p+ implant of the VSS rail, so that run P3 gives sense_amp.area_um2 = 203.16, which is 6.09 x 33.36 um. The cell sits at the core's side margin like the column mux and the write driver, so that DL and DLB lie on the tracks where the column mux leaves them, and its VDD and VSS tracks on the strap column's supply lines.
+
+.. list-table:: Pins of sense_amp, in port order
+   :header-rows: 1
+   :widths: 10 12 46 32
+
+   * - Pin
+     - Layer
+     - Place
+     - Description
+   * - DL, DLB
+     - metal2
+     - bottom edge, x 0.99 to 1.25 and 3.23 to 3.49
+     - data lines, at the x of the column mux's DL and DLB
+   * - SAE
+     - metal2
+     - top edge, x 4.43 to 4.69
+     - sense enable, asserted high
+   * - SO, SOB
+     - metal2
+     - top edge, x 0.19 to 0.45 and 4.03 to 4.29
+     - outputs, SO high when DL is above DLB
+   * - VDD
+     - metal1
+     - rail across the cell over n-taps, y 32.135 to 32.545
+     - supply and n-well
+   * - VSS
+     - metal1
+     - rail across the cell over p-taps, y 0.135 to 0.545
+     - ground and substrate
+
+The VDD and VSS tracks also reach the bottom edge on metal2, at x 4.83 to 5.09 and 5.23 to 5.49, where column16's supply lines join them.
+
+.. list-table:: Tracks of sense_amp, x in um
+   :header-rows: 1
+   :widths: 12 88
+
+   * - x
+     - Net
+   * - 0.32, 0.72
+     - SO, latch_l
+   * - 1.12
+     - DL
+   * - 1.52, 1.92
+     - mid_l, tail
+   * - 2.56, 2.96
+     - SAEB, mid_r
+   * - 3.36
+     - DLB
+   * - 3.76, 4.16, 4.56
+     - latch_r, SOB, SAE
+   * - 4.96, 5.36
+     - VDD, VSS
+
+Sign-off
+~~~~~~~~
+
+sense_amp is a [[cell]] of signoff/sram16x16.toml with the ports "DL DLB SAE SO SOB VDD VSS" and parasitics "rc". In run P3 it passed drc in Magic and KLayout, lvs with 22 devices and 7 ports, and pex with 93.69 fF of wiring, alone and inside column16.
+
+Load on the data lines
+~~~~~~~~~~~~~~~~~~~~~~
+
+The gates of the input pair and the tracks through the write driver load DL and DLB. In run R1 at ss 100 C with the table's widths, the data and bit lines of column16 came within 10 mV in 0.272 ns without the sense amplifier and in 0.297 ns with it, and every line and VDDC in 0.339 ns and 0.344 ns. The table states a reset time of 0.51 ns at ss, which the recovery bench holds.
+
+Fault sense_pair_shortened
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The patch tests/faults/sense_pair_shortened.patch draws MIN_L at the kit's least length of 0.15 um in schematic and layout, while MIN_R keeps sa_in_l. It is a [[fault]] of signoff/sram16x16.toml that must fail spec:sense_offset_mc, and its build is ``make layout netlists benches``. In run F1 the patch applied, the build passed and lvs still matched. With the deck of run T2 on the patched netlist, SO read 0.0000 V with DL 30, 100 and 200 mV above DLB, so the shortened pair misreads a split of 200 mV. The offset bench that runs sense_offset_mc is not on this branch, so the fault is planted but not yet caught, and signoff/pending lists it.
+
 Hazards
 -------
 
-Kit cell named write_driver
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Kit cells named write_driver and sense_amp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit's sram macro library, which the sky130A magicrc puts on Magic's search path, holds a cell write_driver.mag. Magic's load reads that cell when no write_driver.mag lies in the working folder, so the generators create their cells in memory before loading them. A parent cell that uses write_driver must find the project's build/mag/write_driver.mag before the kit's. The device count of lvs shows which one was read, 15 devices for the project's cell.
+The kit's sram macro library, which the sky130A magicrc puts on Magic's search path, holds cells write_driver.mag and sense_amp.mag. Magic's load reads such a cell when no file of that name lies in the working folder, so the generators create their cells in memory before loading them. A parent cell that uses write_driver or sense_amp must find the project's cells in build/mag before the kit's. The device count of lvs shows which one was read, 15 devices for the project's write_driver and 22 for its sense_amp.
 
 Reset and write together
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -56,12 +56,15 @@ N 120 160 160 160 {lab=GND}
 N 120 200 600 200 {lab=vdd}
 N 120 240 600 240 {lab=vdd}
 N 120 280 400 280 {lab=we}
-N 120 320 200 320 {lab=q}
-N 120 360 200 360 {lab=qb}
-N 120 400 600 400 {lab=vdd}
+N 120 440 200 440 {lab=q}
+N 120 480 200 480 {lab=qb}
+N 120 520 600 520 {lab=vdd}
 N 600 200 600 240 {lab=vdd}
-N 600 240 600 400 {lab=vdd}
-N 120 440 160 440 {lab=GND}
+N 600 240 600 520 {lab=vdd}
+N 120 560 160 560 {lab=GND}
+N 120 320 160 320 {lab=GND}
+N 120 360 200 360 {lab=so}
+N 120 400 200 400 {lab=sob}
 C {column16.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -200 -520 0 0 {name=l_bl0 sig_type=std_logic lab=bl0}
 C {lab_pin.sym} -200 -480 0 0 {name=l_blb0 sig_type=std_logic lab=blb0}
@@ -91,12 +94,15 @@ C {gnd.sym} 160 160 0 0 {name=l9 lab=GND}
 C {vsource.sym} 400 310 0 0 {name=Vwe value="PWL(0 0 \{t_access-edge/2\} 0 \{t_access+edge/2\} \{vdd\} \{t_reset-edge/2\} \{vdd\} \{t_reset+edge/2\} 0)"}
 C {gnd.sym} 400 340 0 0 {name=l10 lab=GND}
 C {lab_pin.sym} 400 280 0 1 {name=l_we sig_type=std_logic lab=we}
-C {lab_pin.sym} 200 320 0 1 {name=l_q sig_type=std_logic lab=q}
-C {lab_pin.sym} 200 360 0 1 {name=l_qb sig_type=std_logic lab=qb}
-C {vsource.sym} 600 430 0 0 {name=Vdd value=\{vdd\}}
-C {gnd.sym} 600 460 0 0 {name=l11 lab=GND}
+C {lab_pin.sym} 200 440 0 1 {name=l_q sig_type=std_logic lab=q}
+C {lab_pin.sym} 200 480 0 1 {name=l_qb sig_type=std_logic lab=qb}
+C {lab_pin.sym} 200 360 0 1 {name=l_so sig_type=std_logic lab=so}
+C {lab_pin.sym} 200 400 0 1 {name=l_sob sig_type=std_logic lab=sob}
+C {vsource.sym} 600 550 0 0 {name=Vdd value=\{vdd\}}
+C {gnd.sym} 600 580 0 0 {name=l11 lab=GND}
 C {lab_pin.sym} 600 200 0 1 {name=l_vdd sig_type=std_logic lab=vdd}
-C {gnd.sym} 160 440 0 0 {name=l12 lab=GND}
+C {gnd.sym} 160 560 0 0 {name=l12 lab=GND}
+C {gnd.sym} 160 320 0 0 {name=l13 lab=GND}
 C {code_shown.sym} -900 620 0 0 {name=sizes only_toplevel=true
 value="tcleval(* body bias from the sizing table, and the edges of the access and reset phases
 .param vbb=$::size(vbb)

@@ -10,21 +10,24 @@ CI runs .ci/run on a clean clone. It checks the tools, builds the layouts, netli
    * - Run
      - Command
      - Started
+   * - C5
+     - ``git clone . /tmp/x2 && cd /tmp/x2 && HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` on commit 2a2c6c2, held to two cores of this machine while other simulations ran on its other cores
+     - Fri Dec 25 10:19:50 UTC 2026
    * - C3
-     - ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`` on all eight cores of this machine, with no other simulation running
+     - ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`` on all eight cores of this machine, with no other simulation running, before the slice benches were added
      - Fri Dec 25 06:37:12 UTC 2026
    * - R3
      - ``signoff sim signoff/sram16x16.toml retention -j 2``, the 150 samples of the row retention_mc at two runs at a time
      - Fri Dec 25 05:34:48 UTC 2026
 
-Run C3 ended green, SIGNOFF OPEN with every open item in signoff/pending, in 519 s.
+Run C5 ended green, SIGNOFF OPEN with every open item in signoff/pending, in 2768 s on two cores. Run C3, on eight cores and without the slice benches, took 519 s.
 
 Groups of the sign-off run
 --------------------------
 
-The time of each group is the one that ``signoff run`` prints. The spec group runs its simulations in parallel, one per core, so its wall time falls with the core count while the summed simulation time stays about the same. The summed time adds the wall time of each run, from its deck to its post script.
+The time of each group is the one that ``signoff run`` prints. The spec group runs its simulations in parallel, one per core, so its wall time falls with the core count while the summed simulation time stays about the same. The summed time adds the wall time of each run, from its deck to its post script, read from the times of the files in its run folder.
 
-.. list-table:: Seconds in run C3
+.. list-table:: Seconds in run C5
    :header-rows: 1
    :widths: 30 20 50
 
@@ -32,25 +35,25 @@ The time of each group is the one that ``signoff run`` prints. The spec group ru
      - Wall time
      - Content
    * - drc
-     - 4
-     - Magic and KLayout on bitcell_tile
+     - 9
+     - Magic and KLayout on bitcell_tile, column16 and the three periphery cells
    * - lvs
-     - 1
+     - 4
      - netgen, with the port order
    * - pex
-     - 2
-     - RC extraction of bitcell_tile
+     - 8
+     - RC extraction of the five cells
    * - spec
-     - 454
-     - every row on the extracted tile
+     - 2201
+     - every row on the extracted tile and column16
    * - faults
-     - 48
-     - four faults, each planted in a copy of the project
+     - 548
+     - five faults, each planted in a copy of the project
    * - all of .ci/run
-     - 519
-     - with the build, 446 unit tests and the two layout checks
+     - 2768
+     - with the build, 621 unit tests and the two layout checks
 
-.. list-table:: Simulations of the spec group in run C3
+.. list-table:: Simulations of the spec group in run C5
    :header-rows: 1
    :widths: 22 30 16 16
 
@@ -60,35 +63,43 @@ The time of each group is the one that ``signoff run`` prints. The spec group ru
      - Longest (s)
    * - read_snm
      - 13 points and 50 samples
-     - 405
-     - 9
+     - 367
+     - 10
    * - write_margin
      - 15 points
-     - 301
-     - 27
+     - 323
+     - 37
    * - assist_hold
      - 15 points and 20 samples
-     - 896
+     - 802
      - 54
    * - retention
      - 150 samples
-     - 1939
-     - 117
+     - 1613
+     - 92
+   * - recovery
+     - 15 points
+     - 482
+     - 43
+   * - write_time
+     - 15 points and 40 samples
+     - 792
+     - 21
    * - read_current, geometry
      - 1 point, 5 readings of the layout
-     - 1
-     - 1
+     - 0
+     - 0
    * - all
-     - 269
-     - 3542
+     - 314
+     - 4379
      -
 
 Budget
 ------
 
-The spec group sums to 59 CPU-minutes in run C3. On two cores its wall time would be about half of that, 30 minutes, and with the build, the tests and the faults CI would take about 33 minutes. That figure is the summed time divided by two and was not run on two cores. Eight runs in parallel slow each other, so the summed time of run C3 is above that of a run with two at a time. The retention row took 21 CPU-minutes in run R3.
+The spec group sums to 73 CPU-minutes in run C5, and its wall time on two cores was 37 minutes. The faults took 9 minutes, most of it in the reruns of read_snm_corners for the narrowed pull-up and of recovery for the narrowed predischarge. The whole run took 46 minutes of the 60 that CI allows. Other simulations shared the machine during run C5, so a machine with two free cores may be somewhat faster.
 
-The retention row is the largest part, 32 CPU-minutes for its 150 samples, above the architecture's estimate of 16 CPU-minutes for the retention and offset rows together. The assist hold over 20 samples adds 7 CPU-minutes. The remaining items of the architecture's budget are not built yet.
+The slice benches built so far, recovery and write_time with 20 samples at each of fs and ss 100 C, sum to 21 CPU-minutes, within the architecture's 25 CPU-minutes for all slice benches. The read split, body settling and body current benches are still to come in that line.
 
 .. list-table:: CPU-minutes
    :header-rows: 1
@@ -98,28 +109,31 @@ The retention row is the largest part, 32 CPU-minutes for its 150 samples, above
      - CPU-minutes
      - Source
    * - Cell benches, the read SNM and assist hold mismatch rows
-     - 27
-     - run C3
+     - 25
+     - run C5
    * - Retention mismatch row, 150 runs
-     - 32
-     - run C3
+     - 27
+     - run C5
+   * - Slice benches built so far, recovery and write_time
+     - 21
+     - run C5
+   * - Faults, five
+     - 18
+     - run C5, 9 minutes on two cores
    * - Offset mismatch row, 50 runs
      - 4
      - the architecture's estimate, scaled from its 250 runs
-   * - Slice benches
-     - 25
-     - the architecture's estimate
+   * - Remaining slice benches
+     - 4
+     - the architecture's estimate less the measured part
    * - Array benches, access, standby, body current and pattern
      - 20
      - the architecture's estimate
    * - DRC, LVS and extraction of 16 cells
      - 15
      - the architecture's estimate
-   * - Faults
-     - 12
-     - the architecture's estimate
    * - All
-     - 135
-     - about 68 minutes on two cores
+     - 134
+     - about 67 minutes on two cores
 
-The total of the built and estimated parts exceeds the two-core budget by about 8 minutes. The retention search drives one ngspice through a pipe with the KLU solver, and the other benches use ngspice's default solver, since KLU made one assist hold sample converge to a false point. Each later part's time is measured here when it is added, and the array benches take the fallbacks of the architecture (a trimmed array for the pattern, C-only extraction) if the total still does not fit.
+The total of the built and estimated parts exceeds the two-core budget by about 7 minutes. The retention search drives one ngspice through a pipe with the KLU solver, and the other benches use ngspice's default solver, since KLU made one assist hold sample converge to a false point. Each later part's time is measured here when it is added, and the array benches take the fallbacks of the architecture (a trimmed array for the pattern, C-only extraction) if the total still does not fit.

@@ -78,13 +78,17 @@ figures: layout netlists benches
 
 # sizing, outside CI
 # sizing/predischarge.tcl extracts column16 as the table left by the other
-# scripts draws it.
+# scripts draws it, and sizing/sense.tcl measures the split on column16 as
+# drawn with the sense amplifier that its offset run sized.
 sizing:
 	tclsh sizing/cell_ratio.tcl
 	tclsh sizing/body_bias.tcl
 	tclsh sizing/cell_ratio.tcl
 	$(MAKE) layout
 	tclsh sizing/predischarge.tcl
+	tclsh sizing/sense.tcl -split 0
+	$(MAKE) layout
+	tclsh sizing/sense.tcl -offset 0
 
 # size sweep of the layout generators, outside CI
 # Each table is built in a copy of the tree under build/sweep, so that the

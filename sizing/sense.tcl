@@ -1,0 +1,548 @@
+package require Tcl 8.6
+
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project_root sizing table.tcl]
+source [file join $project_root sizing ngspice.tcl]
+source [file join $project_root sizing predischarge.tcl]
+source [file join $project_root bench offset.tcl]
+
+namespace eval sense {
+    variable root $::project_root
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable models [file join $pdk_root sky130A libs.tech combined]
+    variable xschemrc [file join $pdk_root sky130A libs.tech xschem xschemrc]
+
+    # command line
+    #
+    # The margin is the share of the offset limit that the greatest offset
+    # of the samples must leave free, for what the extracted layout adds to
+    # the schematic's mismatch.
+    variable settings [dict create \
+        corners ss \
+        samples 50 \
+        first_seed 1 \
+        margin 0.2 \
+        work build/sense/run \
+        layout build/mag \
+        table sizing/sizing.tcl \
+        limits signoff/sram16x16.limits.toml \
+        offset 1 \
+        split 1 \
+        write 1]
+
+    # limit row of the offset, and the corner of the delay
+    variable offset_row sense_offset_mc
+    variable split_corner ss
+
+    # read scenario, 50% points and edges in seconds: a write of the opposite
+    # value into row 1, the reset phase, then the read of row 0
+    variable timing [dict create release 0.5e-9 access 0.6e-9 window 2.0e-9 lead 0.1e-9 \
+        edge 50e-12 read 2.0e-9 keep 0.2e-9 step 2e-12 largest 5e-12]
+
+    # The delay is rounded up to this grid, in seconds.
+    variable grid 10e-12
+
+    # Sizes that the offset search tries in turn, from the smallest; the
+    # first whose samples all meet the limit with the margin is taken.
+    # Each entry gives the input pair's width and length and the latch
+    # NFET and PFET widths, in um.
+    variable candidates {
+        {1.0 0.5 0.84 0.84}
+        {2.0 0.5 0.84 0.84}
+        {2.0 1.0 1.0 1.0}
+        {4.0 1.0 1.0 1.0}
+        {4.0 1.0 2.0 2.0}
+        {6.0 1.0 2.0 2.0}
+        {8.0 1.0 2.0 2.0}
+    }
+    variable candidate_keys {sa_in_w sa_in_l sa_latch_n_w sa_latch_p_w}
+
+    variable sense_keys {sa_in_w sa_in_l sa_tail_w sa_latch_n_w sa_latch_p_w sa_l sa_rst_w sa_out_n_w sa_out_p_w}
+}
+
+# command line
+
+proc sense::parse_arguments {arguments} {
+    variable settings
+    if {[llength $arguments] % 2} {
+        error "sense: options come in pairs, -name value"
+    }
+    set result $settings
+    foreach {name value} $arguments {
+        set key [string range $name 1 end]
+        if {[string index $name 0] ne "-" || ![dict exists $settings $key]} {
+            error "sense: unknown option '$name', expected one of -[join [dict keys $settings] { -}]"
+        }
+        dict set result $key $value
+    }
+    foreach key {samples first_seed} {
+        set value [dict get $result $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "sense: -$key must be a positive whole number, not '$value'"
+        }
+    }
+    set margin [dict get $result margin]
+    if {![string is double -strict $margin] || $margin < 0 || $margin >= 1} {
+        error "sense: -margin must be a fraction from 0 to below 1, not '$margin'"
+    }
+    foreach key {offset split write} {
+        if {[dict get $result $key] ni {0 1}} {
+            error "sense: -$key is 0 or 1"
+        }
+    }
+    if {![llength [dict get $result corners]]} {
+        error "sense: -corners names no corner"
+    }
+    return $result
+}
+
+proc sense::path {settings name} {
+    variable root
+    file normalize [file join $root [dict get $settings $name]]
+}
+
+# limits of a [[spec]] row of the limits file, as a dict of min and max
+proc sense::row_limits {path row} {
+    if {![file isfile $path]} {
+        error "sense: no limits file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set section ""
+    set name ""
+    set found {}
+    set seen 0
+    foreach line [concat [split $text \n] {[[end]]}] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[{1,2}\s*(\w+)\s*\]{1,2}$} $line -> next]} {
+            set section $next
+            set name ""
+            continue
+        }
+        if {$section ne "spec" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        set value [string trim $value]
+        if {$key eq "name"} {
+            set name [string trim $value \"]
+            if {$name eq $row} {
+                incr seen
+            }
+        } elseif {$name eq $row && $key in {min max}} {
+            if {![string is double -strict $value]} {
+                error "sense: $path: row $row has $key '$value'"
+            }
+            dict set found $key $value
+        }
+    }
+    if {$seen != 1} {
+        error "sense: $path holds row $row $seen times, once expected"
+    }
+    foreach key {min max} {
+        if {![dict exists $found $key]} {
+            error "sense: $path: row $row has no $key"
+        }
+    }
+    if {[dict get $found min] >= [dict get $found max]} {
+        error "sense: $path: row $row has min [dict get $found min] above its max"
+    }
+    return $found
+}
+
+# split at sense enable
+
+# Read of row 0 of column 0 after a write of the opposite value into row 1
+# of the same column and the reset phase of the corner. Every other cell
+# holds the opposite of the value read, so that the leakage of the off
+# access devices works against the split. VALUE is the value of the cell
+# read, 0 where Q is low.
+proc sense::split_deck {assembled corner temp vbb reset value} {
+    variable timing
+    set vdd [dict get $corner vdd]
+    set edge [dict get $timing edge]
+    set access [dict get $timing access]
+    set finish [expr {$access + [dict get $timing window]}]
+    set release [expr {$finish + $reset}]
+    set wordline [expr {$release + [dict get $timing lead]}]
+    set stop [expr {$wordline + [dict get $timing read]}]
+    set save [expr {$finish + $reset - [dict get $timing keep]}]
+
+    set body [list [dict get $assembled netlist]]
+    set ports {BL0 BLB0 BL1 BLB1 DL DLB}
+    foreach kind {WL BODY} {
+        for {set row 0} {$row < 16} {incr row} {
+            lappend ports $kind$row
+        }
+    }
+    lappend ports WA0 WA1 VDDC0 VDDC1 RST A0 A0B D WE Q QB VDD VSS
+    lappend body "xcolumn [join $ports] column16"
+    lappend body "vvdd VDD 0 $vdd" "vvss VSS 0 0"
+    lappend body "vrst RST 0 [predischarge::steps 0 $vdd 1 [list [dict get $timing release] $finish $release] $edge]"
+    foreach net {WE WA0 WL1} {
+        lappend body "v[string tolower $net] $net 0 [predischarge::steps 0 $vdd 0 [list $access $finish] $edge]"
+    }
+    lappend body "vbody1 BODY1 0 [predischarge::steps 0 $vbb 0 [list $access $finish] $edge]"
+    lappend body "vwl0 WL0 0 [predischarge::steps 0 $vdd 0 [list $wordline] $edge]"
+    lappend body "vbody0 BODY0 0 [predischarge::steps 0 $vbb 0 [list $wordline] $edge]"
+    for {set row 2} {$row < 16} {incr row} {
+        lappend body "vwl$row WL$row 0 0" "vbody$row BODY$row 0 0"
+    }
+    lappend body "vwa1 WA1 0 0" "vd D 0 [expr {$value ? 0 : $vdd}]" "va0 A0 0 0" "va0b A0B 0 $vdd"
+    set levels {}
+    foreach cell [dict get $assembled storage] {
+        lassign $cell row column q qb
+        set high [expr {$row == 0 && $column == 0 ? $value : !$value}]
+        set prefix [expr {$q eq "Q" && $qb eq "QB" ? "" : "xcolumn.xcore."}]
+        lappend levels "v($prefix$q)=[expr {$high ? $vdd : 0}]" "v($prefix$qb)=[expr {$high ? 0 : $vdd}]"
+    }
+    lappend body ".ic [join $levels]"
+    lappend body .control "set wr_singlescale" "set wr_vecnames" \
+        "tran [format %.6g [dict get $timing step]] [format %.6g $stop] [format %.6g $save] [format %.6g [dict get $timing largest]]" \
+        "wrdata reset.txt [join [lmap name $predischarge::vectors {format v(%s) $name}]]" .endc
+    set models [list ".lib [file join $predischarge::library] [dict get $corner process]" ".temp $temp"]
+    ngspice::deck "sense split, read of $value at [dict get $corner name] $temp C, $vdd V" $models $body sense
+}
+
+# Residual at the end of the reset phase, before RST begins to fall, the
+# data lines' split at each row from the wordline's 50% point on, and the first time after which the
+# split stays at or above TARGET plus the residual. The split is the level
+# of the line that the cell raises less that of its pair. Returns a dict of
+# residual, net, delay and the split at the end of the record.
+proc sense::split_figures {rows vdd reset_end wordline value target} {
+    set before ""
+    foreach row $rows {
+        if {[dict get $row time] <= $reset_end} {
+            set before $row
+        } else {
+            break
+        }
+    }
+    if {$before eq ""} {
+        error "sense: the record begins after the end of the reset phase"
+    }
+    lassign [predischarge::residual $before $vdd lines] residual net
+    set needed [expr {$target + $residual}]
+
+    set rising [expr {$value ? "dl" : "dlb"}]
+    set other [expr {$value ? "dlb" : "dl"}]
+    set last ""
+    set previous ""
+    set crossing ""
+    set split ""
+    foreach row $rows {
+        set time [dict get $row time]
+        if {$time < $wordline} {
+            continue
+        }
+        set split [expr {[dict get $row $rising] - [dict get $row $other]}]
+        if {$split < $needed} {
+            set crossing ""
+        } elseif {$crossing eq ""} {
+            if {$previous eq ""} {
+                error "sense: the split is already [format %.1f [expr {1000 * $split}]] mV at the wordline's 50% point"
+            }
+            lassign $previous t0 s0
+            set crossing [expr {$t0 + ($needed - $s0) / ($split - $s0) * ($time - $t0)}]
+        }
+        set previous [list $time $split]
+    }
+    if {$previous eq ""} {
+        error "sense: the record ends before the wordline's 50% point"
+    }
+    if {$crossing eq ""} {
+        error "sense: the split reaches only [format %.1f [expr {1000 * $split}]] mV of [format %.1f [expr {1000 * $needed}]] mV by the end of the record"
+    }
+    dict create residual $residual net $net needed $needed delay [expr {$crossing - $wordline}] final $split
+}
+
+proc sense::split_place {decks folder name slot} {
+    set deck [ngspice::prepare [file join $folder $name] deck.spice [dict get $decks $name] sense]
+    list $deck [file join [file dirname $deck] run.log]
+}
+
+# delay from the wordline's 50% point to the split of each value read, at
+# each corner of CORNERS at its own temperature
+proc sense::split_run {settings table corners target log} {
+    variable timing
+    set folder [file join [path $settings work] split]
+    file mkdir $folder
+    set extracted [predischarge::extract [path $settings layout] [file join $folder extract]]
+    set assembled [predischarge::assemble $extracted [predischarge::export [file join $folder schematics] $table]]
+    set decks {}
+    set points {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![dict exists $table reset_ns_$name]} {
+            error "sense: the sizing table states no reset time for $name"
+        }
+        set reset [expr {[dict get $table reset_ns_$name] * 1e-9}]
+        foreach value {0 1} {
+            set run ${name}_read$value
+            dict set decks $run [split_deck $assembled $corner [dict get $corner temp] [dict get $table vbb] $reset $value]
+            lappend points [list $run $corner $reset $value]
+        }
+    }
+    set results [ngspice::run_pool [dict keys $decks] 2 [list [namespace current]::split_place $decks $folder] sense]
+    set figures {}
+    foreach point $points {
+        lassign $point run corner reset value
+        set result [dict get $results $run]
+        set problems [predischarge::log_problems [dict get $result log]]
+        if {[dict get $result status] ne "" || [llength $problems]} {
+            error "sense: run $run failed: [dict get $result status] [join $problems {; }]"
+        }
+        set finish [expr {[dict get $timing access] + [dict get $timing window]}]
+        set release [expr {$finish + $reset}]
+        set wordline [expr {$release + [dict get $timing lead]}]
+        set rows [predischarge::read_trace [file join $folder $run reset.txt]]
+        set vdd [dict get $corner vdd]
+        set found [split_figures $rows $vdd [expr {$release - [dict get $timing edge] / 2.0}] $wordline $value $target]
+        puts $log [format "split %s: residual %s mV on %s, split of %s mV after %s ns, %s mV at the end, %.0f s" \
+            $run [predischarge::millivolts [dict get $found residual]] [dict get $found net] \
+            [predischarge::millivolts [dict get $found needed]] [predischarge::nanoseconds [dict get $found delay]] \
+            [predischarge::millivolts [dict get $found final]] [dict get $result seconds]]
+        dict set figures $run $found
+    }
+    return $figures
+}
+
+# the delay to state: the latest of the runs, rounded up to the grid
+proc sense::stated_delay {figures} {
+    variable grid
+    set latest ""
+    dict for {run found} $figures {
+        set delay [dict get $found delay]
+        if {$latest eq "" || $delay > $latest} {
+            set latest $delay
+        }
+    }
+    if {$latest eq ""} {
+        error "sense: no split was measured"
+    }
+    expr {ceil($latest / $grid - 1e-6) * $grid}
+}
+
+# offset
+
+# the header of one mismatch sample, as the sign-off writes it
+proc sense::header {corner temp seed} {
+    variable models
+    set process [dict get $corner process]
+    set lines [list ".param MC_MM_SWITCH=1" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]
+    lappend lines ".include [file join $models continuous parameters_fet_$process.spice]"
+    if {$res ne "typical"} {
+        lappend lines ".include [file join $models continuous parameters_res_$res.spice]"
+    }
+    if {$cap ne "typical"} {
+        lappend lines ".include [file join $models continuous parameters_cap_$cap.spice]"
+    }
+    foreach file {models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
+        lappend lines ".include [file join $models continuous $file.spice]"
+    }
+    lappend lines ".include [file join $models corners $process.spice]" \
+        ".include [file join $models corners $process specialized_cells.spice]"
+    if {$res ne "typical" || $cap ne "typical"} {
+        lappend lines ".include [file join $models rescap res_${res}__cap_$cap.spice]" \
+            ".include [file join $models rescap res_${res}__cap_${cap}__lin.spice]"
+    } else {
+        lappend lines ".include [file join $models rescap res_typical__cap_typical.spice]" \
+            ".include [file join $models rescap res_typical__cap_typical__lin.spice]"
+    }
+    lappend lines ".option seed=$seed" ".temp $temp" ".param vdd=[dict get $corner vdd]"
+    join $lines \n
+}
+
+# schematic netlist of sense_amp, exported by xschem with the trial sizes
+proc sense::export {folder sizes} {
+    set saved $predischarge::cells
+    set predischarge::cells {sense_amp}
+    set failed [catch {predischarge::export $folder $sizes} result options]
+    set predischarge::cells $saved
+    if {$failed} {
+        return -options $options $result
+    }
+    set cell [dict get $result sense_amp]
+    set path [file join $folder sense_amp.spice]
+    set handle [open $path w]
+    puts $handle [join [list ".subckt sense_amp [dict get $cell ports]" {*}[dict get $cell lines] .ends] \n]
+    close $handle
+    return $path
+}
+
+# offset of each sample, one ngspice session per sample
+proc sense::offsets {folder netlist corner temp samples first log} {
+    set vdd [dict get $corner vdd]
+    set figures {}
+    for {set seed $first} {$seed < $first + $samples} {incr seed} {
+        set run [file join $folder sample_$seed]
+        file delete -force $run
+        file mkdir $run
+        file copy [file join $predischarge::pdk_root sky130A libs.tech combined spinit] [file join $run .spiceinit]
+        set handle [open [file join $run .spiceinit] a]
+        puts $handle "set num_threads=1"
+        close $handle
+        set header [file join $run header.spice]
+        set handle [open $header w]
+        puts $handle [header $corner $temp $seed]
+        close $handle
+        set deck [file join $run offset.sp]
+        set handle [open $deck w]
+        puts $handle [offset::deck $header $netlist $vdd "offset of sense_amp, sample $seed"]
+        close $handle
+        set notes [open [file join $run steps.txt] w]
+        set saved $offset::notes
+        set offset::notes $notes
+        set here [pwd]
+        cd $run
+        set failed [catch {
+            set session [offset::open_session [concat $offset::ngspice [list $deck]] [file join $run ngspice.log]]
+            set searched [catch {offset::search [list offset::step $session $vdd] $offset::range $offset::bracket} result options]
+            offset::close_session $session
+            if {$searched} {
+                return -options $options $result
+            }
+            set result
+        } result options]
+        cd $here
+        set offset::notes $saved
+        close $notes
+        if {$failed} {
+            error "sense: sample $seed: $result"
+        }
+        lassign $result low high
+        lappend figures [expr {($low + $high) / 2.0}]
+    }
+    return $figures
+}
+
+proc sense::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sense: [llength $values] offsets, at least 2 needed"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
+}
+
+# The first candidate whose every sample lies within the limits, in mV,
+# narrowed by the margin. EVALUATE takes a dict of sizes and returns the
+# offsets in volts.
+proc sense::size {evaluate table limits margin log} {
+    variable candidates
+    variable candidate_keys
+    set low [expr {[dict get $limits min] * 1e-3 * (1 - $margin)}]
+    set high [expr {[dict get $limits max] * 1e-3 * (1 - $margin)}]
+    foreach candidate $candidates {
+        set sizes $table
+        foreach key $candidate_keys value $candidate {
+            dict set sizes $key $value
+        }
+        set offsets [{*}$evaluate $sizes]
+        set figures [statistics $offsets]
+        set met [expr {[dict get $figures least] >= $low && [dict get $figures greatest] <= $high}]
+        puts $log [format "offset at %s: mean %.2f, sigma %.2f, least %.2f, greatest %.2f mV over %d samples, %s" \
+            [join [lmap key $candidate_keys value $candidate {format "%s %s" $key $value}] {, }] \
+            [expr {1000 * [dict get $figures mean]}] [expr {1000 * [dict get $figures sigma]}] \
+            [expr {1000 * [dict get $figures least]}] [expr {1000 * [dict get $figures greatest]}] \
+            [dict get $figures count] [expr {$met ? "within" : "outside"} ] [format "%.1f to %.1f mV" [expr {1000 * $low}] [expr {1000 * $high}]]]
+        if {$met} {
+            return [dict create sizes $sizes figures $figures]
+        }
+    }
+    error "sense: no candidate size keeps every sample within [format %.1f [expr {1000 * $low}]] to [format %.1f [expr {1000 * $high}]] mV"
+}
+
+proc sense::offset_trial {folder corner temp samples first log sizes} {
+    variable candidate_keys
+    set name [join [lmap key $candidate_keys {dict get $sizes $key}] _]
+    set trial [file join $folder $name]
+    set netlist [export [file join $trial schematic] $sizes]
+    offsets $trial $netlist $corner $temp $samples $first $log
+}
+
+# main
+
+proc sense::main {arguments} {
+    variable offset_row
+    variable split_corner
+    variable sense_keys
+    set settings [parse_arguments $arguments]
+    set began [clock milliseconds]
+    set log stdout
+    puts $log "[join [concat sense $arguments]] at [clock format [expr {$began / 1000}] -gmt 1 -format {%a %b %d %H:%M:%S UTC %Y}]"
+
+    set table [table_read [path $settings table] sense]
+    set limits [row_limits [path $settings limits] $offset_row]
+    set all [predischarge::read_corners [path $settings limits]]
+    set corners [predischarge::select_corners $all [dict get $settings corners]]
+    set values {}
+
+    if {[dict get $settings offset]} {
+        foreach key $sense_keys {
+            if {![dict exists $table $key]} {
+                error "sense: [dict get $settings table] has no $key"
+            }
+        }
+        set corner [predischarge::corner $all $split_corner]
+        set folder [file join [path $settings work] offset]
+        file mkdir $folder
+        set result [size [list [namespace current]::offset_trial $folder $corner [dict get $corner temp] \
+            [dict get $settings samples] [dict get $settings first_seed] $log] \
+            $table $limits [dict get $settings margin] $log]
+        set sizes [dict get $result sizes]
+        foreach key $sense_keys {
+            dict set values $key [dict get $sizes $key]
+        }
+        set table [dict merge $table $values]
+        puts $log "sizes: [join [lmap key $sense_keys {format "%s %s" $key [dict get $sizes $key]}] {, }]"
+    }
+
+    if {[dict get $settings split]} {
+        set target [expr {2 * max(abs([dict get $limits min]), abs([dict get $limits max])) * 1e-3}]
+        set figures [split_run $settings $table $corners $target $log]
+        set delay [stated_delay $figures]
+        puts $log [format "sense enable delay %.2f ns after the wordline's 50%% point" [expr {$delay * 1e9}]]
+        set names [lmap corner $corners {dict get $corner name}]
+        if {$split_corner in $names} {
+            dict set values sae_delay_ns [format %.2f [expr {$delay * 1e9}]]
+        }
+    }
+
+    puts $log [format "%.0f s" [expr {([clock milliseconds] - $began) / 1000.0}]]
+    if {[dict get $settings samples] != 50 || [dict get $settings first_seed] != 1} {
+        foreach key $sense_keys {
+            dict unset values $key
+        }
+    }
+    if {![dict size $values] || ![dict get $settings write]} {
+        puts $log "no table written: [expr {[dict size $values] ? {-write 0} : {no part ran at full count and corner}}]"
+        return 0
+    }
+    table_write [path $settings table] $values
+    puts $log "wrote [join [dict keys $values]] to [dict get $settings table]"
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sense::main $argv} status]} {
+        puts stderr $status
+        exit 1
+    }
+    exit $status
+}

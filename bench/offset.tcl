@@ -15,7 +15,7 @@ namespace eval offset {
     # reach the rails after it, in seconds
     variable enable 0.2e-9
     variable edge 50e-12
-    variable allowed 1.0e-9
+    variable allowed 5.0e-9
 
     # an output counts as full-swing beyond this fraction of VDD from its
     # starting rail

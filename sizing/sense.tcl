@@ -21,6 +21,7 @@ namespace eval sense {
         corners ss \
         samples 50 \
         first_seed 1 \
+        jobs 2 \
         margin 0.2 \
         work build/sense/run \
         layout build/mag \
@@ -75,11 +76,14 @@ proc sense::parse_arguments {arguments} {
         }
         dict set result $key $value
     }
-    foreach key {samples first_seed} {
+    foreach key {samples first_seed jobs} {
         set value [dict get $result $key]
         if {![string is integer -strict $value] || $value < 1} {
             error "sense: -$key must be a positive whole number, not '$value'"
         }
+    }
+    if {[dict get $result jobs] > 2} {
+        error "sense: [dict get $result jobs] parallel runs asked for, 1 or 2 allowed"
     }
     set margin [dict get $result margin]
     if {![string is double -strict $margin] || $margin < 0 || $margin >= 1} {
@@ -376,10 +380,12 @@ proc sense::export {folder sizes} {
     return $path
 }
 
-# offset of each sample, one ngspice session per sample
-proc sense::offsets {folder netlist corner temp samples first log} {
-    set vdd [dict get $corner vdd]
-    set figures {}
+# Offset of each sample, from bench/offset.tcl run as the sign-off runs it,
+# with its own header and folder, JOBS samples at a time.
+proc sense::offsets {folder netlist corner temp samples first jobs log} {
+    variable root
+    variable running
+    set queue {}
     for {set seed $first} {$seed < $first + $samples} {incr seed} {
         set run [file join $folder sample_$seed]
         file delete -force $run
@@ -388,38 +394,55 @@ proc sense::offsets {folder netlist corner temp samples first log} {
         set handle [open [file join $run .spiceinit] a]
         puts $handle "set num_threads=1"
         close $handle
-        set header [file join $run header.spice]
-        set handle [open $header w]
+        set handle [open [file join $run header.spice] w]
         puts $handle [header $corner $temp $seed]
         close $handle
-        set deck [file join $run offset.sp]
-        set handle [open $deck w]
-        puts $handle [offset::deck $header $netlist $vdd "offset of sense_amp, sample $seed"]
-        close $handle
-        set notes [open [file join $run steps.txt] w]
-        set saved $offset::notes
-        set offset::notes $notes
-        set here [pwd]
-        cd $run
-        set failed [catch {
-            set session [offset::open_session [concat $offset::ngspice [list $deck]] [file join $run ngspice.log]]
-            set searched [catch {offset::search [list offset::step $session $vdd] $offset::range $offset::bracket} result options]
-            offset::close_session $session
-            if {$searched} {
-                return -options $options $result
-            }
-            set result
-        } result options]
-        cd $here
-        set offset::notes $saved
-        close $notes
-        if {$failed} {
-            error "sense: sample $seed: $result"
+        lappend queue $seed
+    }
+
+    set running 0
+    set results {}
+    set saved [array get ::env SIGNOFF_*]
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set queue [lassign $queue seed]
+            set run [file join $folder sample_$seed]
+            array set ::env [list SIGNOFF_DIR $run SIGNOFF_HEADER [file join $run header.spice] \
+                SIGNOFF_NETLIST $netlist SIGNOFF_VDD [dict get $corner vdd] SIGNOFF_CORNER [dict get $corner name] \
+                SIGNOFF_SEED $seed]
+            set command [list sh -c {cd "$1" && exec tclsh "$2" > command.log 2>&1} sh $run [file join $root bench offset.tcl]]
+            set channel [open |$command r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list [namespace current]::offset_done $channel $seed]
+            incr running
         }
-        lassign $result low high
-        lappend figures [expr {($low + $high) / 2.0}]
+        vwait [namespace current]::running
+    }
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+
+    set figures {}
+    for {set seed $first} {$seed < $first + $samples} {incr seed} {
+        set text [ngspice::read_log [file join $folder sample_$seed command.log] sense]
+        if {![regexp -line {^offset_mv = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+            error "sense: sample $seed gave no offset: [string trim $text]"
+        }
+        lappend figures [expr {$value * 1e-3}]
     }
     return $figures
+}
+
+proc sense::offset_done {channel seed} {
+    variable running
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    incr running -1
 }
 
 proc sense::statistics {values} {
@@ -456,7 +479,7 @@ proc sense::size {evaluate table limits margin log} {
         set offsets [{*}$evaluate $sizes]
         set figures [statistics $offsets]
         set met [expr {[dict get $figures least] >= $low && [dict get $figures greatest] <= $high}]
-        puts $log [format "offset at %s: mean %.2f, sigma %.2f, least %.2f, greatest %.2f mV over %d samples, %s" \
+        puts $log [format "offset at %s: mean %.2f, sigma %.2f, least %.2f, greatest %.2f mV over %d samples, %s %s" \
             [join [lmap key $candidate_keys value $candidate {format "%s %s" $key $value}] {, }] \
             [expr {1000 * [dict get $figures mean]}] [expr {1000 * [dict get $figures sigma]}] \
             [expr {1000 * [dict get $figures least]}] [expr {1000 * [dict get $figures greatest]}] \
@@ -468,12 +491,12 @@ proc sense::size {evaluate table limits margin log} {
     error "sense: no candidate size keeps every sample within [format %.1f [expr {1000 * $low}]] to [format %.1f [expr {1000 * $high}]] mV"
 }
 
-proc sense::offset_trial {folder corner temp samples first log sizes} {
+proc sense::offset_trial {folder corner temp samples first jobs log sizes} {
     variable candidate_keys
     set name [join [lmap key $candidate_keys {dict get $sizes $key}] _]
     set trial [file join $folder $name]
     set netlist [export [file join $trial schematic] $sizes]
-    offsets $trial $netlist $corner $temp $samples $first $log
+    offsets $trial $netlist $corner $temp $samples $first $jobs $log
 }
 
 # main
@@ -503,7 +526,7 @@ proc sense::main {arguments} {
         set folder [file join [path $settings work] offset]
         file mkdir $folder
         set result [size [list [namespace current]::offset_trial $folder $corner [dict get $corner temp] \
-            [dict get $settings samples] [dict get $settings first_seed] $log] \
+            [dict get $settings samples] [dict get $settings first_seed] [dict get $settings jobs] $log] \
             $table $limits [dict get $settings margin] $log]
         set sizes [dict get $result sizes]
         foreach key $sense_keys {

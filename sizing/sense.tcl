@@ -22,7 +22,7 @@ namespace eval sense {
         samples 50 \
         first_seed 1 \
         jobs 2 \
-        margin 0.2 \
+        margin 0.3 \
         work build/sense/run \
         layout build/mag \
         table sizing/sizing.tcl \
@@ -43,18 +43,19 @@ namespace eval sense {
     # The delay is rounded up to this grid, in seconds.
     variable grid 10e-12
 
-    # Sizes that the offset search tries in turn, from the smallest; the
-    # first whose samples all meet the limit with the margin is taken.
+    # Sizes that the offset search tries in turn, from the smallest pair;
+    # the first whose samples all meet the limit with the margin is taken.
     # Each entry gives the input pair's width and length and the latch
-    # NFET and PFET widths, in um.
+    # NFET and PFET widths, in um. The generator draws each of these
+    # devices as four fingers of at least 0.42 um.
     variable candidates {
-        {1.0 0.5 0.84 0.84}
-        {2.0 0.5 0.84 0.84}
-        {2.0 1.0 1.0 1.0}
-        {4.0 1.0 1.0 1.0}
+        {2.0 0.5 2.0 2.0}
+        {4.0 0.5 2.0 2.0}
+        {2.0 1.0 2.0 2.0}
         {4.0 1.0 2.0 2.0}
-        {6.0 1.0 2.0 2.0}
-        {8.0 1.0 2.0 2.0}
+        {4.0 1.0 4.0 4.0}
+        {6.0 1.0 4.0 4.0}
+        {8.0 1.0 4.0 4.0}
     }
     variable candidate_keys {sa_in_w sa_in_l sa_latch_n_w sa_latch_p_w}
 

@@ -132,26 +132,26 @@ proc sense_model {sigmas sizes} {
 }
 
 check "first candidate within the margin is taken" {
-    set sigmas {1.0 0.020 2.0 0.0105 4.0 0.005 6.0 0.004 8.0 0.003}
+    set sigmas {2.0 0.0105 4.0 0.005 6.0 0.004 8.0 0.003}
     set result [sense::size [list sense_model $sigmas] {} {min -30 max 30} 0.2 [open /dev/null w]]
-    expr {[dict get $result sizes sa_in_w] == 4.0 && [dict get $result sizes sa_in_l] == 1.0}
+    expr {[dict get $result sizes sa_in_w] == 4.0 && [dict get $result sizes sa_in_l] == 0.5}
 }
 
 check "greatest offset just past the margin moves on" {
-    set sigmas {1.0 0.020 2.0 [expr {0.024 / 2.3 + 1e-6}] 4.0 0.005 6.0 0.004 8.0 0.003}
+    set sigmas {2.0 [expr {0.024 / 2.3 + 1e-6}] 4.0 0.005 6.0 0.004 8.0 0.003}
     set sigmas [subst $sigmas]
     set result [sense::size [list sense_model $sigmas] {} {min -30 max 30} 0.2 [open /dev/null w]]
     expr {[dict get $result sizes sa_in_w] == 4.0}
 }
 
 check "greatest offset just within the margin is taken" {
-    set sigmas [subst {1.0 0.020 2.0 [expr {0.024 / 2.3 - 1e-6}] 4.0 0.005 6.0 0.004 8.0 0.003}]
+    set sigmas [subst {2.0 [expr {0.024 / 2.3 - 1e-6}] 4.0 0.005 6.0 0.004 8.0 0.003}]
     set result [sense::size [list sense_model $sigmas] {} {min -30 max 30} 0.2 [open /dev/null w]]
     expr {[dict get $result sizes sa_in_w] == 2.0}
 }
 
 check "no candidate within the margin fails" {
-    set sigmas {1.0 0.1 2.0 0.1 4.0 0.1 6.0 0.1 8.0 0.1}
+    set sigmas {2.0 0.1 4.0 0.1 6.0 0.1 8.0 0.1}
     sense_fails_with "no candidate" {sense::size [list sense_model $sigmas] {} {min -30 max 30} 0.2 [open /dev/null w]}
 }
 

@@ -61,7 +61,11 @@ BENCH_TCL = --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/x
 
 .PHONY: benches
 
-benches: $(BENCHES:%=bench/%.spice)
+benches: $(BENCHES:%=bench/%.spice) bench/read.spice
+
+# The read deck takes its edges from the sizing table.
+bench/read.spice: bench/read.tcl $(SIZING)
+	tclsh bench/read.tcl deck
 
 bench/%.spice: xschem/bench/%.sch xschem/bitcell_tile.sym $(SIZING)
 	mkdir -p build/bench $(HOME)/.xschem

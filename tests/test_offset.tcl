@@ -3,6 +3,46 @@ source [file join $project_root bench offset.tcl]
 set offset_cases [file join $test_root cases]
 set offset_fixtures [file join $test_root fixtures]
 set offset_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] offset_test_[pid]]
+# second method
+#
+# offset_ss_nominal.out is what bench/offset.tcl printed in the sign-off run
+# folder for the extracted sense_amp at ss without mismatch, and
+# offset_ramp_ss_nominal.out the log of bench/offset_ramp.spice in the same
+# run. The staircase fires the latch again after 2 ns of reset, where the
+# bisection fires it once from its operating point, and reads a few mV
+# lower; a factor of two, a swapped sign or a swapped output would still
+# show.
+proc offset_fixture {name} {
+    global offset_fixtures
+    set handle [open [file join $offset_fixtures $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+check offset_bisection_against_ramp {
+    set bisection [offset_fixture offset_ss_nominal.out]
+    set ramp [offset_fixture offset_ramp_ss_nominal.out]
+    expr {[regexp -line {^offset_mv = (\S+)$} $bisection -> first]
+          && [regexp -line {^ramp_offset_mv = (\S+)$} $ramp -> second]
+          && [regexp -line {^so_high_above = 1$} $bisection] && [regexp -line {^so_high_above = 1\.0+e\+00$} $ramp]
+          && abs($first - $second) <= 0.1 * abs($first) && $first > 0 && $second > 0}
+}
+
+check offset_steps_of_the_fixture_agree_with_the_figure {
+    set text [offset_fixture offset_ss_nominal.out]
+    regexp -line {^offset_mv = (\S+)$} $text -> figure
+    set wrong 0
+    set count 0
+    foreach {- input output} [regexp -all -inline -line {^input ([-+0-9.]+) mV: .* SO (high|low)$} $text] {
+        incr count
+        if {($input > $figure) != ($output eq "high")} {
+            incr wrong
+        }
+    }
+    expr {$count == 11 && !$wrong}
+}
+
 file delete -force $offset_root
 file mkdir $offset_root
 set offset::notes [open /dev/null w]
@@ -202,6 +242,46 @@ check offset_run_without_environment_fails {
     set failed [offset_fails_with "*is not set*" {offset::main}]
     array set env $saved
     expr {$failed}
+}
+
+# second method
+#
+# offset_ss_nominal.out is what bench/offset.tcl printed in the sign-off run
+# folder for the extracted sense_amp at ss without mismatch, and
+# offset_ramp_ss_nominal.out the log of bench/offset_ramp.spice in the same
+# run. The staircase fires the latch again after 2 ns of reset, where the
+# bisection fires it once from its operating point, and reads a few mV
+# lower; a factor of two, a swapped sign or a swapped output would still
+# show.
+proc offset_fixture {name} {
+    global offset_fixtures
+    set handle [open [file join $offset_fixtures $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+check offset_bisection_against_ramp {
+    set bisection [offset_fixture offset_ss_nominal.out]
+    set ramp [offset_fixture offset_ramp_ss_nominal.out]
+    expr {[regexp -line {^offset_mv = (\S+)$} $bisection -> first]
+          && [regexp -line {^ramp_offset_mv = (\S+)$} $ramp -> second]
+          && [regexp -line {^so_high_above = 1$} $bisection] && [regexp -line {^so_high_above = 1\.0+e\+00$} $ramp]
+          && abs($first - $second) <= 0.1 * abs($first) && $first > 0 && $second > 0}
+}
+
+check offset_steps_of_the_fixture_agree_with_the_figure {
+    set text [offset_fixture offset_ss_nominal.out]
+    regexp -line {^offset_mv = (\S+)$} $text -> figure
+    set wrong 0
+    set count 0
+    foreach {- input output} [regexp -all -inline -line {^input ([-+0-9.]+) mV: .* SO (high|low)$} $text] {
+        incr count
+        if {($input > $figure) != ($output eq "high")} {
+            incr wrong
+        }
+    }
+    expr {$count == 11 && !$wrong}
 }
 
 file delete -force $offset_root

@@ -82,8 +82,9 @@ figures: layout netlists benches
 
 # sizing, outside CI
 # sizing/predischarge.tcl extracts column16 as the table left by the other
-# scripts draws it, and sizing/sense.tcl measures the split on column16 as
-# drawn with the sense amplifier that its offset run sized.
+# scripts draws it, and sizing/sense.tcl measures the split on the sign-off
+# extraction of column16 and of the sense amplifier that its offset run
+# sized.
 sizing:
 	tclsh sizing/cell_ratio.tcl
 	tclsh sizing/body_bias.tcl
@@ -91,7 +92,7 @@ sizing:
 	$(MAKE) layout
 	tclsh sizing/predischarge.tcl
 	tclsh sizing/sense.tcl -split 0
-	$(MAKE) layout
+	$(MAKE) layout netlists
 	tclsh sizing/sense.tcl -offset 0
 
 # size sweep of the layout generators, outside CI

@@ -5,6 +5,7 @@ source [file join $project_root sizing table.tcl]
 source [file join $project_root sizing ngspice.tcl]
 source [file join $project_root sizing predischarge.tcl]
 source [file join $project_root bench offset.tcl]
+source [file join $project_root bench read.tcl]
 
 namespace eval sense {
     variable root $::project_root
@@ -34,11 +35,6 @@ namespace eval sense {
     # limit row of the offset, and the corner of the delay
     variable offset_row sense_offset_mc
     variable split_corner ss
-
-    # read scenario, 50% points and edges in seconds: a write of the opposite
-    # value into row 1, the reset phase, then the read of row 0
-    variable timing [dict create release 0.5e-9 access 0.6e-9 window 2.0e-9 lead 0.1e-9 \
-        edge 50e-12 read 2.0e-9 keep 0.2e-9 step 2e-12 largest 5e-12]
 
     # The delay is rounded up to this grid, in seconds.
     variable grid 10e-12
@@ -160,58 +156,6 @@ proc sense::row_limits {path row} {
 
 # split at sense enable
 
-# Read of row 0 of column 0 after a write of the opposite value into row 1
-# of the same column and the reset phase of the corner. Every other cell
-# holds the opposite of the value read, so that the leakage of the off
-# access devices works against the split. VALUE is the value of the cell
-# read, 0 where Q is low.
-proc sense::split_deck {assembled corner temp vbb reset value} {
-    variable timing
-    set vdd [dict get $corner vdd]
-    set edge [dict get $timing edge]
-    set access [dict get $timing access]
-    set finish [expr {$access + [dict get $timing window]}]
-    set release [expr {$finish + $reset}]
-    set wordline [expr {$release + [dict get $timing lead]}]
-    set stop [expr {$wordline + [dict get $timing read]}]
-    set save [expr {$finish + $reset - [dict get $timing keep]}]
-
-    set body [list [dict get $assembled netlist]]
-    set ports {BL0 BLB0 BL1 BLB1 DL DLB}
-    foreach kind {WL BODY} {
-        for {set row 0} {$row < 16} {incr row} {
-            lappend ports $kind$row
-        }
-    }
-    lappend ports WA0 WA1 VDDC0 VDDC1 RST A0 A0B D WE Q QB VDD VSS
-    lappend body "xcolumn [join $ports] column16"
-    lappend body "vvdd VDD 0 $vdd" "vvss VSS 0 0"
-    lappend body "vrst RST 0 [predischarge::steps 0 $vdd 1 [list [dict get $timing release] $finish $release] $edge]"
-    foreach net {WE WA0 WL1} {
-        lappend body "v[string tolower $net] $net 0 [predischarge::steps 0 $vdd 0 [list $access $finish] $edge]"
-    }
-    lappend body "vbody1 BODY1 0 [predischarge::steps 0 $vbb 0 [list $access $finish] $edge]"
-    lappend body "vwl0 WL0 0 [predischarge::steps 0 $vdd 0 [list $wordline] $edge]"
-    lappend body "vbody0 BODY0 0 [predischarge::steps 0 $vbb 0 [list $wordline] $edge]"
-    for {set row 2} {$row < 16} {incr row} {
-        lappend body "vwl$row WL$row 0 0" "vbody$row BODY$row 0 0"
-    }
-    lappend body "vwa1 WA1 0 0" "vd D 0 [expr {$value ? 0 : $vdd}]" "va0 A0 0 0" "va0b A0B 0 $vdd"
-    set levels {}
-    foreach cell [dict get $assembled storage] {
-        lassign $cell row column q qb
-        set high [expr {$row == 0 && $column == 0 ? $value : !$value}]
-        set prefix [expr {$q eq "Q" && $qb eq "QB" ? "" : "xcolumn.xcore."}]
-        lappend levels "v($prefix$q)=[expr {$high ? $vdd : 0}]" "v($prefix$qb)=[expr {$high ? 0 : $vdd}]"
-    }
-    lappend body ".ic [join $levels]"
-    lappend body .control "set wr_singlescale" "set wr_vecnames" \
-        "tran [format %.6g [dict get $timing step]] [format %.6g $stop] [format %.6g $save] [format %.6g [dict get $timing largest]]" \
-        "wrdata reset.txt [join [lmap name $predischarge::vectors {format v(%s) $name}]]" .endc
-    set models [list ".lib [file join $predischarge::library] [dict get $corner process]" ".temp $temp"]
-    ngspice::deck "sense split, read of $value at [dict get $corner name] $temp C, $vdd V" $models $body sense
-}
-
 # Residual at the end of the reset phase, before RST begins to fall, the
 # data lines' split at each row from the wordline's 50% point on, and the first time after which the
 # split stays at or above TARGET plus the residual. The split is the level
@@ -269,48 +213,67 @@ proc sense::split_place {decks folder name slot} {
     list $deck [file join [file dirname $deck] run.log]
 }
 
-# delay from the wordline's 50% point to the split of each value read, at
-# each corner of CORNERS at its own temperature
+# Delay from the wordline's 50% point to the split of each value read, at
+# each corner of CORNERS at its own temperature, on the netlists of
+# column16 and sense_amp that the sign-off simulates. The deck is that of
+# bench/read.tcl with the corner's reset time and SAE held low, so that
+# the latch does not disturb the data lines.
 proc sense::split_run {settings table corners target log} {
-    variable timing
+    variable root
     set folder [file join [path $settings work] split]
+    file delete -force $folder
     file mkdir $folder
-    set extracted [predischarge::extract [path $settings layout] [file join $folder extract]]
-    set assembled [predischarge::assemble $extracted [predischarge::export [file join $folder schematics] $table]]
+    set extracted [file join $folder extracted]
+    if {[catch {exec sh -c {cd "$1" && exec signoff extract signoff/sram16x16.toml column16 sense_amp --out "$2" > "$2.log" 2>&1} \
+            sh $root $extracted} message]} {
+        error "sense: signoff extract failed: $message, see $extracted.log"
+    }
+    set netlists {}
+    foreach cell {column16 sense_amp} {
+        set path [lindex [glob -nocomplain -directory $extracted -types f $cell.spice [file join * $cell.spice]] 0]
+        if {$path eq ""} {
+            error "sense: signoff extract wrote no $cell.spice under $extracted"
+        }
+        lappend netlists $path
+    }
+
     set decks {}
     set points {}
+    set saved $read::allowed
+    set read::allowed 0
     foreach corner $corners {
         set name [dict get $corner name]
         if {![dict exists $table reset_ns_$name]} {
             error "sense: the sizing table states no reset time for $name"
         }
-        set reset [expr {[dict get $table reset_ns_$name] * 1e-9}]
-        foreach value {0 1} {
-            set run ${name}_read$value
-            dict set decks $run [split_deck $assembled $corner [dict get $corner temp] [dict get $table vbb] $reset $value]
-            lappend points [list $run $corner $reset $value]
-        }
+        set sizes [dict create reset [expr {[dict get $table reset_ns_$name] * 1e-9}] delay 1.0e-9 vbb [dict get $table vbb]]
+        set lines [split [read::deck $sizes "sense split at $name"] \n]
+        set models [list ".lib $predischarge::library [dict get $corner process]" ".temp [dict get $corner temp]" \
+            ".param vdd=[dict get $corner vdd]" {*}[lmap path $netlists {format ".include \"%s\"" $path}]]
+        dict set decks $name [join [linsert $lines 1 {*}$models] \n]
+        lappend points [list $name $corner $sizes]
     }
+    set read::allowed $saved
     set results [ngspice::run_pool [dict keys $decks] 2 [list [namespace current]::split_place $decks $folder] sense]
     set figures {}
     foreach point $points {
-        lassign $point run corner reset value
-        set result [dict get $results $run]
+        lassign $point name corner sizes
+        set result [dict get $results $name]
         set problems [predischarge::log_problems [dict get $result log]]
         if {[dict get $result status] ne "" || [llength $problems]} {
-            error "sense: run $run failed: [dict get $result status] [join $problems {; }]"
+            error "sense: run $name failed: [dict get $result status] [join $problems {; }]"
         }
-        set finish [expr {[dict get $timing access] + [dict get $timing window]}]
-        set release [expr {$finish + $reset}]
-        set wordline [expr {$release + [dict get $timing lead]}]
-        set rows [predischarge::read_trace [file join $folder $run reset.txt]]
-        set vdd [dict get $corner vdd]
-        set found [split_figures $rows $vdd [expr {$release - [dict get $timing edge] / 2.0}] $wordline $value $target]
-        puts $log [format "split %s: residual %s mV on %s, split of %s mV after %s ns, %s mV at the end, %.0f s" \
-            $run [predischarge::millivolts [dict get $found residual]] [dict get $found net] \
-            [predischarge::millivolts [dict get $found needed]] [predischarge::nanoseconds [dict get $found delay]] \
-            [predischarge::millivolts [dict get $found final]] [dict get $result seconds]]
-        dict set figures $run $found
+        set at [read::edges $sizes]
+        set records [read::record [file join $folder $name read.dat]]
+        foreach value {0 1} {
+            set found [split_figures [dict get $records $value] [dict get $corner vdd] \
+                [expr {[dict get $at release] - [dict get $read::timing edge] / 2.0}] [dict get $at wordline] $value $target]
+            puts $log [format "split %s, read of %d: residual %s mV on %s, split of %s mV after %s ns, %s mV at the end, %.0f s" \
+                $name $value [predischarge::millivolts [dict get $found residual]] [dict get $found net] \
+                [predischarge::millivolts [dict get $found needed]] [predischarge::nanoseconds [dict get $found delay]] \
+                [predischarge::millivolts [dict get $found final]] [dict get $result seconds]]
+            dict set figures ${name}_read$value $found
+        }
     }
     return $figures
 }

@@ -236,6 +236,7 @@ proc sense::split_run {settings table corners target log} {
         }
         lappend netlists $path
     }
+    variable netlists_used $netlists
 
     set decks {}
     set points {}
@@ -276,6 +277,65 @@ proc sense::split_run {settings table corners target log} {
         }
     }
     return $figures
+}
+
+# Split at the SAE 50% point with the latch firing at DELAY, at CORNER, for
+# both values: the edge of SAE couples into the data lines through the
+# input pair, which the search with SAE held low does not see.
+proc sense::confirm_run {settings table corner delays target} {
+    variable netlists_used
+    set folder [file join [path $settings work] confirm]
+    file mkdir $folder
+    set name [dict get $corner name]
+    set decks {}
+    foreach delay $delays {
+        set sizes [dict create reset [expr {[dict get $table reset_ns_$name] * 1e-9}] delay $delay vbb [dict get $table vbb]]
+        set lines [split [read::deck $sizes "sense split with SAE at $name"] \n]
+        set models [list ".lib $predischarge::library [dict get $corner process]" ".temp [dict get $corner temp]" \
+            ".param vdd=[dict get $corner vdd]" {*}[lmap path $netlists_used {format ".include \"%s\"" $path}]]
+        dict set decks [format %s_%.0fps $name [expr {$delay * 1e12}]] [join [linsert $lines 1 {*}$models] \n]
+    }
+    set results [ngspice::run_pool [dict keys $decks] 2 [list [namespace current]::split_place $decks $folder] sense]
+    set found {}
+    foreach delay $delays run [dict keys $decks] {
+        set result [dict get $results $run]
+        set problems [predischarge::log_problems [dict get $result log]]
+        if {[dict get $result status] ne "" || [llength $problems]} {
+            error "sense: run $run failed: [dict get $result status] [join $problems {; }]"
+        }
+        set sizes [dict create reset [expr {[dict get $table reset_ns_$name] * 1e-9}] delay $delay vbb [dict get $table vbb]]
+        set records [read::record [file join $folder $run read.dat]]
+        set least ""
+        foreach value {0 1} {
+            set figures [read::figures [dict get $records $value] [dict get $corner vdd] $sizes $value]
+            set short [expr {[dict get $figures split] - [dict get $figures need]}]
+            if {$least eq "" || $short < $least} {
+                set least $short
+            }
+        }
+        dict set found $delay $least
+    }
+    return $found
+}
+
+# The least delay on the grid, from START on, at which both reads reach
+# the need at the SAE 50% point with the latch firing, two delays a round.
+proc sense::confirm {settings table corner start target log} {
+    variable grid
+    set delay $start
+    for {set round 0} {$round < 5} {incr round} {
+        set delays [list $delay [expr {$delay + $grid}]]
+        set found [confirm_run $settings $table $corner $delays $target]
+        foreach candidate $delays {
+            set least [dict get $found $candidate]
+            puts $log [format "with SAE at %.2f ns: least split less need %s mV" [expr {$candidate * 1e9}] [predischarge::millivolts $least]]
+            if {$least >= 0} {
+                return $candidate
+            }
+        }
+        set delay [expr {$delay + 2 * $grid}]
+    }
+    error "sense: the split at sense enable stays short of the need up to [format %.2f [expr {$delay * 1e9}]] ns"
 }
 
 # the delay to state: the latest of the runs, rounded up to the grid
@@ -504,8 +564,11 @@ proc sense::main {arguments} {
         set target [expr {2 * max(abs([dict get $limits min]), abs([dict get $limits max])) * 1e-3}]
         set figures [split_run $settings $table $corners $target $log]
         set delay [stated_delay $figures]
-        puts $log [format "sense enable delay %.2f ns after the wordline's 50%% point" [expr {$delay * 1e9}]]
         set names [lmap corner $corners {dict get $corner name}]
+        if {$split_corner in $names} {
+            set delay [confirm $settings $table [predischarge::corner $all $split_corner] $delay $target $log]
+        }
+        puts $log [format "sense enable delay %.2f ns after the wordline's 50%% point" [expr {$delay * 1e9}]]
         if {$split_corner in $names} {
             dict set values sae_delay_ns [format %.2f [expr {$delay * 1e9}]]
         }

@@ -75,7 +75,7 @@ proc read::deck {sizes title} {
     variable vectors
     set edge [dict get $timing edge]
     set at [edges $sizes]
-    set stop [expr {[dict get $at enable] + $allowed}]
+    set stop [expr {[dict get $at enable] + $allowed + 20e-12}]
     set vbb [dict get $sizes vbb]
 
     set lines [list "* $title" "vvdd vdd 0 {vdd}" \

@@ -1,0 +1,287 @@
+Sense path
+==========
+
+A read raises one line of the selected bitline pair from ground through the access device of the cell, and the column mux passes the pair to the data lines DL and DLB. The sense amplifier sense_amp, a latch with a PFET input pair, compares the data lines when SAE rises and drives SO and SOB to the rails. SO ends high where DL lies above DLB, which is a read of 1. This page gives the sizes of the input pair and the latch, the input offset of the extracted cell, the delay from the wordline to sense enable and the split at sense enable of each corner.
+
+.. list-table:: Runs cited on this page
+   :header-rows: 1
+   :widths: 10 64 26
+
+   * - Run
+     - Command
+     - Started
+   * - S1
+     - ``tclsh sizing/sense.tcl``, every setting at its default, with the code of commit d8d07ce; its split part is superseded by S3
+     - Fri Dec 25 10:20:18 UTC 2026
+   * - S2
+     - ``tclsh sizing/sense.tcl -offset 0`` on commit 5371cce, on the build by ``make layout netlists`` from the table of S1, before the script confirmed its delay with the latch firing
+     - Fri Dec 25 10:49:06 UTC 2026
+   * - S3
+     - ``tclsh sizing/sense.tcl -offset 0`` on commit 87c6a7e with the read deck's record 20 ps longer, as in commit 129c64c, on the same build
+     - Fri Dec 25 11:07:11 UTC 2026
+   * - O1
+     - ``signoff sim signoff/sram16x16.toml offset --corner ss --samples 50 -j 1`` on commit 7cb4a5e, the row sense_offset_mc
+     - Fri Dec 25 10:45:02 UTC 2026
+   * - O2
+     - ``signoff sim signoff/sram16x16.toml offset offset_ramp --corner ss --samples 0 -j 2`` on commit 0f62c43, and ``signoff sim signoff/sram16x16.toml offset --corner ss --samples 0 --schematic``
+     - Fri Dec 25 10:25:43 UTC 2026
+   * - O3
+     - ngspice alone on copies of run folders of ``signoff sim signoff/sram16x16.toml offset offset_ramp --corner ss``: the sense_amp of sample 2 with fixed inputs for 10 ns, and the staircase of O2 with cycles of 15 ns
+     - Fri Dec 25 2026, from 10:13 to 10:29 UTC
+   * - D1
+     - ``signoff sim signoff/sram16x16.toml read -j 2`` on commit 6918598, with the delay of S2, 0.15 ns
+     - Fri Dec 25 10:51:59 UTC 2026
+   * - D2
+     - ``signoff sim signoff/sram16x16.toml read -j 2`` on commit 129c64c, with the delay of S3, 0.16 ns, the row read_split at the five corners
+     - Fri Dec 25 11:14:57 UTC 2026
+
+Every run used ngspice-45 with the sky130A models, one thread per ngspice process and at most two processes at a time.
+
+Sizes
+-----
+
+sizing/sense.tcl sizes the input pair and the latch on the schematic of sense_amp, exported by xschem with trial sizes. For each candidate in turn, from the smallest input pair, it runs bench/offset.tcl on 50 mismatch samples at ss 1.62 V 100 C with the seeds 1 to 50 and takes the first candidate whose every sample lies within the limits of the row sense_offset_mc narrowed by a margin of 30%, -21 to 21 mV. The margin is for what the extracted layout adds to the mismatch of the schematic. The generator draws the input and latch devices as four fingers of at least 0.42 um, so the candidates start at 2.0 um.
+
+.. list-table:: Candidates of S1, 50 schematic samples each, offsets in mV
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Input pair, latch NFET, latch PFET (um)
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Within 21 mV
+   * - 2.0/0.5, 2.0, 2.0
+     - 0.23
+     - 10.66
+     - -19.73
+     - 23.24
+     - no
+   * - 4.0/0.5, 2.0, 2.0
+     - 0.09
+     - 7.99
+     - -14.65
+     - 18.16
+     - yes
+
+.. list-table:: Sizes of sense_amp in the sizing table, from S1
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Key
+     - Value (um)
+     - Devices
+   * - sa_in_w, sa_in_l
+     - 4.0, 0.5
+     - the input pair on DL and DLB
+   * - sa_latch_n_w
+     - 2.0
+     - the latch NFETs
+   * - sa_latch_p_w
+     - 2.0
+     - the latch PFETs
+   * - sa_tail_w
+     - 4.0
+     - the tail switch
+   * - sa_l
+     - 0.15
+     - latch, tail and reset length
+   * - sa_rst_w
+     - 0.42
+     - the reset NFETs
+   * - sa_out_n_w, sa_out_p_w
+     - 0.5, 1.0
+     - the output inverters
+
+S1 kept the starting sizes of the table, so the layout of sense_amp did not change.
+
+Offset
+------
+
+The bench offset is a command bench, bench/offset.tcl, which signoff runs once for each sample on the extracted sense_amp. It holds DL and DLB about a common mode of 50 mV, near the predischarged level of the data lines, and raises SAE at 0.2 ns with a 50 ps edge. Each step is a transient of 5.2 ns from the operating point with SAE low, in one ngspice session per sample. At the end of the allowed 5 ns after SAE one output must lie above 90% of VDD and the other below 10%, or the run fails as unresolved. The search tries -100 and +100 mV of differential input v(DL) - v(DLB), which must give opposite outputs, and then halves the bracket until it is no wider than 0.5 mV, in 11 steps. The figure offset_mv is the middle of the last bracket, signed as the input at which the output turns over. Each step is printed with its input and output.
+
+The allowed time is long because the extracted cell is slow at ss 100 C. In O3 the falling output of sample 2 crossed 10% of VDD 1.69 ns after SAE with 100 mV of input, and 3.59 ns after SAE with about 0.5 mV of input beyond its trip point.
+
+.. list-table:: Offset at ss 1.62 V 100 C, mV
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Netlist
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Within ±30 mV
+   * - extracted, 50 samples (O1)
+     - 45.24
+     - 8.76
+     - 22.07
+     - 62.70
+     - 1 of 50
+   * - extracted, no mismatch (O2)
+     - 46.29
+     -
+     -
+     -
+     -
+   * - schematic, no mismatch (O2)
+     - 0.20
+     -
+     -
+     -
+     -
+
+The row sense_offset_mc is missed. The worst sample is sample 11 with 62.70 mV, and the row stands in signoff/pending with that figure. The spread of the extracted samples, 8.76 mV, is close to that of the schematic in S1, but the extracted cell carries an offset of 46.3 mV that its schematic does not have. It therefore comes from the parasitics of the layout. In the rc netlist of O2 the summed wire resistance of the latch nodes differs between the two sides, 40.5 kohm on one and 58.6 kohm on the other, and SO and SOB carry 5.7 and 9.6 fF. A margin on the input pair cannot cover such an offset.
+
+The deck bench/offset_ramp.spice is a second method, a [[bench]] with no row. It steps the differential input from -100 mV in 1 mV steps, one a cycle of 7 ns, with SAE high for 5 ns and low for 2 ns, and reads SO before SAE falls. At ss without mismatch in O2 the output turned over at 42.5 mV against the 46.3 mV of the bisection, with the same polarity. The same deck with 10 ns of reset in each cycle gave 43.5 mV in O3. The staircase fires the latch again from the state of the previous cycle, where the bisection fires it once from its operating point, and the floating tail node starts at a different level in the two cases.
+
+Delay to sense enable
+---------------------
+
+sizing/sense.tcl finds the delay from the wordline's 50% point to sense enable at which the split of the data lines reaches twice the offset limit plus the residual at ss 1.62 V 100 C. It runs the read bench's deck on the netlists of column16 and sense_amp that ``signoff extract`` writes, which are those that the sign-off simulates, with SAE held low so that the latch does not disturb the data lines. The sizing table's size(sae_delay_ns) is the later of the two reads, rounded up to 10 ps.
+
+The deck first writes the value opposite to the one read into row 1 of column 0, through the write driver and the mux, in a write window of 2.0 ns from 0.6 ns. The reset phase of the corner's reset time, size(reset_ns_CORNER), follows. RST falls at its end, and WL0 and BODY0 rise 0.1 ns later, reading the cell of row 0 and column 0, which lies farthest from the sense amplifier. Every other cell holds the value opposite to the one read, so that the leakage of the off access devices works against the split, and the write leaves its residual against it as well. The residual is the largest of the magnitudes of BL0, BLB0, BL1, BLB1, DL and DLB and of the differences within each pair, 25 ps before RST falls.
+
+.. list-table:: Split on the sign-off netlists at ss 100 C with SAE held low, S3
+   :header-rows: 1
+   :widths: 16 20 22 22
+
+   * - Read of
+     - Residual (mV)
+     - Split needed (mV)
+     - Reached after (ns)
+   * - 0
+     - 1.8, on DL
+     - 61.8
+     - 0.100
+   * - 1
+     - 2.4, on DLB
+     - 62.4
+     - 0.149
+
+S2 and S3 agree on these figures. The search with SAE held low puts the crossing at 0.149 ns. The edge of SAE couples into the data lines through the gates of the input pair, which that search does not see, so the script then runs the deck with the latch firing at that delay rounded up to 10 ps and at the next delay, and steps on by 10 ps until both reads reach the need at the SAE 50% point. In S3 the split of the read of 1 fell 2.8 mV short of the need with SAE at 0.15 ns and passed it by 5.0 mV at 0.16 ns, which the script wrote to the sizing table as size(sae_delay_ns).
+
+The recovery bench's residual at the stated reset time is set by VDDC, which does not reach the data lines, so the script measures the residual of the lines itself. The rc netlists matter here. The C extraction of column16 without the sense amplifier put the crossing at 0.111 ns at ss, and run D1 at 0.15 ns saw 59.65 mV against the need of 62.41 mV in the read of 1 at ss.
+
+Read split
+----------
+
+The read bench, bench/read.spice with the post script bench/read.tcl, runs the same scenario on the extracted column16 and sense_amp at every corner, with SAE rising at size(sae_delay_ns) after the wordline's 50% point. ``tclsh bench/read.tcl deck`` writes the deck from the sizing table, and ``make benches`` runs it. The deck holds two copies of column16 and sense_amp, one for each value read, driven by the same sources. It takes the longest reset time of the table, that of ss and sf, at every corner, because a deck cannot choose its edges by corner. The post script fails where the deck's delay or VBB differs from the table.
+
+For each value the post script prints split_mv, the split at the SAE 50% point in the direction of the value, need_mv, 60 mV plus the residual, output, 1 where SO ends high, and split_ok, 1 where the split reaches the need and the output is the value read. The outputs must reach the rails within 2.5 ns after SAE, or the run fails as unresolved. The row read_split holds split_ok at least 1 for both values at every corner.
+
+The row read_split is met at all five corners in D2. The least margin is that of the read of 1 at ss, 67.36 mV against 62.41 mV. The corners run at their own supply and temperature, ss at 100 C, ff and sf at -40 C, fs at 100 C and tt at 27 C.
+
+.. list-table:: Split at sense enable, 0.16 ns after the wordline's 50% point, from D2
+   :header-rows: 1
+   :widths: 12 12 16 16 16 14 14
+
+   * - Corner
+     - Read of
+     - Residual (mV)
+     - Need (mV)
+     - Split (mV)
+     - Output
+     - split_ok
+   * - tt
+     - 0
+     - 0.752
+     - 60.75
+     - 214.81
+     - SO low
+     - 1
+   * - tt
+     - 1
+     - 0.954
+     - 60.95
+     - 161.94
+     - SO high
+     - 1
+   * - ss
+     - 0
+     - 1.824
+     - 61.82
+     - 114.46
+     - SO low
+     - 1
+   * - ss
+     - 1
+     - 2.406
+     - 62.41
+     - 67.36
+     - SO high
+     - 1
+   * - ff
+     - 0
+     - 0.533
+     - 60.53
+     - 234.47
+     - SO low
+     - 1
+   * - ff
+     - 1
+     - 0.712
+     - 60.71
+     - 186.24
+     - SO high
+     - 1
+   * - sf
+     - 0
+     - 0.792
+     - 60.79
+     - 226.03
+     - SO low
+     - 1
+   * - sf
+     - 1
+     - 1.146
+     - 61.15
+     - 177.69
+     - SO high
+     - 1
+   * - fs
+     - 0
+     - 1.532
+     - 61.53
+     - 122.61
+     - SO low
+     - 1
+   * - fs
+     - 1
+     - 1.911
+     - 61.91
+     - 75.97
+     - SO high
+     - 1
+
+Checks of the measurements
+--------------------------
+
+tests/test_offset.tcl holds the tests of the bisection: model latches whose trip points lie just past and just within 30 mV on either side, offsets of both signs with either output polarity, a trip point outside the range, an output that never changes, an unresolved step, a decision that is not 0 or 1, a search that runs out of steps, outputs just past and just within the full swing, missing, repeated and garbled values, and whole runs against a stand-in for ngspice, which must resolve, fail unresolved, fail on a garbled value and fail on an unknown subcircuit. It also holds the bisection of O2 against the staircase of O2 within 10%, and each step of that bisection against its figure. tests/test_sense.tcl holds the tests of the split search, the stated delay, the limits reader and the candidate search, and tests/test_read_split.tcl those of the read bench's post script: splits just past and just short of the need for both values, a wrong output, outputs that do not resolve, the worst residual in both orders, records that end early, are missing or are garbled, a stale deck and a garbled sizing table.
+
+Cost
+----
+
+.. list-table:: Time of the new benches and the script
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Item
+     - Runs
+     - Time
+   * - offset, row sense_offset_mc (O1)
+     - 50 samples at ss, one at a time
+     - 5.0 CPU-minutes, 5.2 minutes of wall time
+   * - read, row read_split (D2)
+     - 5 corners, two at a time
+     - 14.5 CPU-minutes, 8.6 minutes of wall time
+   * - offset_ramp, no row (O2)
+     - 1 at ss
+     - about 1 CPU-minute
+   * - sizing/sense.tcl, offset part (S1)
+     - 100 samples of the schematic
+     - about 1.1 CPU-minutes, at the 0.65 CPU-seconds per sample of a run of 150 samples
+   * - sizing/sense.tcl, split part (S3)
+     - 1 with SAE held low, then 2 with the latch firing, two at a time
+     - 132 s and 192 s of wall time, 324 s in all

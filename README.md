@@ -4,7 +4,7 @@ nyala-cells is a library of SRAM layout primitives for SKY130 at 1.8 V, drawn wi
 
 The cell is the dynamic-threshold 6T of A 4-Kb 667-MHz CMOS SRAM Using Dynamic Threshold Voltage Wordline Transistors. Its two access NMOS devices sit in a row-long isolated p-well inside deep n-well. That p-well is forward-biased to VBB while its row is accessed and held at ground otherwise. The bitlines rest at ground, so the pull-up is the strongest device of the cell, and each column's pull-ups run on their own supply VDDC, which a write-assist header lowers during a write.
 
-The sizing scripts under sizing/ write the sizing table sizing/sizing.tcl, which the schematics under xschem/ and the generators under layout/ both read. They share sizing/table.tcl, which reads and writes that table, and sizing/ngspice.tcl, which writes their decks, runs ngspice on them with one thread per run and reads its logs and wrdata files. The benches under bench/ are exported from the testbenches under xschem/bench/. The design notes are in doc/: the tile's floorplan and pins, the body-bias and cell-ratio derivations, the benches and their figures, the bit-line periphery cells and their sizing with the reset time of each corner, the column slice column16, the project's own layout checks and faults, the review findings and the CI time budget.
+The sizing scripts under sizing/ write the sizing table sizing/sizing.tcl, which the schematics under xschem/ and the generators under layout/ both read. They share sizing/table.tcl, which reads and writes that table, and sizing/ngspice.tcl, which writes their decks, runs ngspice on them with one thread per run and reads its logs and wrdata files. The benches under bench/ are exported from the testbenches under xschem/bench/. The design notes are in doc/: the tile's floorplan and pins, the body-bias and cell-ratio derivations, the benches and their figures, the bit-line periphery cells and their sizing with the reset time of each corner, the column slice column16, the sense amplifier's sizes, offset, sense-enable delay and read split, the project's own layout checks and faults, the review findings and the CI time budget.
 
 ## Tools
 

@@ -11,7 +11,7 @@ A read raises one line of the selected bitline pair from ground through the acce
      - Command
      - Started
    * - S1
-     - ``tclsh sizing/sense.tcl``, every setting at its default, with the code of commit d8d07ce; its split part is superseded by S3
+     - ``tclsh sizing/sense.tcl``, every setting at its default, with the code of commit d8d07ce. Its split part is superseded by S3
      - Fri Dec 25 10:20:18 UTC 2026
    * - S2
      - ``tclsh sizing/sense.tcl -offset 0`` on commit 5371cce, on the build by ``make layout netlists`` from the table of S1, before the script confirmed its delay with the latch firing

@@ -11,7 +11,6 @@ namespace eval sense {
     variable root $::project_root
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable models [file join $pdk_root sky130A libs.tech combined]
-    variable xschemrc [file join $pdk_root sky130A libs.tech xschem xschemrc]
 
     # command line
     #

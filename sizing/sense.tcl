@@ -24,7 +24,6 @@ namespace eval sense {
         jobs 2 \
         margin 0.3 \
         work build/sense/run \
-        layout build/mag \
         table sizing/sizing.tcl \
         limits signoff/sram16x16.limits.toml \
         offset 1 \

@@ -62,7 +62,11 @@ BENCH_TCL = --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/x
 
 .PHONY: benches
 
-benches: $(BENCHES:%=bench/%.spice)
+benches: $(BENCHES:%=bench/%.spice) bench/read.spice
+
+# The read deck takes its edges from the sizing table.
+bench/read.spice: bench/read.tcl $(SIZING)
+	tclsh bench/read.tcl deck
 
 bench/%.spice: xschem/bench/%.sch xschem/bitcell_tile.sym $(SIZING)
 	mkdir -p build/bench $(HOME)/.xschem
@@ -81,13 +85,18 @@ figures: layout netlists benches
 
 # sizing, outside CI
 # sizing/predischarge.tcl extracts column16 as the table left by the other
-# scripts draws it.
+# scripts draws it, and sizing/sense.tcl measures the split on the sign-off
+# extraction of column16 and of the sense amplifier that its offset run
+# sized.
 sizing:
 	tclsh sizing/cell_ratio.tcl
 	tclsh sizing/body_bias.tcl
 	tclsh sizing/cell_ratio.tcl
 	$(MAKE) layout
 	tclsh sizing/predischarge.tcl
+	tclsh sizing/sense.tcl -split 0
+	$(MAKE) layout netlists
+	tclsh sizing/sense.tcl -offset 0
 
 # size sweep of the layout generators, outside CI
 # Each table is built in a copy of the tree under build/sweep, so that the

@@ -149,7 +149,12 @@ proc read_split_file_text {path} {
 }
 
 check "read post script with a stale deck fails" {
-    set deck [read_split_file stale.spice [string map {3.305e-09 3.405e-09} [read_split_file_text [file join $project_root bench read.spice]]]]
+    set text [read_split_file_text [file join $project_root bench read.spice]]
+    if {![regexp {vsae sae 0 pwl\(0 0 (\S+) } $text -> start]} {
+        error "bench/read.spice has no sense-enable source"
+    }
+    set later [format %.4g [expr {$start + 1e-10}]]
+    set deck [read_split_file stale.spice [string map [list "pwl(0 0 $start " "pwl(0 0 $later "] $text]]
     read_split_fails_with "differs from sae_delay_ns" {read::post $read_split_root 1.62 $deck}
 }
 

@@ -642,8 +642,8 @@ proc sense_amp_floorplan {} {
 
     dict create \
         width $width \
-        tracks [list SO 0.32 latch_l 0.72 DL 1.12 mid_l 1.52 tail 1.92 SAEB 2.56 mid_r 2.96 DLB 3.36 \
-            latch_r 3.76 SOB 4.16 SAE 4.56 VDD [expr {2 * $pitch + $strap(vdd_x)}] \
+        tracks [list tail 0.32 SO 0.72 DL 1.12 mid_l 1.52 latch_l 2.00 latch_r 2.48 mid_r 2.96 DLB 3.36 \
+            SOB 3.76 SAEB 4.16 SAE 4.56 VDD [expr {2 * $pitch + $strap(vdd_x)}] \
             VSS [expr {2 * $pitch + $strap(vss_x)}]] \
         edges {DL bottom DLB bottom VDD bottom VSS bottom SAE top SO top SOB top} \
         ports {DL DLB SAE SO SOB VDD VSS} \

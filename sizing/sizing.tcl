@@ -26,7 +26,7 @@ set size(sa_out_n_w) 0.5
 set size(sa_out_p_w) 1.0
 set size(sa_rst_w) 0.42
 set size(sa_tail_w) 4.0
-set size(sae_delay_ns) 0.16
+set size(sae_delay_ns) 0.17
 set size(vbb) 0.50
 set size(vddc_write) 1.219
 set size(wa_clamp_l) 0.15

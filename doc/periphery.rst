@@ -625,7 +625,7 @@ Each dummy of the schematic stands for the four dummy fingers of the layout on t
 Drawing
 ~~~~~~~
 
-layout/sense.tcl draws a cell as rows of fingers with vertical gates, so that the fingers of matched devices share a diffusion. A row holds one or more islands of diffusion, and an island alternates source or drain regions and gates. Each region carries a contact column, and two gates of different nets lie 0.48 um apart between centres, so that their poly contacts keep the poly spacing. Poly contacts of adjacent gates of one net are joined by a poly bar. Above each row runs a channel of metal1 lanes that its regions reach in li, and below it a channel of lanes that its gates reach in li from their poly contacts. Lanes that do not overlap share a height. Each lane joins the metal2 track of its net through a via1, and the tracks run up the cell. The plan procedure sense_plan checks the finger widths and lengths against the kit's least sizes and the grid, the row lengths against the cell width, the n-well against the NFET rows, and the spacing of tracks of different nets where they run side by side. tests/test_sense.tcl holds its cases.
+layout/sense.tcl draws a cell as rows of fingers with vertical gates, so that the fingers of matched devices share a diffusion. A row holds one or more islands of diffusion, and an island alternates source or drain regions and gates. Each region carries a contact column, and two gates of different nets lie 0.48 um apart between centres, so that their poly contacts keep the poly spacing. Poly contacts of adjacent gates of one net are joined by a poly bar. Above each row runs a channel of metal1 lanes that its regions reach in li, and below it a channel of lanes that its gates reach in li from their poly contacts. Lanes that do not overlap share a height. Each lane joins the metal2 track of its net through a via1, and the tracks run up the cell. The tracks of SO and SOB, of the mid nodes and of the latch nodes mirror about the middle of DL and DLB, with the tail, SAEB and SAE outside them, because SAEB falls as the latch fires and its coupling to one side alone offsets the latch, as the page Sense path gives. The plan procedure sense_plan checks the finger widths and lengths against the kit's least sizes and the grid, the row lengths against the cell width, the n-well against the NFET rows, and the spacing of tracks of different nets where they run side by side. tests/test_sense.tcl holds its cases.
 
 Each matched pair takes two rows, the second the mirror image of the first. Each device has two fingers in each row, so that the four fingers of the two devices form a cross-quad with one centroid. Every island of a matched row has a dummy finger at each end, of the same width and length as the fingers beside it.
 
@@ -695,7 +695,7 @@ The cell is 5.840 um wide, the two bitcell columns and the strap column of colum
      - sense enable, asserted high
    * - SO, SOB
      - metal2
-     - top edge, x 0.19 to 0.45 and 4.03 to 4.29
+     - top edge, x 0.59 to 0.85 and 3.63 to 3.89
      - outputs, SO high when DL is above DLB
    * - VDD
      - metal1

@@ -34,8 +34,20 @@ A read raises one line of the selected bitline pair from ground through the acce
    * - D2
      - ``signoff sim signoff/sram16x16.toml read -j 2`` on commit 129c64c, with the delay of S3, 0.16 ns, the row read_split at the five corners
      - Fri Dec 25 11:14:57 UTC 2026
+   * - O4
+     - ``signoff sim signoff/sram16x16.toml offset --corner ss -j 4`` on the build by ``make layout netlists benches`` of commit 09c8597, whose sense_amp has the mirrored tracks, the row sense_offset_mc
+     - Fri Dec 25 11:26:21 UTC 2026
+   * - O5
+     - ``signoff sim signoff/sram16x16.toml offset offset_ramp --corner ss --samples 0 -j 2`` on commit 26f3b18
+     - Fri Dec 25 11:39:34 UTC 2026
+   * - S4
+     - ``tclsh sizing/sense.tcl -offset 0`` on commit 09c8597, with the sense amplifier inside column16
+     - Fri Dec 25 11:31:44 UTC 2026
+   * - D3
+     - ``signoff sim signoff/sram16x16.toml read -j 5`` on the deck and table of commit 26f3b18, the row read_split at the five corners
+     - Fri Dec 25 11:35:46 UTC 2026
 
-Every run used ngspice-45 with the sky130A models, one thread per ngspice process and at most two processes at a time.
+Every run used ngspice-45 with the sky130A models, one thread per ngspice process.
 
 Sizes
 -----
@@ -113,14 +125,20 @@ The allowed time is long because the extracted cell is slow at ss 100 C. In O3 t
      - Least
      - Greatest
      - Within ±30 mV
-   * - extracted, 50 samples (O1)
-     - 45.24
-     - 8.76
-     - 22.07
-     - 62.70
-     - 1 of 50
-   * - extracted, no mismatch (O2)
-     - 46.29
+   * - extracted, 50 samples (O4)
+     - 4.34
+     - 10.99
+     - -26.37
+     - 27.15
+     - 50 of 50
+   * - extracted, no mismatch, bisection (O5)
+     - 4.49
+     -
+     -
+     -
+     -
+   * - extracted, no mismatch, staircase (O5)
+     - 4.5
      -
      -
      -
@@ -132,9 +150,11 @@ The allowed time is long because the extracted cell is slow at ss 100 C. In O3 t
      -
      -
 
-The row sense_offset_mc is missed. The worst sample is sample 11 with 62.70 mV, and the row stands in signoff/pending with that figure. The spread of the extracted samples, 8.76 mV, is close to that of the schematic in S1, but the extracted cell carries an offset of 46.3 mV that its schematic does not have. It therefore comes from the parasitics of the layout. In the rc netlist of O2 the summed wire resistance of the latch nodes differs between the two sides, 40.5 kohm on one and 58.6 kohm on the other, and SO and SOB carry 5.7 and 9.6 fF. A margin on the input pair cannot cover such an offset.
+The row sense_offset_mc is met in O4, with its worst sample 27.15 mV against 30 mV. The margin is small. The spread of the extracted samples, 10.99 mV, is larger than the 7.99 mV of the schematic in S1, since the layout splits each device into fingers that mismatch one by one while the schematic draws single devices.
 
-The deck bench/offset_ramp.spice is a second method, a [[bench]] with no row. It steps the differential input from -100 mV in 1 mV steps, one a cycle of 7 ns, with SAE high for 5 ns and low for 2 ns, and reads SO before SAE falls. At ss without mismatch in O2 the output turned over at 42.5 mV against the 46.3 mV of the bisection, with the same polarity. The same deck with 10 ns of reset in each cycle gave 43.5 mV in O3. The staircase fires the latch again from the state of the previous cycle, where the bisection fires it once from its operating point, and the floating tail node starts at a different level in the two cases.
+The systematic part of the offset comes from the wiring capacitance of the latch. With SAEB routed next to one mid node, that node carried 2.9 fF against 1.0 fF on the other, and the extracted cell had 46.3 mV of offset without mismatch. The metal2 tracks of SO and SOB, of the mid nodes and of the latch nodes now mirror about the middle of DL and DLB, with the tail, SAEB and SAE outside them, and the offset without mismatch is 4.49 mV.
+
+The deck bench/offset_ramp.spice is a second method, a [[bench]] with no row. It steps the differential input from -100 mV in 1 mV steps, one a cycle of 7 ns, with SAE high for 5 ns and low for 2 ns, and reads SO before SAE falls. At ss without mismatch it turns over at 4.5 mV in O5, against the 4.49 mV of the bisection, with the same polarity.
 
 Delay to sense enable
 ---------------------
@@ -160,20 +180,22 @@ The deck first writes the value opposite to the one read into row 1 of column 0,
      - 62.4
      - 0.149
 
-S2 and S3 agree on these figures. The search with SAE held low puts the crossing at 0.149 ns. The edge of SAE couples into the data lines through the gates of the input pair, which that search does not see, so the script then runs the deck with the latch firing at that delay rounded up to 10 ps and at the next delay, and steps on by 10 ps until both reads reach the need at the SAE 50% point. In S3 the split of the read of 1 fell 2.8 mV short of the need with SAE at 0.15 ns and passed it by 5.0 mV at 0.16 ns, which the script wrote to the sizing table as size(sae_delay_ns).
+S2 and S3 agree on these figures. The search with SAE held low puts the crossing at 0.149 ns. The edge of SAE couples into the data lines through the gates of the input pair, which that search does not see, so the script then runs the deck with the latch firing at that delay rounded up to 10 ps and at the next delay, and steps on by 10 ps until both reads reach the need at the SAE 50% point. In S3 the split of the read of 1 fell 2.8 mV short of the need with SAE at 0.15 ns and passed it by 5.0 mV at 0.16 ns, which was the delay while the sense amplifier stood beside column16.
+
+With the sense amplifier inside column16 and its mirrored tracks, S4 found the read of 1 at ss 1.7 mV short of the need at 0.16 ns and 5.8 mV past it at 0.17 ns, and wrote 0.17 ns to the sizing table as size(sae_delay_ns).
 
 The recovery bench's residual at the stated reset time is set by VDDC, which does not reach the data lines, so the script measures the residual of the lines itself. The rc netlists matter here. The C extraction of column16 without the sense amplifier put the crossing at 0.111 ns at ss, and run D1 at 0.15 ns saw 59.65 mV against the need of 62.41 mV in the read of 1 at ss.
 
 Read split
 ----------
 
-The read bench, bench/read.spice with the post script bench/read.tcl, runs the same scenario on the extracted column16 and sense_amp at every corner, with SAE rising at size(sae_delay_ns) after the wordline's 50% point. ``tclsh bench/read.tcl deck`` writes the deck from the sizing table, and ``make benches`` runs it. The deck holds two copies of column16 and sense_amp, one for each value read, driven by the same sources. It takes the longest reset time of the table, that of ss and sf, at every corner, because a deck cannot choose its edges by corner. The post script fails where the deck's delay or VBB differs from the table.
+The read bench, bench/read.spice with the post script bench/read.tcl, runs the same scenario on the extracted column16, with its sense amplifier, at every corner, with SAE rising at size(sae_delay_ns) after the wordline's 50% point. ``tclsh bench/read.tcl deck`` writes the deck from the sizing table, and ``make benches`` runs it. The deck holds two copies of column16, one for each value read, driven by the same sources. It takes the longest reset time of the table, that of ss and sf, at every corner, because a deck cannot choose its edges by corner. The post script fails where the deck's delay or VBB differs from the table.
 
 For each value the post script prints split_mv, the split at the SAE 50% point in the direction of the value, need_mv, 60 mV plus the residual, output, 1 where SO ends high, and split_ok, 1 where the split reaches the need and the output is the value read. The outputs must reach the rails within 2.5 ns after SAE, or the run fails as unresolved. The row read_split holds split_ok at least 1 for both values at every corner.
 
-The row read_split is met at all five corners in D2. The least margin is that of the read of 1 at ss, 67.36 mV against 62.41 mV. The corners run at their own supply and temperature, ss at 100 C, ff and sf at -40 C, fs at 100 C and tt at 27 C.
+The row read_split is met at all five corners in D3. The least margin is that of the read of 1 at ss, 68.37 mV against 62.53 mV. The corners run at their own supply and temperature, ss at 100 C, ff and sf at -40 C, fs at 100 C and tt at 27 C.
 
-.. list-table:: Split at sense enable, 0.16 ns after the wordline's 50% point, from D2
+.. list-table:: Split at sense enable, 0.17 ns after the wordline's 50% point, from D3
    :header-rows: 1
    :widths: 12 12 16 16 16 14 14
 
@@ -186,79 +208,79 @@ The row read_split is met at all five corners in D2. The least margin is that of
      - split_ok
    * - tt
      - 0
-     - 0.752
-     - 60.75
-     - 214.81
+     - 0.802
+     - 60.80
+     - 226.94
      - SO low
      - 1
    * - tt
      - 1
      - 0.954
      - 60.95
-     - 161.94
+     - 166.40
      - SO high
      - 1
    * - ss
      - 0
-     - 1.824
-     - 61.82
-     - 114.46
+     - 1.896
+     - 61.90
+     - 124.79
      - SO low
      - 1
    * - ss
      - 1
-     - 2.406
-     - 62.41
-     - 67.36
+     - 2.530
+     - 62.53
+     - 68.37
      - SO high
      - 1
    * - ff
      - 0
-     - 0.533
-     - 60.53
-     - 234.47
+     - 0.578
+     - 60.58
+     - 245.95
      - SO low
      - 1
    * - ff
      - 1
-     - 0.712
-     - 60.71
-     - 186.24
+     - 0.724
+     - 60.72
+     - 191.19
      - SO high
      - 1
    * - sf
      - 0
-     - 0.792
-     - 60.79
-     - 226.03
+     - 0.908
+     - 60.91
+     - 237.64
      - SO low
      - 1
    * - sf
      - 1
-     - 1.146
-     - 61.15
-     - 177.69
+     - 1.364
+     - 61.36
+     - 182.12
      - SO high
      - 1
    * - fs
      - 0
-     - 1.532
-     - 61.53
-     - 122.61
+     - 1.503
+     - 61.50
+     - 132.22
      - SO low
      - 1
    * - fs
      - 1
-     - 1.911
-     - 61.91
-     - 75.97
+     - 1.857
+     - 61.86
+     - 77.39
      - SO high
      - 1
 
 Checks of the measurements
 --------------------------
 
-tests/test_offset.tcl holds the tests of the bisection: model latches whose trip points lie just past and just within 30 mV on either side, offsets of both signs with either output polarity, a trip point outside the range, an output that never changes, an unresolved step, a decision that is not 0 or 1, a search that runs out of steps, outputs just past and just within the full swing, missing, repeated and garbled values, and whole runs against a stand-in for ngspice, which must resolve, fail unresolved, fail on a garbled value and fail on an unknown subcircuit. It also holds the bisection of O2 against the staircase of O2 within 10%, and each step of that bisection against its figure. tests/test_sense.tcl holds the tests of the split search, the stated delay, the limits reader and the candidate search, and tests/test_read_split.tcl those of the read bench's post script: splits just past and just short of the need for both values, a wrong output, outputs that do not resolve, the worst residual in both orders, records that end early, are missing or are garbled, a stale deck and a garbled sizing table.
+tests/test_offset.tcl holds the tests of the bisection: model latches whose trip points lie just past and just within 30 mV on either side, offsets of both signs with either output polarity, a trip point outside the range, an output that never changes, an unresolved step, a decision that is not 0 or 1, a search that runs out of steps, outputs just past and just within the full swing, missing, repeated and garbled values, and whole runs against a stand-in for ngspice, which must resolve, fail unresolved, fail on a garbled value and fail on an unknown subcircuit. It also holds the bisection of O2 against the staircase of O2 within 10%, and each step of that bisection against its figure. tests/test_sense_sizing.tcl holds the tests of the split search, the stated delay, the limits reader and the candidate search, and tests/test_read_split.tcl those of the read bench's post script: splits just past and just short of the need for both values, a wrong output, outputs that do not resolve, the worst residual in both orders, records that end early, are missing or are garbled, a stale deck and a garbled sizing table.
 
 Cost
 ----
@@ -272,7 +294,7 @@ Cost
      - Time
    * - offset, row sense_offset_mc (O1)
      - 50 samples at ss, one at a time
-     - 5.0 CPU-minutes, 5.2 minutes of wall time
+     - 5.0 CPU-minutes, 5.2 minutes of wall time, on the earlier tracks
    * - read, row read_split (D2)
      - 5 corners, two at a time
      - 14.5 CPU-minutes, 8.6 minutes of wall time

@@ -49,6 +49,11 @@ Budget
      - start of the reset phase
      - 2.0 ns at every corner
      - the write replica
+   * - sense enable
+     - wordline 50%
+     - SAE 50%
+     - 0.17 ns at every corner
+     - the read replica, from sizing/sense.tcl
    * - reset time
      - start of the reset phase
      - every bitline and data line within 10 mV of ground and of its pair, every VDDC within 10 mV of VDD
@@ -56,6 +61,8 @@ Budget
      - the reset timer, from sizing/predischarge.tcl
 
 The write window is 2.0 ns from the wordline's 50% point to the start of the reset phase, and the write replica is to deliver it at every corner. It lies within the read access limit of 3.0 ns that the specification sets at ss 1.62 V 100 C, so the access phase of a write is no longer than that of a read at the slowest corner. The rows write_time and write_time_mc hold the flip time of the written cell within the window.
+
+The sense-enable delay is the figure size(sae_delay_ns) of the sizing table. sizing/sense.tcl sets it at ss 100 C, the slowest read, where the split of the data lines must reach twice the offset limit of 30 mV plus the residual of the lines. The read bench of the page Sense path holds it at every corner, and in its run D3 the least split at sense enable is 68.37 mV against a need of 62.53 mV, in the read of 1 at ss. The other corners split from 77.39 mV (fs) to 245.95 mV (ff).
 
 The reset time of each corner is the figure size(reset_ns_CORNER) of the sizing table, and the row recovery measures the residuals at exactly that time after the start of the reset phase. sizing/predischarge.tcl writes it as the slowest settling time of the corner's three temperatures on its own load with a margin of 50%, which the page Predischarge sizing describes. The row then measures on the rc extraction, whose settling times are longer than those of the script's load.
 

@@ -87,7 +87,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - A 50 mV predischarge residual uses up the sense split.
      - high
      - The equalizer of O4 and a split budget of twice the offset limit plus the residual.
-     - Not built yet, held by unbuilt:sizing:sense and unbuilt:bench:access.
+     - sizing/sense.tcl sets the sense-enable delay where the split at ss reaches 60 mV plus the measured residual of the data lines, and the own row read_split holds that split on the extracted column16 at every corner, least 68.37 mV against 62.53 mV in run D3 of the page Sense path. The access bench of the macro is not built yet, held by unbuilt:bench:access.
    * - B4
      - The stated VBB rule picks a level that fails read SNM at tt.
      - medium
@@ -119,7 +119,7 @@ A second reading of the architecture and the specification gives five more cases
    * - R2
      - The bitline split at sense enable is sized before the layout and never measured on the extracted macro, so a late sense enable with a nominal amplifier passes every row.
      - The access bench prints the split at sense enable at all five corners on the extracted macro and fails below twice the offset limit plus the measured residual.
-     - Not built yet, held by unbuilt:bench:access and unbuilt:sizing:sense.
+     - On the extracted column16 the row read_split does this at all five corners, as B3 gives. The macro's access bench and the replica that delivers the delay are not built yet, held by unbuilt:bench:access and unbuilt:sizing:sense.
    * - R3
      - The corner words use only two codes of each predecoder, so a miswired row of the decoder passes LVS and every bench.
      - A bench on the extracted row decoder steps through all sixteen row addresses and checks that exactly the expected wordline rises, and none while disabled.

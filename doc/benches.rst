@@ -272,7 +272,7 @@ bitcell_area       at most 10 um2 (stretch)  11.8384 um2  2.240 x 5.285 um at ev
 
 The read SNM at sf -40 C has the least margin, 16.8 mV. The write margin and the assist hold lie well above their limits at every point.
 
-The read current and the levels of Q behind the row read_current_gain are those of the read_current bench in the section Checks of the measurements. The row read_current_gain is not met, and signoff/pending lists it as unmet:stretch:read_current_gain. As Body bias derives in its section Choice of VBB, the injected current at ss 100 C holds VBB to 0.50 V, and the highest level of its sweep, 0.70 V, gives 14.6% on the access device alone. The row bitcell_area is not met either and is listed as unmet:stretch:bitcell_area.
+The read current and the levels of Q behind the row read_current_gain are those of the read_current bench in the section Checks of the measurements. The row read_current_gain is not met. It is a stretch row, which every sign-off run prints as missed with its figure and which gates nothing. As Body bias derives in its section Choice of VBB, the injected current at ss 100 C holds VBB to 0.50 V, and the highest level of its sweep, 0.70 V, gives 14.6% on the access device alone. The stretch row bitcell_area is not met either, at 11.84 um2 against 10 um2.
 
 Retention voltage in V, nominal from run R1 and over 50 mismatch samples of each corner from run C3.
 

@@ -150,4 +150,4 @@ A higher supply raises the read SNM at every corner, by 69 mV at sf -40 C, the c
 Mismatch at a cold skewed corner
 --------------------------------
 
-The read SNM mismatch row read_snm_mc is given at ss 100 C and 1.4 V, below the operating range. Run X3 takes its 50 samples at sf -40 C and 1.4 V instead, a point that the specification does not ask for. Every sample keeps a positive read SNM, from 4.9 to 34.1 mV with a mean of 19.2 mV and a sigma of 6.5 mV, but sigma over mean is 0.34 against the row's 0.25. The tile therefore does not carry that row's statistic to the cold skewed corner at 1.4 V. The case is listed in signoff/pending as crossing:read_snm_mc:sf_cold, since the specification gives the row at ss alone and a wider pull-up would cost write margin at fs 100 C.
+The read SNM mismatch row read_snm_mc is given at ss 100 C and 1.4 V, below the operating range. Run X3 takes its 50 samples at sf -40 C and 1.4 V instead, a point that the specification does not ask for. Every sample keeps a positive read SNM, from 4.9 to 34.1 mV with a mean of 19.2 mV and a sigma of 6.5 mV, but sigma over mean is 0.34 against the row's 0.25. The tile therefore does not carry that row's statistic to the cold skewed corner at 1.4 V. The miss is kept on this page and not in signoff/pending, which holds only rows of the sign-off configuration, and the specification gives the row at ss alone. A wider pull-up would close it at the cost of write margin at fs 100 C.

@@ -2,14 +2,16 @@ namespace eval offset {
     # common mode of the data lines, in volts, near their predischarged level
     variable common 0.05
 
-    # the search starts from inputs this far either side of zero, in volts
+    # the search starts from inputs this far either side of zero, in volts,
+    # and doubles the range up to the widest while both ends decide alike
     variable range 0.1
+    variable widest 0.8
 
     # width of the final bracket, in volts
     variable bracket 0.5e-3
 
     # inputs that a search may evaluate before it is undecided
-    variable most_evaluations 12
+    variable most_evaluations 24
 
     # sense enable 50% point and edge, and the time the outputs have to
     # reach the rails after it, in seconds
@@ -41,28 +43,41 @@ namespace eval offset {
 # EVALUATE is a command prefix that takes the differential input in volts
 # and returns the decision, 1 where SO ends high and 0 where it ends low,
 # or raises an error where the outputs do not resolve. The decisions at
-# -RANGE and +RANGE must differ; the bracket then halves until it is no
-# wider than WIDTH. Returns the bracket, the decision above it and a list
-# of every step as input and decision.
-proc offset::search {evaluate range width} {
+# -RANGE and +RANGE must differ. Where they agree, the range doubles up to
+# WIDEST, so that a gross offset such as a broken pair still gets a figure.
+# The bracket then halves until it is no wider than WIDTH. Returns the
+# bracket, the decision above it and a list of every step as input and
+# decision.
+proc offset::search {evaluate range widest width} {
     variable most_evaluations
     if {![string is double -strict $range] || $range <= 0} {
         error "offset: the range '$range' is not a positive voltage"
     }
+    if {![string is double -strict $widest] || $widest < $range} {
+        error "offset: the widest range '$widest' is not a voltage at or above the range"
+    }
     if {![string is double -strict $width] || $width <= 0 || $width >= $range} {
         error "offset: the bracket width '$width' is not a voltage below the range"
     }
-    set low [expr {-$range}]
-    set high $range
     set steps {}
-    foreach input [list $low $high] {
-        set decision [decide_value [{*}$evaluate $input]]
-        lappend steps [list $input $decision]
-    }
-    set below [lindex $steps 0 1]
-    set above [lindex $steps 1 1]
-    if {$below == $above} {
-        error "offset: the output is [expr {$above ? "high" : "low"}] at both [millivolts $low] and [millivolts $high] mV, so the offset lies outside the range"
+    while {1} {
+        set low [expr {-$range}]
+        set high $range
+        foreach input [list $low $high] {
+            if {[llength $steps] >= $most_evaluations} {
+                error "offset: undecided at [millivolts $range] mV either side after [llength $steps] inputs"
+            }
+            lappend steps [list $input [decide_value [{*}$evaluate $input]]]
+        }
+        set below [lindex $steps end-1 1]
+        set above [lindex $steps end 1]
+        if {$below != $above} {
+            break
+        }
+        if {$range >= $widest} {
+            error "offset: the output is [expr {$above ? "high" : "low"}] at both [millivolts $low] and [millivolts $high] mV, so the offset lies outside the widest range"
+        }
+        set range [expr {min(2.0 * $range, $widest)}]
     }
     while {$high - $low > $width * (1 + 1e-9)} {
         if {[llength $steps] >= $most_evaluations} {
@@ -240,6 +255,7 @@ proc offset::deck {header netlist vdd title} {
 proc offset::main {} {
     global env
     variable range
+    variable widest
     variable bracket
     variable ngspice
 
@@ -264,7 +280,7 @@ proc offset::main {} {
 
     set session [open_session [concat $ngspice [list $path]] [file join $folder offset_ngspice.log]]
     set failed [catch {
-        search [list offset::step $session $vdd] $range $bracket
+        search [list offset::step $session $vdd] $range $widest $bracket
     } result options]
     set closing [catch {close_session $session} message]
     if {$failed} {

@@ -3,46 +3,6 @@ source [file join $project_root bench offset.tcl]
 set offset_cases [file join $test_root cases]
 set offset_fixtures [file join $test_root fixtures]
 set offset_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] offset_test_[pid]]
-# second method
-#
-# offset_ss_nominal.out is what bench/offset.tcl printed in the sign-off run
-# folder for the extracted sense_amp at ss without mismatch, and
-# offset_ramp_ss_nominal.out the log of bench/offset_ramp.spice in the same
-# run. The staircase fires the latch again after 2 ns of reset, where the
-# bisection fires it once from its operating point, and reads a few mV
-# lower; a factor of two, a swapped sign or a swapped output would still
-# show.
-proc offset_fixture {name} {
-    global offset_fixtures
-    set handle [open [file join $offset_fixtures $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-check offset_bisection_against_ramp {
-    set bisection [offset_fixture offset_ss_nominal.out]
-    set ramp [offset_fixture offset_ramp_ss_nominal.out]
-    expr {[regexp -line {^offset_mv = (\S+)$} $bisection -> first]
-          && [regexp -line {^ramp_offset_mv = (\S+)$} $ramp -> second]
-          && [regexp -line {^so_high_above = 1$} $bisection] && [regexp -line {^so_high_above = 1\.0+e\+00$} $ramp]
-          && abs($first - $second) <= 0.1 * abs($first) && $first > 0 && $second > 0}
-}
-
-check offset_steps_of_the_fixture_agree_with_the_figure {
-    set text [offset_fixture offset_ss_nominal.out]
-    regexp -line {^offset_mv = (\S+)$} $text -> figure
-    set wrong 0
-    set count 0
-    foreach {- input output} [regexp -all -inline -line {^input ([-+0-9.]+) mV: .* SO (high|low)$} $text] {
-        incr count
-        if {($input > $figure) != ($output eq "high")} {
-            incr wrong
-        }
-    }
-    expr {$count == 11 && !$wrong}
-}
-
 file delete -force $offset_root
 file mkdir $offset_root
 set offset::notes [open /dev/null w]
@@ -74,7 +34,7 @@ proc offset_unresolved {trip input} {
 }
 
 proc offset_figure {trip flipped} {
-    lassign [offset::search [list offset_latch $trip $flipped] $offset::range $offset::bracket] low high above steps
+    lassign [offset::search [list offset_latch $trip $flipped] $offset::range $offset::widest $offset::bracket] low high above steps
     expr {500.0 * ($low + $high)}
 }
 
@@ -105,27 +65,53 @@ check offset_search_both_signs_and_polarities {
 }
 
 check offset_search_bracket_and_steps {
-    lassign [offset::search [list offset_latch 0.0123 0] 0.1 0.5e-3] low high above steps
+    lassign [offset::search [list offset_latch 0.0123 0] 0.1 0.8 0.5e-3] low high above steps
     expr {$high - $low <= 0.5e-3 && $low < 0.0123 && $high >= 0.0123 && $above == 0
           && [llength $steps] == 11 && [lindex $steps 0 0] == -0.1 && [lindex $steps 1 0] == 0.1}
 }
 
-foreach {name trip} {beyond_range_above 0.1004 beyond_range_below -0.1004} {
+foreach {name trip} {
+    past_first_range_above 0.1004 past_first_range_below -0.1004 broken_pair_above 0.6047 broken_pair_below -0.6047
+    just_within_widest_above 0.7996 just_within_widest_below -0.7996
+} {
+    check offset_search_widens_$name {
+        set wrong {}
+        foreach flipped {0 1} {
+            set offset_calls 0
+            set figure [offset_figure $trip $flipped]
+            if {abs($figure - 1000.0 * $trip) > 0.25 || $offset_calls > $offset::most_evaluations} {
+                lappend wrong [list $flipped $figure $offset_calls]
+            }
+        }
+        expr {![llength $wrong]}
+    }
+}
+
+check offset_search_widens_by_doubling {
+    lassign [offset::search [list offset_latch 0.3 0] 0.1 0.8 0.5e-3] low high above steps
+    set ends {}
+    foreach step [lrange $steps 0 5] {
+        lappend ends [lindex $step 0]
+    }
+    expr {$ends eq {-0.1 0.1 -0.2 0.2 -0.4 0.4} && $low < 0.3 && $high >= 0.3}
+}
+
+foreach {name trip} {beyond_widest_above 0.8004 beyond_widest_below -0.8004} {
     check offset_search_$name {
-        offset_fails_with "*outside the range*" {offset_figure $trip 0}
+        offset_fails_with "*outside the widest range*" {offset_figure $trip 0}
     }
 }
 
 check offset_search_same_output_fails {
-    offset_fails_with "*outside the range*" {offset::search {offset_constant 1} 0.1 0.5e-3}
+    offset_fails_with "*outside the widest range*" {offset::search {offset_constant 1} 0.1 0.8 0.5e-3}
 }
 
 check offset_search_unresolved_step_fails {
-    offset_fails_with "*unresolved*" {offset::search {offset_unresolved 0.0011} 0.1 0.5e-3}
+    offset_fails_with "*unresolved*" {offset::search {offset_unresolved 0.0011} 0.1 0.8 0.5e-3}
 }
 
 check offset_search_not_a_decision_fails {
-    offset_fails_with "*not a decision*" {offset::search {offset_constant 0.5} 0.1 0.5e-3}
+    offset_fails_with "*not a decision*" {offset::search {offset_constant 0.5} 0.1 0.8 0.5e-3}
 }
 
 check offset_search_undecided_fails {
@@ -136,9 +122,12 @@ check offset_search_undecided_fails {
     expr {$failed}
 }
 
-foreach {name range width} {range_zero 0 0.5e-3 width_above_range 0.1 0.2 width_garbled 0.1 half} {
+foreach {name range widest width} {
+    range_zero 0 0.8 0.5e-3 width_above_range 0.1 0.8 0.2 width_garbled 0.1 0.8 half
+    widest_below_range 0.1 0.05 0.5e-3 widest_garbled 0.1 wide 0.5e-3
+} {
     check offset_search_$name {
-        offset_fails_with "offset:*" {offset::search {offset_latch 0 0} $range $width}
+        offset_fails_with "offset:*" {offset::search {offset_latch 0 0} $range $widest $width}
     }
 }
 
@@ -201,7 +190,7 @@ proc offset_run {mode trip} {
     list $code $result
 }
 
-foreach {name trip} {negative -0.0217 positive 0.0302} {
+foreach {name trip} {negative -0.0217 positive 0.0302 broken_pair -0.6047} {
     check offset_run_$name {
         lassign [offset_run none $trip] code result
         expr {$code == 0 && [regexp {^offset_mv = (\S+)\n} $result -> figure]

@@ -46,6 +46,9 @@ A read raises one line of the selected bitline pair from ground through the acce
    * - D3
      - ``signoff sim signoff/sram16x16.toml read -j 5`` on the deck and table of commit 26f3b18, the row read_split at the five corners
      - Fri Dec 25 11:35:46 UTC 2026
+   * - F4
+     - ``signoff sim signoff/sram16x16.toml offset --corner ss`` on a clone of commit 7e25942 with the patch of the fault sense_pair_shortened applied, after ``make layout netlists benches``
+     - Fri Dec 25 12:44:51 UTC 2026
 
 Every run used ngspice-45 with the sky130A models, one thread per ngspice process.
 
@@ -153,6 +156,8 @@ The allowed time is long because the extracted cell is slow at ss 100 C. In O3 t
 The row sense_offset_mc is met in O4, with its worst sample 27.15 mV against 30 mV. The margin is small. The spread of the extracted samples, 10.99 mV, is larger than the 7.99 mV of the schematic in S1, since the layout splits each device into fingers that mismatch one by one while the schematic draws single devices.
 
 The systematic part of the offset comes from the wiring capacitance of the latch. With SAEB routed next to one mid node, that node carried 2.9 fF against 1.0 fF on the other, and the extracted cell had 46.3 mV of offset without mismatch. The metal2 tracks of SO and SOB, of the mid nodes and of the latch nodes now mirror about the middle of DL and DLB, with the tail, SAEB and SAE outside them, and the offset without mismatch is 4.49 mV.
+
+The bisection starts with inputs of -100 and 100 mV. Where both give the same decision, it doubles the range up to 800 mV, so that a broken input pair still gets a figure rather than an error. With one input device of the pair drawn at 0.15 um, the fault sense_pair_shortened, the 50 samples at ss lie from 562.7 to 647.1 mV in F4, after the range has doubled to 800 mV. That range puts one data line 350 mV below ground, which the simulation allows, so such a figure places the offset but is not an operating point of the column.
 
 The deck bench/offset_ramp.spice is a second method, a [[bench]] with no row. It steps the differential input from -100 mV in 1 mV steps, one a cycle of 7 ns, with SAE high for 5 ns and low for 2 ns, and reads SO before SAE falls. At ss without mismatch it turns over at 4.5 mV in O5, against the 4.49 mV of the bisection, with the same polarity.
 
@@ -280,7 +285,7 @@ The row read_split is met at all five corners in D3. The least margin is that of
 Checks of the measurements
 --------------------------
 
-tests/test_offset.tcl holds the tests of the bisection: model latches whose trip points lie just past and just within 30 mV on either side, offsets of both signs with either output polarity, a trip point outside the range, an output that never changes, an unresolved step, a decision that is not 0 or 1, a search that runs out of steps, outputs just past and just within the full swing, missing, repeated and garbled values, and whole runs against a stand-in for ngspice, which must resolve, fail unresolved, fail on a garbled value and fail on an unknown subcircuit. It also holds the bisection of O2 against the staircase of O2 within 10%, and each step of that bisection against its figure. tests/test_sense_sizing.tcl holds the tests of the split search, the stated delay, the limits reader and the candidate search, and tests/test_read_split.tcl those of the read bench's post script: splits just past and just short of the need for both values, a wrong output, outputs that do not resolve, the worst residual in both orders, records that end early, are missing or are garbled, a stale deck and a garbled sizing table.
+tests/test_offset.tcl holds the tests of the bisection: model latches whose trip points lie just past and just within 30 mV on either side, offsets of both signs with either output polarity, trip points past the first range, near the offset of the fault and just within and just past the widest range on either side, the doubling of the range, an output that never changes, an unresolved step, a decision that is not 0 or 1, a search that runs out of steps, outputs just past and just within the full swing, missing, repeated and garbled values, and whole runs against a stand-in for ngspice, which must resolve at small offsets and at that of the fault, fail unresolved, fail on a garbled value and fail on an unknown subcircuit. It also holds the bisection of O2 against the staircase of O2 within 10%, and each step of that bisection against its figure. tests/test_sense_sizing.tcl holds the tests of the split search, the stated delay, the limits reader and the candidate search, and tests/test_read_split.tcl those of the read bench's post script: splits just past and just short of the need for both values, a wrong output, outputs that do not resolve, the worst residual in both orders, records that end early, are missing or are garbled, a stale deck and a garbled sizing table.
 
 Cost
 ----

@@ -4,8 +4,9 @@ source [file join [file dirname [file normalize [info script]]] guard_ring.tcl]
 # Pitches and places of a core of rows by columns, in um. Row 0 sits on the
 # write-assist row and each odd row is mirrored onto the row below it, so that
 # two access strips meet at an n-well separator and the pull-down p-wells lie
-# on the edges of each pair. A strap column follows every fourth bitcell
-# column and the last one.
+# on the edges of each pair. A strap column precedes column 0 and follows
+# every fourth bitcell column and the last one, so that no point of a row's
+# access strip lies more than two columns from a BODY tap.
 proc core_pitches {rows columns} {
     global plan strap rule pitch place
     if {![string is integer -strict $rows] || $rows < 2 || $rows > 16 || $rows % 2} {
@@ -31,8 +32,9 @@ proc core_pitches {rows columns} {
 
     # columns and strap columns from left to right
     set place(column_x) {}
-    set place(strap_x) {}
     set x $pitch(margin_side)
+    set place(strap_x) [list $x]
+    set x [to_grid [expr {$x + $strap(width)}]]
     for {set column 0} {$column < $columns} {incr column} {
         lappend place(column_x) $x
         set x [to_grid [expr {$x + $plan(width)}]]
@@ -139,20 +141,26 @@ proc core {name rows columns} {
     # Supply rails of the assist row carried under each strap column. The
     # strap's own via joins VSS, and its ground tap meets the assist row's.
     # Between two assist cells the rails and the tap cross the whole strap.
+    # At the first and last strap they stop past the strap's supply lines.
     set tap_reach [expr {$rule(licon) / 2.0 + $rule(tap_licon)}]
+    set rail_reach [expr {$via + $rule(via1_metal_end)}]
     foreach strap_x $place(strap_x) {
         set vdd_x [expr {$strap_x + $strap(vdd_x)}]
         set vss_x [expr {$strap_x + $strap(vss_x)}]
-        set inside [expr {$strap_x + $strap(width) < $place(right) - $rule(grid) / 2.0}]
-        set rail_end [expr {$inside ? $strap_x + $strap(width) : $vss_x + $via + $rule(via1_metal_end)}]
+        set assist_left [expr {$strap_x > $side + $rule(grid) / 2.0}]
+        set assist_right [expr {$strap_x + $strap(width) < $place(right) - $rule(grid) / 2.0}]
+        set rail_left [expr {$assist_left ? $strap_x : $vdd_x - $rail_reach}]
+        set rail_right [expr {$assist_right ? $strap_x + $strap(width) : $vss_x + $rail_reach}]
         lassign [assist_property vdd_rail] bottom top
-        paint_rect metal1 $strap_x $bottom $rail_end $top
+        paint_rect metal1 $rail_left $bottom $rail_right $top
         paint_centered via1 $vdd_x [expr {($bottom + $top) / 2.0}] $via $via
         lassign [assist_property vss_rail] bottom top
-        paint_rect metal1 $strap_x $bottom $rail_end $top
-        paint_rect psd [expr {$strap_x - 0.05}] [expr {$foot - $tap_reach}] \
-            [expr {$strap_x + $strap(tap_left) + 0.05}] [expr {$top - 0.035}]
-        if {$inside} {
+        paint_rect metal1 $rail_left $bottom $rail_right $top
+        if {$assist_left} {
+            paint_rect psd [expr {$strap_x - 0.05}] [expr {$foot - $tap_reach}] \
+                [expr {$strap_x + $strap(tap_left) + 0.05}] [expr {$top - 0.035}]
+        }
+        if {$assist_right} {
             paint_rect psd [expr {$strap_x + $strap(tap_right) - 0.05}] [expr {$foot - $tap_reach}] \
                 [expr {$strap_x + $strap(width) + 0.05}] [expr {$top - 0.035}]
         }
@@ -197,7 +205,7 @@ proc core {name rows columns} {
     }
     set half [expr {$rule(mcon) / 2.0 + $rule(m1_mcon)}]
     foreach {net x_cell} [list Q $plan(x2) QB $plan(x6)] {
-        set x [expr {$side + $x_cell}]
+        set x [expr {[lindex $place(column_x) 0] + $x_cell}]
         set y [expr {$foot + $plan(node_c)}]
         pin_label $net metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }

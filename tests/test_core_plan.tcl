@@ -43,10 +43,10 @@ proc same_um {values expected} {
 }
 
 # sizes
-check "core: 2x2 is the tile, 0.205 + 2 x 2.24 + 1.36 + 0.205 wide with its strap at 4.685" {
+check "core: 2x2 is the tile, 0.205 + 1.36 + 2 x 2.24 + 1.36 + 0.205 wide with its straps at 0.205 and 6.045" {
     set plan [core_plan 2 2]
-    expr {[same_um [dict get $plan core_width] 6.25] && [same_um [dict get $plan strap_x] 4.685]
-        && [same_um [dict get $plan column_x] {0.205 2.445}]}
+    expr {[same_um [dict get $plan core_width] 7.61] && [same_um [dict get $plan strap_x] {0.205 6.045}]
+        && [same_um [dict get $plan column_x] {1.565 3.805}]}
 }
 
 check "core: 16 rows stand 19.095 + 16 x 5.385 + 0.335 tall, odd rows mirrored onto the row below" {
@@ -58,22 +58,60 @@ check "core: 16 rows stand 19.095 + 16 x 5.385 + 0.335 tall, odd rows mirrored o
         && [dict get $plan row_flip] eq [lrepeat 8 {} v]}
 }
 
-check "core: 16 columns have a strap after every fourth, at 9.165, 19.485, 29.805 and 40.125" {
+check "core: 16 columns have a strap before the first and after every fourth, at 0.205, 10.525, 20.845, 31.165 and 41.485" {
     set plan [core_plan 2 16]
-    expr {[same_um [dict get $plan strap_x] {9.165 19.485 29.805 40.125}]
-        && [same_um [lrange [dict get $plan column_x] 3 5] {6.925 10.525 12.765}]
-        && [same_um [dict get $plan core_width] [expr {0.41 + 16 * 2.24 + 4 * 1.36}]]}
+    expr {[same_um [dict get $plan strap_x] {0.205 10.525 20.845 31.165 41.485}]
+        && [same_um [lrange [dict get $plan column_x] 3 5] {8.285 11.885 14.125}]
+        && [same_um [dict get $plan core_width] [expr {0.41 + 16 * 2.24 + 5 * 1.36}]]}
 }
 
-check "core: 5 columns have a strap after the fourth and one after the last" {
+check "core: 5 columns have a strap before the first, after the fourth and after the last" {
     set plan [core_plan 2 5]
-    expr {[same_um [dict get $plan strap_x] {9.165 12.765}]
-        && [same_um [dict get $plan core_width] [expr {0.41 + 5 * 2.24 + 2 * 1.36}]]}
+    expr {[same_um [dict get $plan strap_x] {0.205 10.525 14.125}]
+        && [same_um [dict get $plan core_width] [expr {0.41 + 5 * 2.24 + 3 * 1.36}]]}
 }
 
-check "core: 4 columns have a single strap, on the right" {
+check "core: 4 columns have a strap on each side" {
     set plan [core_plan 2 4]
-    same_um [dict get $plan strap_x] 9.165
+    same_um [dict get $plan strap_x] {0.205 10.525}
+}
+
+# Farthest point of the strip from a strap column, in bitcell widths, over
+# every column count. The strip runs across the core box, and the distance
+# is taken from the nearer edge of the nearer strap.
+proc farthest_from_strap {plan} {
+    set width [dict get $plan bitcell_width]
+    set strap [dict get $plan strap_width]
+    set edges [list 0]
+    foreach x [dict get $plan strap_x] {
+        lappend edges $x [expr {$x + $strap}]
+    }
+    lappend edges [dict get $plan core_width]
+    set farthest [expr {[lindex $edges 1] - [lindex $edges 0]}]
+    foreach {left right} [lrange $edges 2 end-2] {
+        set farthest [expr {max($farthest, ($right - $left) / 2.0)}]
+    }
+    set farthest [expr {max($farthest, [lindex $edges end] - [lindex $edges end-1])}]
+    expr {$farthest / $width}
+}
+
+check "core: the first strap lies before column 0 and no strip point is more than two columns from a strap" {
+    set good 1
+    for {set columns 2} {$columns <= 16} {incr columns} {
+        set plan [core_plan 2 $columns]
+        set first [lindex [dict get $plan strap_x] 0]
+        if {![same_um $first 0.205]
+                || $first + [dict get $plan strap_width] > [lindex [dict get $plan column_x] 0] + 0.0005
+                || [farthest_from_strap $plan] > 2.0 + 1e-6} {
+            set good 0
+        }
+    }
+    set good
+}
+
+check "core: 16 columns put the farthest strip point midway in a run of four, 4.48 um from either strap" {
+    set plan [core_plan 2 16]
+    expr {abs([farthest_from_strap $plan] - 2.0) < 1e-6}
 }
 
 check "core: the ring adds 2.015 um on every side" {

@@ -2,7 +2,8 @@ source [file join [file dirname [file normalize [info script]]] slice.tcl]
 
 # The core of 16 rows and 2 columns in its ring, with the bit-line periphery
 # of the slice above it: a predischarge cell on each column, the column mux
-# across both, the write driver and the sense amplifier on top.
+# across both, the write driver and the sense amplifier on top. The periphery
+# starts at column 0, past the first strap column.
 proc column16 {name} {
     global plan strap rule pitch place ring_offset
     set rows 16
@@ -13,7 +14,7 @@ proc column16 {name} {
     set via [expr {$rule(via1) / 2.0}]
     set reach [expr {$via + $rule(via1_metal_end)}]
     set width $plan(width)
-    set side $pitch(margin_side)
+    set left [lindex $place(column_x) 0]
     set foot $pitch(assist_height)
     set core_height $pitch(core_height)
 
@@ -38,14 +39,14 @@ proc column16 {name} {
     foreach x $place(column_x) column {0 1} {
         place_cell predischarge pre_$column $x $pre_y
     }
-    place_cell column_mux mux $side $mux_y
-    place_cell write_driver driver $side $driver_y
-    place_cell sense_amp sense $side $sense_y
+    place_cell column_mux mux $left $mux_y
+    place_cell write_driver driver $left $driver_y
+    place_cell sense_amp sense $left $sense_y
 
     # data lines on up through the write driver's DL and DLB tracks to the sense amplifier
     set pin 0.3
     foreach net {DL DLB} {
-        set x [expr {$side + [pin_centre column_mux $net x]}]
+        set x [expr {$left + [pin_centre column_mux $net x]}]
         paint_rect metal2 [expr {$x - $via}] $driver_y [expr {$x + $via}] [expr {$sense_y + $pin}]
     }
 
@@ -62,7 +63,7 @@ proc column16 {name} {
     set strap_x [lindex $place(strap_x) end]
     set vdd_x [expr {$strap_x + $strap(vdd_x)}]
     set vss_x [expr {$strap_x + $strap(vss_x)}]
-    set right [expr {$side + 2 * $width}]
+    set right [expr {$left + 2 * $width}]
     foreach {cell y_cell} [list column_mux $mux_y write_driver $driver_y] {
         rail_to_line $cell VDD $y_cell $right $vdd_x
     }
@@ -79,8 +80,8 @@ proc column16 {name} {
     # RST of the predischarge cells and the write driver, joined on a metal2
     # line left of the core box, clear of the cells' own tracks
     set rst_x -0.4
-    set rst_bottom [rail_to_line predischarge RST $pre_y $side $rst_x]
-    set rst_top [rail_to_line write_driver RST $driver_y $side $rst_x]
+    set rst_bottom [rail_to_line predischarge RST $pre_y $left $rst_x]
+    set rst_top [rail_to_line write_driver RST $driver_y $left $rst_x]
     paint_rect metal2 [expr {$rst_x - $via}] [expr {$rst_bottom - $reach}] \
         [expr {$rst_x + $via}] [expr {$rst_top + $reach}]
 
@@ -93,7 +94,7 @@ proc column16 {name} {
         }
     }
     foreach net {DL DLB} {
-        label_cell_pin column_mux $net $side $mux_y
+        label_cell_pin column_mux $net $left $mux_y
     }
     foreach net {WL BODY} {
         set key [string tolower $net]
@@ -101,7 +102,7 @@ proc column16 {name} {
             set sign [expr {$row % 2 ? -1 : 1}]
             set a [expr {$y + $sign * $plan(${key}_bot)}]
             set b [expr {$y + $sign * $plan(${key}_top)}]
-            pin_label $net$row metal1 0 [expr {min($a, $b)}] $side [expr {max($a, $b)}]
+            pin_label $net$row metal1 0 [expr {min($a, $b)}] $pitch(margin_side) [expr {max($a, $b)}]
         }
     }
     foreach x $place(column_x) column {0 1} {
@@ -111,19 +112,19 @@ proc column16 {name} {
         set x [expr {$x + $plan(cx)}]
         pin_label VDDC$column metal2 [expr {$x - $via}] [expr {$top - $pin}] [expr {$x + $via}] $top
     }
-    label_cell_pin predischarge RST [lindex $place(column_x) 0] $pre_y
+    label_cell_pin predischarge RST $left $pre_y
     foreach net {A0 A0B} {
-        label_cell_pin column_mux $net $side $mux_y
+        label_cell_pin column_mux $net $left $mux_y
     }
     foreach net {D WE} {
-        label_cell_pin write_driver $net $side $driver_y
+        label_cell_pin write_driver $net $left $driver_y
     }
     foreach net {SAE SO SOB} {
-        label_cell_pin sense_amp $net $side $sense_y
+        label_cell_pin sense_amp $net $left $sense_y
     }
     set half [expr {$rule(mcon) / 2.0 + $rule(m1_mcon)}]
     foreach {net x_cell} [list Q $plan(x2) QB $plan(x6)] {
-        set x [expr {$side + $x_cell}]
+        set x [expr {$left + $x_cell}]
         set y [expr {$foot + $plan(node_c)}]
         pin_label $net metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }

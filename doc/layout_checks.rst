@@ -10,9 +10,9 @@ Besides the kit's DRC and LVS that signoff runs, the project checks two things o
    * - Command
      - What it does
    * - ``make check_taps``
-     - builds the layout if needed and runs checks/tap_distance.py on build/mag/bitcell_tile.mag
+     - builds the layout if needed and runs checks/tap_distance.py on build/mag/bitcell_tile.mag and build/mag/column16.mag
    * - ``make check_guard_ring``
-     - builds the layout if needed and runs checks/guard_ring.py on build/mag/bitcell_tile.mag
+     - builds the layout if needed and runs checks/guard_ring.py on build/mag/bitcell_tile.mag and on the core cell of column16, build/mag/column16_core.mag
    * - ``make checks``
      - runs both, and ``make test`` runs it between the unit tests and the sign-off run
 
@@ -28,11 +28,11 @@ Runs
    * - Run
      - Command
      - Started
-   * - A
-     - ``make checks`` on the tile that ``make layout netlists benches`` built from the generators and sizing table of commit 0d831e1
-     - Fri Dec 25 05:06:59 UTC 2026
+   * - G1
+     - ``make layout netlists benches``, ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 2`` and ``make checks``, on the tile with a strap column on each side
+     - Fri Dec 25 12:53:18 UTC 2026
    * - B
-     - ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs,faults -v`` on the same build
+     - ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs,faults -v`` on the tile that ``make layout netlists benches`` built from the generators and sizing table of commit 0d831e1, with a strap column on the right only
      - Fri Dec 25 05:06:34 UTC 2026
    * - C
      - each patch of tests/faults/ applied with ``patch -p1`` to a copy of the tree, then ``make layout netlists benches``, ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs -v`` and ``make checks``. The last of these copies also had the four ring vias of the strap supplies removed from layout/bitcell_tile.tcl.
@@ -69,7 +69,7 @@ The project's check is stricter. Every part of an isolated p-well must lie withi
 
 Growth stops at 30 um, and a well still not covered then is reported as over 30 um and out of reach.
 
-.. list-table:: Isolated p-wells of bitcell_tile in run A, all from x 0 to 6.25 um
+.. list-table:: Isolated p-wells of bitcell_tile in run G1, all from x 0 to 7.61 um
    :header-rows: 1
    :widths: 34 12 18 10 12 14
 
@@ -82,31 +82,33 @@ Growth stops at 30 um, and a well still not covered then is reported as over 30 
    * - Write-assist p-well and pull-down p-well of row 0
      - VSS
      - 13.510 to 20.090
-     - 5
+     - 8
      - 5.345
      - bottom edge
    * - Access strip of row 0
      - BODY0
      - 22.310 to 23.960
-     - 3
-     - 5.025
-     - left end
+     - 6
+     - 2.580
+     - middle
    * - Access strip of row 1
      - BODY1
      - 24.800 to 26.450
-     - 3
-     - 5.025
-     - left end
+     - 6
+     - 2.580
+     - middle
    * - Pull-down p-well of row 1
      - VSS
      - 28.670 to 30.000
-     - 3
-     - 5.025
-     - left end
+     - 6
+     - 2.580
+     - middle
 
-The worst distance of an access strip agrees with a hand calculation from the floorplan in the Floorplan section of Bitcell tile. strap_0 starts at x = 4.685 um, and the first contact of its BODY tap spans x = 0.255 to 0.425 um of the strap, so that contact's centre lies at x = 5.025 um. The strip ends at the n-well ring at x = 0 and is 1.65 um tall, so its farthest part is the left end, 5.025 um away along x. For the VSS well, the contact area of the write-assist VSS rail starts at y = 18.77 um and the well's bottom edge, the top of the write-assist n-well, lies at y = 13.51 um, which gives 5.26 + 0.085 = 5.345 um.
+The worst distance of an access strip agrees with a hand calculation from the floorplan in the Floorplan section of Bitcell tile. strap_0 starts at x = 0.205 um and strap_1 at x = 6.045 um, and the contacts of a BODY tap are centred 0.34, 0.68 and 1.02 um into the strap. The last contact of strap_0 lies at x = 1.225 um and the first of strap_1 at x = 6.385 um, so the farthest part of the strip is midway between them, 2.58 um from each. The strip's ends lie 0.545 um from the nearest contact. For the VSS well, the contact area of the write-assist VSS rail starts at y = 18.77 um and the well's bottom edge, the top of the write-assist n-well, lies at y = 13.51 um, which gives 5.26 + 0.085 = 5.345 um.
 
-Each strip has one tap of three contacts in the strap, and the strip is 6.25 um long. Deleting one or two of those contacts leaves a contact at most 5.705 um from the strip's end, well within the 15 um, so neither this check nor the kit's LU.2.1 can see it. The check sees a strip only when the whole contact row of its tap is gone.
+In run G1, every access strip of column16 also lies within 2.580 um of a BODY contact, and its worst well is the VSS well of the write-assist row at 5.345 um.
+
+Each strip has a tap of three contacts in each of its two straps, and the strip is 7.61 um long. Deleting one or two contacts of the strap cell takes them from both straps and leaves every part of the strip within 3.26 um of a contact, well within the 15 um, so neither this check nor the kit's LU.2.1 can see it. The check sees a strip only when the whole contact row of its tap is gone.
 
 Guard ring
 ----------
@@ -130,7 +132,7 @@ The guard-ring check holds the tile to the ring that the Guard ring section of B
 
 The widths and enclosures of these bands are left to the kit's DRC. The n-well overlap of the deep n-well, 0.4 um outside and 1.03 um inside, is nwell.5a, which Magic checks. The kit's decks have no rule that asks for the tap rings. With the whole ring left out, as in the guard_ring_missing fault below, drc finds nothing but the via landings that the ring leaves behind.
 
-.. list-table:: Guard ring of bitcell_tile in run A, um
+.. list-table:: Guard ring of bitcell_tile in run G1, um
    :header-rows: 1
    :widths: 30 35 35
 
@@ -138,27 +140,27 @@ The widths and enclosures of these bands are left to the kit's DRC. The n-well o
      - x
      - y
    * - Core
-     - 0.000 to 6.250
+     - 0.000 to 7.610
      - 0.180 to 30.000
    * - Deep n-well
-     - -1.030 to 7.280
+     - -1.030 to 8.640
      - -1.030 to 31.030
    * - n-well ring
-     - -1.430 to 7.680
+     - -1.430 to 9.040
      - -1.430 to 31.430
    * - n-tap ring
-     - -1.250 to 7.500
+     - -1.250 to 8.860
      - -1.250 to 31.250
    * - Substrate p-tap ring
-     - -1.970 to 8.220
+     - -1.970 to 9.580
      - -1.970 to 31.970
 
-Every part passed. The outer edges are those of the guard ring bands in Bitcell tile, 1.03, 1.43, 1.25 and 1.97 um outward from the 6.25 by 30 um core box. The core starts at y = 0.18 um because the lowest device, the header of the write-assist cell, starts there.
+Every part passed. The outer edges are those of the guard ring bands in Bitcell tile, 1.03, 1.43, 1.25 and 1.97 um outward from the 7.61 by 30 um core box. The core starts at y = 0.18 um because the lowest device, the header of the write-assist cell, starts there.
 
 Tests
 -----
 
-tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layouts under tests/cases/ and on a copy of the built tile in tests/fixtures/bitcell_tile/. ``tclsh tests/run.tcl`` runs it with the other unit tests.
+tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layouts under tests/cases/ and on a copy of an earlier build of the tile in tests/fixtures/bitcell_tile/, whose core is 6.25 by 30 um with a strap column on the right only. ``tclsh tests/run.tcl`` runs it with the other unit tests.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +179,7 @@ tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layou
    * - taps_no_tap
      - a strip with uncontacted tap diffusion fails as untapped, and its tapped neighbour passes
    * - taps_two_of_three
-     - the tile's strip with the first of its three BODY contacts removed passes at 5.365 um
+     - a strip of 6.25 um tapped at one end, as in the fixture, with the first of its three BODY contacts removed passes at 5.365 um
    * - ring_closed
      - a small core with all its rings passes both checks
    * - ring_ntap_gap, ring_ntap_contact_gap, ring_ptap_gap, ring_nwell_gap
@@ -189,7 +191,7 @@ tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layou
    * - layout_empty, layout_garbled, layout_other_tech, layout_missing_subcell, taps_no_dnwell, and a path that does not exist
      - each fails with its reason
    * - fixtures/bitcell_tile
-     - the strips reach the 5.025 um of the hand calculation, and the n-tap ring spans the core box grown by 1.25 um
+     - the strips reach 5.025 um, the distance from the strip's left end to the first BODY contact of the strap at x = 4.685 um, and the n-tap ring spans the core box grown by 1.25 um
 
 Faults
 ------

@@ -116,9 +116,10 @@ check "tap distance: a strip whose tap has no contact fails, its neighbour passe
         && [string match "*y 3.150 to 4.800  contacts 0  no contacted tap" [lindex $lines 2]]}
 }
 
-# The tile's strip is 6.25 um long and its farthest BODY contact is 5.705 um
-# from the strip's end, so a tap with one contact of three left out still
-# meets the kit's distance. The check cannot catch that fault, and passes it.
+# The strip of the fixture's tile is 6.25 um long, tapped at one end, and its
+# farthest BODY contact is 5.705 um from the strip's other end, so a tap with
+# one contact of three left out still meets the kit's distance. The check
+# cannot catch that fault, and passes it.
 check "tap distance: the tile's strip with one BODY contact of three removed passes at 5.365 um" {
     set result [layout_check tap_distance [layout_cases taps_two_of_three.mag]]
     expr {[passes $result] && [well_distances [lindex $result 1]] eq {5.365}}
@@ -153,7 +154,7 @@ check "tap distance: no layout named fails" {
     fails_with [layout_check tap_distance ""] "is missing"
 }
 
-# tile, against the hand calculation
+# tile of the fixture, against the hand calculation
 # strap_0 sits at x 4.685 and its first BODY contact spans x 0.255 to 0.425 of
 # the strap. The strip starts at x 0 and is 1.65 um tall, so its far end is
 # 4.685 + 0.34 = 5.025 um from that contact along x.

@@ -1,7 +1,7 @@
 Bitcell tile
 ============
 
-bitcell_tile is the sign-off block of the SRAM cell. It holds a 2x2 block of bitcells, the strap column of its two rows, the write-assist header of each column and the guard ring around them. The storage nodes of one cell are brought out as pins so that the benches can read them. Every part is drawn by a Magic Tcl generator under layout/ and has an xschem schematic under xschem/, and both read their device sizes from the sizing table sizing/sizing.tcl.
+bitcell_tile is the sign-off block of the SRAM cell. It holds a 2x2 block of bitcells, a strap column on each side of them, the write-assist header of each column and the guard ring around them. The storage nodes of one cell are brought out as pins so that the benches can read them. Every part is drawn by a Magic Tcl generator under layout/ and has an xschem schematic under xschem/, and both read their device sizes from the sizing table sizing/sizing.tcl.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -10,14 +10,17 @@ bitcell_tile is the sign-off block of the SRAM cell. It holds a 2x2 block of bit
    * - Run
      - Command
      - Started
-   * - C3
-     - ``bash .ci/run`` on a clean clone, which builds the tile from the current sizing table and runs ``signoff run signoff/sram16x16.toml``
-     - Fri Dec 25 06:37:12 UTC 2026
-   * - W1
-     - ``make size_sweep``
-     - Fri Dec 25 05:25:01 UTC 2026
+   * - G1
+     - ``make layout netlists benches``, then ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 2`` and ``make checks``
+     - Fri Dec 25 12:53:18 UTC 2026
+   * - G2
+     - ``signoff sim signoff/sram16x16.toml read_snm write_margin --corner tt -j 2`` on the build of run G1
+     - Fri Dec 25 12:53:41 UTC 2026
+   * - G4
+     - the steps of ``make size_sweep`` for each table, with the build limited to ``build/mag/bitcell_tile.mag build/xschem/bitcell_tile.spice``, held to two cores by ``taskset -c 0,1``
+     - Fri Dec 25 12:59:45 UTC 2026
 
-The dimensions, pin places and tracks on this page are those of the layout that run C3 built from the current sizing table, on which its sign-off run passed drc, lvs and pex.
+The dimensions, pin places and tracks on this page are those of the layout that run G1 built from the current sizing table, on which its sign-off run passed drc, lvs and pex.
 
 Design
 ------
@@ -69,9 +72,9 @@ The bands are given from the bitcell's origin on the pull-down centre line. The 
 Floorplan
 ---------
 
-The pitches are those of bitcell_plan, strap_plan, assist_plan and tile_pitches in layout/common.tcl and layout/bitcell_tile.tcl, which the tile generator prints into build/mag/bitcell_tile.out.
+The pitches are those of bitcell_plan, strap_plan and assist_plan in layout/common.tcl and of core_pitches in layout/core.tcl, which the tile generator prints into build/mag/bitcell_tile.out.
 
-Cell dimensions in um, from the build of run C3.
+Cell dimensions in um, from the build of run G1.
 
 ============  ===========================  ===================================  =================================================================
 Cell          Pitch (w x h)                Bounding box                         Beyond the pitch
@@ -79,11 +82,11 @@ Cell          Pitch (w x h)                Bounding box                         
 bitcell       2.240 x 5.285, 11.84 um2     (-0.045, -0.115) to (2.285, 5.285)   Pull-up n-well 0.045 past each side, VSS rail half below the edge
 strap         1.360 x 5.285                (0, -0.205) to (1.360, 5.705)        Separator drawn whole, VSS tap half below the edge
 write_assist  2.240 x 19.095               (0, 0) to (2.240, 19.095)            none
-guard ring    core 6.250 x 30.000          (-2.015, -2.015) to (8.265, 32.015)  2.015 on every side of the core
-bitcell_tile  10.280 x 34.030, 349.83 um2  (-2.015, -2.015) to (8.265, 32.015)  none
+guard ring    core 7.610 x 30.000          (-2.015, -2.015) to (9.625, 32.015)  2.015 on every side of the core
+bitcell_tile  11.640 x 34.030, 396.11 um2  (-2.015, -2.015) to (9.625, 32.015)  none
 ============  ===========================  ===================================  =================================================================
 
-The sign-off figure bitcell_tile.area_um2 is 356.94 um2 in run C3. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS is therefore 10.44 x 34.19 um, the drawn tile grown by 0.08 um on every side.
+The sign-off figure bitcell_tile.area_um2 is 403.44 um2 in run G1. It is larger than the drawn tile because it is taken from the GDS that Magic writes, where the p+ implant grows 0.08 um past the substrate tap ring. That GDS is therefore 11.80 x 34.19 um, the drawn tile grown by 0.08 um on every side.
 
 The pitch area of 11.84 um2 is above the 10 um2 of the stretch row bitcell_area, which signoff/pending lists as unmet. The geometry bench reads the pitch from the tile's layout and gives 11.8384 um2, as Benches of bitcell_tile sets out in its section Geometry.
 
@@ -97,7 +100,7 @@ Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate
 Strap
 ~~~~~
 
-The strap column sits to the right of the bitcells of its rows and carries every tap of a row. It holds a row of p-tap contacts in the access strip for BODY, a row of p-tap contacts on the pull-down centre line for VSS, one column of n-tap contacts in the pull-up n-well and one n-tap on the separator. It also carries VDD on metal2 at x = 0.48 and VSS on metal2 at x = 0.88 along the column.
+A strap column sits on each side of the bitcells of its rows, and the straps carry every tap of a row. It holds a row of p-tap contacts in the access strip for BODY, a row of p-tap contacts on the pull-down centre line for VSS, one column of n-tap contacts in the pull-up n-well and one n-tap on the separator. It also carries VDD on metal2 at x = 0.48 and VSS on metal2 at x = 0.88 along the column.
 
 Write assist
 ~~~~~~~~~~~~
@@ -124,7 +127,7 @@ Where fingers of two widths meet, the diffusion steps in by 5 nm. The step lies 
 
 write_assist.tcl prints the fingers of each device and the cell size into build/mag/write_assist.out.
 
-Write-assist plan at the current sizing table, from the build of run C3.
+Write-assist plan at the current sizing table, from the build of run G1.
 
 ======  =========================  ==========================
 Device  Fingers (um)               Stack height (um)
@@ -155,60 +158,61 @@ Periphery n-well must stay 5.53 um from the core box, the deep n-well offset plu
 Tile
 ~~~~
 
-The tile's origin is the lower left corner of the core box. Row 0 sits on the write-assist row, and row 1 is mirrored onto it, so that the two access strips meet at the separator in the middle and the pull-down p-wells lie on the bottom and top edges of the cell rows. The side margins carry the row wells out to the guard ring. Under the write-assist row the tile paints the assist cell's n-well and p-well across the whole core width.
+The tile's origin is the lower left corner of the core box. Row 0 sits on the write-assist row, and row 1 is mirrored onto it, so that the two access strips meet at the separator in the middle and the pull-down p-wells lie on the bottom and top edges of the cell rows. A strap column precedes column 0 and another follows column 1, as the core generator places one before the first column and after every fourth column and the last. Each access strip is therefore tapped at both ends, and no point of it lies more than one column from a strap. The side margins carry the row wells out to the guard ring. Under the write-assist row the tile paints the assist cell's n-well and p-well across the whole core width.
 
-=======================================  ==============  ================
-Part                                     x (um)          y (um)
-=======================================  ==============  ================
-Side margin, left                        0 to 0.205      19.095 to 29.665
-Column 0 (assist_0, cell_0_0, cell_1_0)  0.205 to 2.445  0 to 29.665
-Column 1 (assist_1, cell_0_1, cell_1_1)  2.445 to 4.685  0 to 29.665
-Strap column (strap_0, strap_1)          4.685 to 6.045  19.095 to 29.665
-Side margin, right                       6.045 to 6.250  19.095 to 29.665
-Write-assist row                         0.205 to 4.685  0 to 19.095
-Row 0                                    0.205 to 6.045  19.095 to 24.380
-Row 1, mirrored                          0.205 to 6.045  24.380 to 29.665
-Top margin                               0 to 6.250      29.665 to 30.000
-=======================================  ==============  ================
+==========================================  ==============  ================
+Part                                        x (um)          y (um)
+==========================================  ==============  ================
+Side margin, left                           0 to 0.205      19.095 to 29.665
+First strap column (strap_0, strap_2)       0.205 to 1.565  19.095 to 29.665
+Column 0 (assist_0, cell_0_0, cell_1_0)     1.565 to 3.805  0 to 29.665
+Column 1 (assist_1, cell_0_1, cell_1_1)     3.805 to 6.045  0 to 29.665
+Last strap column (strap_1, strap_3)        6.045 to 7.405  19.095 to 29.665
+Side margin, right                          7.405 to 7.610  19.095 to 29.665
+Write-assist row                            1.565 to 6.045  0 to 19.095
+Row 0                                       0.205 to 7.405  19.095 to 24.380
+Row 1, mirrored                             0.205 to 7.405  24.380 to 29.665
+Top margin                                  0 to 7.610      29.665 to 30.000
+==========================================  ==============  ================
 
-The tile generator continues the assist row's VDD and VSS rails under the strap column and runs the strap's VDD and VSS metal2 lines out to the n-tap and substrate rings at the top and bottom.
+The tile generator continues the assist row's VDD and VSS rails under both strap columns, from the assist cells to just past the strap's VSS line on the right and its VDD line on the left, and runs the strap's VDD and VSS metal2 lines out to the n-tap and substrate rings at the top and bottom.
 
 Pins
 ----
 
-The symbol declares every pin inout. The direction below gives the pin's use. The places are in um in tile coordinates, from the pin labels of the build of run C3. The bitline and VDDC pins are 0.3 um tall at the top of row 1, y 29.365 to 29.665, and the WA pins 0.3 um tall at the bottom edge, y 0 to 0.300.
+The symbol declares every pin inout. The direction below gives the pin's use. The places are in um in tile coordinates, from the pin labels of the build of run G1. The bitline and VDDC pins are 0.3 um tall at the top of row 1, y 29.365 to 29.665, and the WA pins 0.3 um tall at the bottom edge, y 0 to 0.300.
 
 Pins of bitcell_tile, in the port order of the symbol and the sign-off configuration.
 
 =====  =========  ======  =================================================================  ==============================================================
 Pin    Direction  Layer   Place                                                              Description
 =====  =========  ======  =================================================================  ==============================================================
-BL0    inout      metal2  top of row 1, x 0.765 to 1.025                                     Bitline of column 0, at ground between accesses
-BLB0   inout      metal2  top of row 1, x 1.625 to 1.885                                     Complement bitline of column 0
-BL1    inout      metal2  top of row 1, x 3.005 to 3.265                                     Bitline of column 1
-BLB1   inout      metal2  top of row 1, x 3.865 to 4.125                                     Complement bitline of column 1
+BL0    inout      metal2  top of row 1, x 2.125 to 2.385                                     Bitline of column 0, at ground between accesses
+BLB0   inout      metal2  top of row 1, x 2.985 to 3.245                                     Complement bitline of column 0
+BL1    inout      metal2  top of row 1, x 4.365 to 4.625                                     Bitline of column 1
+BLB1   inout      metal2  top of row 1, x 5.225 to 5.485                                     Complement bitline of column 1
 WL0    input      metal1  left margin, y 22.680 to 22.910                                    Wordline of row 0
 WL1    input      metal1  left margin, y 25.850 to 26.080                                    Wordline of row 1
 BODY0  input      metal1  left margin, y 23.775 to 24.005                                    Access strip of row 0, at VBB while accessed, ground otherwise
 BODY1  input      metal1  left margin, y 24.755 to 24.985                                    Access strip of row 1, a net distinct from BODY0
-WA0    input      metal2  bottom edge, x 0.315 to 0.575                                      Write assist of column 0, high during a write
-WA1    input      metal2  bottom edge, x 2.555 to 2.815                                      Write assist of column 1
-VDDC0  output     metal2  top of row 1, x 1.195 to 1.455                                     Pull-up supply of column 0, from assist_0
-VDDC1  output     metal2  top of row 1, x 3.435 to 3.695                                     Pull-up supply of column 1, from assist_1
-Q      inout      metal1  x 0.780 to 1.010, y 22.280 to 22.510                               Storage node of cell_0_0, BL side
-QB     inout      metal1  x 1.640 to 1.870, y 22.280 to 22.510                               Storage node of cell_0_0, BLB side
-VDD    supply     metal1  n-tap ring, bottom side, x 3.125 to 3.625, y -1.295 to -0.795      Supply, n-wells and deep n-well
-VSS    supply     metal1  substrate ring, bottom side, x 3.125 to 3.625, y -2.015 to -1.515  Ground, pull-down p-well and substrate
+WA0    input      metal2  bottom edge, x 1.675 to 1.935                                      Write assist of column 0, high during a write
+WA1    input      metal2  bottom edge, x 3.915 to 4.175                                      Write assist of column 1
+VDDC0  output     metal2  top of row 1, x 2.555 to 2.815                                     Pull-up supply of column 0, from assist_0
+VDDC1  output     metal2  top of row 1, x 4.795 to 5.055                                     Pull-up supply of column 1, from assist_1
+Q      inout      metal1  x 2.140 to 2.370, y 22.280 to 22.510                               Storage node of cell_0_0, BL side
+QB     inout      metal1  x 3.000 to 3.230, y 22.280 to 22.510                               Storage node of cell_0_0, BLB side
+VDD    supply     metal1  n-tap ring, bottom side, x 3.805 to 4.305, y -1.295 to -0.795      Supply, n-wells and deep n-well
+VSS    supply     metal1  substrate ring, bottom side, x 3.805 to 4.305, y -2.015 to -1.515  Ground, pull-down p-well and substrate
 =====  =========  ======  =================================================================  ==============================================================
 
-Magic numbers the layout's ports row by row, so WL0, BODY0, WL1 and BODY1 are its ports 5 to 8. The port-order item of the sign-off run of C3 passed with that numbering.
+Magic numbers the layout's ports row by row, so WL0, BODY0, WL1 and BODY1 are its ports 5 to 8. The port-order item of the sign-off run of G1 passed with that numbering.
 
 Layers per signal
 -----------------
 
 Metal1 runs along the rows and metal2 along the columns. The bitcell draws its metal1 rows across its full width and the strap continues them, so a row of cells and straps joins by abutment.
 
-Routing of the bitcell and strap, y from the bitcell origin and x within the cell, in um, from the build of run C3.
+Routing of the bitcell and strap, y from the bitcell origin and x within the cell, in um, from the build of run G1.
 
 =====  ===================  ===============================================  =================================================================
 Net    Layer                Track                                            Joined to the devices by
@@ -223,6 +227,22 @@ Q, QB  li, metal1 pad       pads of 0.29 um at y 3.30, x 0.69 and 1.55       li 
 VDD    metal2 in the strap  strap x 0.35 to 0.61                             n-taps of the pull-up n-well and the separator
 VSS    metal2 in the strap  strap x 0.75 to 1.01                             via1 onto the VSS row
 =====  ===================  ===============================================  =================================================================
+
+Figures at tt
+-------------
+
+Run G2 simulated the extracted tile of run G1 at tt. The page Benches of bitcell_tile describes the benches and their rows.
+
+Figures of the tile at tt, from run G2.
+
+================  =======================  =========  ================================================
+Row               Limit                    Figure     Where
+================  =======================  =========  ================================================
+read_snm_tt       at least 150 mV          335.16 mV  tt 27 C, VDDC0 at 1767.7 mV during the read
+read_snm_corners  at least 80 mV           261.58 mV  tt -40 C, the least of -40, 27 and 100 C
+write_margin      at least 300 mV          702.88 mV  tt 100 C, the least of -40, 27 and 100 C
+read_snm_mc       sigma/mean at most 0.25  0.0500     tt at 1.4 V, 50 samples from 170.50 to 219.94 mV
+================  =======================  =========  ================================================
 
 Building a tile
 ---------------
@@ -244,26 +264,28 @@ The target prints one line per table with the bitcell pitch, the drawn tile and 
 
 The row sizing is the current sizing table. Six tables sweep the pull-up width and the pull-down length at pull-up length 0.15 um, access 0.42/0.15 um, header 2.0 um, clamp 1.0 um and write-assist pull-down 0.42/0.5 um. access_edge places the access devices exactly at the diffusion spacing, with access width 0.69 um at pull-up length 0.2 um. Four tables sweep the write-assist devices with pull-up 2.0/0.15, pull-down 0.42/0.45 and access 0.42/0.4 um. assist_largest holds the largest sizes of the cell-ratio search. assist_odd has a header of 4.3 um in three fingers of two widths, with a drain row at the bottom edge, and a clamp of 14.45 um in ten fingers of exactly the widest finger.
 
-Size sweep in um and um2, from run W1.
+``make size_sweep`` builds every layout, and the tables under tests/cases/ hold no sizes of the sense amplifier, so every table but the sizing table stops in the build of sense_amp. Run G4 therefore built only the tile's layouts and netlists from each table, and ran the sweep's sign-off and pitch report unchanged.
+
+Size sweep in um and um2, from run G4.
 
 ==============  ===========================================  =============  ========================  ==================
 Table           Sizes changed                                Bitcell pitch  Tile, drawn               Exit, last line
 ==============  ===========================================  =============  ========================  ==================
-sizing          none                                         2.240 x 5.285  10.280 x 34.030 = 349.83  0, SIGNOFF PARTIAL
-pu3.1_pd0.5     pu_w 3.1, pd_l 0.5                           2.240 x 5.385  10.280 x 20.320 = 208.89  0, SIGNOFF PARTIAL
-pu3.1_pd0.8     pu_w 3.1, pd_l 0.8                           2.680 x 5.385  11.160 x 20.320 = 226.77  0, SIGNOFF PARTIAL
-pu3.6_pd0.5     pu_w 3.6, pd_l 0.5                           2.240 x 5.635  10.280 x 20.820 = 214.03  0, SIGNOFF PARTIAL
-pu3.6_pd0.8     pu_w 3.6, pd_l 0.8                           2.680 x 5.635  11.160 x 20.820 = 232.35  0, SIGNOFF PARTIAL
-pu4.2_pd0.5     pu_w 4.2, pd_l 0.5                           2.240 x 5.935  10.280 x 21.420 = 220.20  0, SIGNOFF PARTIAL
-pu4.2_pd0.8     pu_w 4.2, pd_l 0.8                           2.680 x 5.935  11.160 x 21.420 = 239.05  0, SIGNOFF PARTIAL
-access_edge     pu_w 3.1, pu_l 0.2, ax_w 0.69                2.440 x 5.385  10.750 x 20.320 = 218.44  0, SIGNOFF PARTIAL
-assist_hdr22    header 22, clamp 20, pull-down 0.84/6        2.240 x 5.085  10.280 x 36.875 = 379.07  0, SIGNOFF PARTIAL
-assist_hdr40    header 40, clamp 20, pull-down 0.84/8        2.240 x 5.085  10.280 x 44.080 = 453.14  0, SIGNOFF PARTIAL
-assist_largest  header 40, clamp 24, pull-down 0.84/12       2.240 x 5.085  10.280 x 49.370 = 507.52  0, SIGNOFF PARTIAL
-assist_odd      header 4.3, clamp 14.45, pull-down 0.42/0.5  2.240 x 5.085  10.280 x 24.065 = 247.39  0, SIGNOFF PARTIAL
+sizing          none                                         2.240 x 5.285  11.640 x 34.030 = 396.11  0, SIGNOFF PARTIAL
+pu3.1_pd0.5     pu_w 3.1, pd_l 0.5                           2.240 x 5.385  11.640 x 20.320 = 236.52  0, SIGNOFF PARTIAL
+pu3.1_pd0.8     pu_w 3.1, pd_l 0.8                           2.680 x 5.385  12.520 x 20.320 = 254.41  0, SIGNOFF PARTIAL
+pu3.6_pd0.5     pu_w 3.6, pd_l 0.5                           2.240 x 5.635  11.640 x 20.820 = 242.34  0, SIGNOFF PARTIAL
+pu3.6_pd0.8     pu_w 3.6, pd_l 0.8                           2.680 x 5.635  12.520 x 20.820 = 260.67  0, SIGNOFF PARTIAL
+pu4.2_pd0.5     pu_w 4.2, pd_l 0.5                           2.240 x 5.935  11.640 x 21.420 = 249.33  0, SIGNOFF PARTIAL
+pu4.2_pd0.8     pu_w 4.2, pd_l 0.8                           2.680 x 5.935  12.520 x 21.420 = 268.18  0, SIGNOFF PARTIAL
+access_edge     pu_w 3.1, pu_l 0.2, ax_w 0.69                2.440 x 5.385  12.180 x 20.320 = 247.50  0, SIGNOFF PARTIAL
+assist_hdr22    header 22, clamp 20, pull-down 0.84/6        2.240 x 5.085  11.640 x 36.875 = 429.23  0, SIGNOFF PARTIAL
+assist_hdr40    header 40, clamp 20, pull-down 0.84/8        2.240 x 5.085  11.640 x 44.080 = 513.09  0, SIGNOFF PARTIAL
+assist_largest  header 40, clamp 24, pull-down 0.84/12       2.240 x 5.085  11.640 x 49.370 = 574.67  0, SIGNOFF PARTIAL
+assist_odd      header 4.3, clamp 14.45, pull-down 0.42/0.5  2.240 x 5.085  11.640 x 24.065 = 280.12  0, SIGNOFF PARTIAL
 ==============  ===========================================  =============  ========================  ==================
 
-Every table built and passed drc, lvs and pex. access_edge is 0.2 um wider than pu3.1_pd0.5, since each of the four pull-up gates across the cell is 0.05 um longer. Layout checks have no corner.
+Every table built and passed drc, lvs and pex. The bitcell of access_edge is 0.2 um wider than that of pu3.1_pd0.5, since each of the four pull-up gates across the cell is 0.05 um longer. Its strap columns are 1.43 um wide, against 1.36 um, because strap_plan keeps the strap's taps clear of the word-line contact of the bitcell on the left. Layout checks have no corner.
 
 Hazards
 -------

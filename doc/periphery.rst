@@ -446,7 +446,7 @@ Each cell is a [[cell]] of signoff/sram16x16.toml with parasitics "rc". In run P
      - 31.47
      - 15 devices and 7 ports
 
-The three cells also passed DRC, LVS and extraction inside column16, in the run C4 listed on the page Column slice column16. In run P3 they passed drc, lvs and pex again, alone and inside column16 with the sense amplifier.
+The three cells also passed DRC, LVS and extraction inside column16, in the run G1 listed on the page Column slice column16. In run P3 they passed drc, lvs and pex again, alone and inside column16 with the sense amplifier.
 
 Function at tt
 --------------
@@ -675,7 +675,7 @@ A VSS rail over p-taps lies at the bottom edge, y 0.135 to 0.545, and a VDD rail
 Floorplan and pins
 ~~~~~~~~~~~~~~~~~~
 
-The cell is 5.840 um wide, the two bitcell columns and the strap column of column16, and 33.360 um high at the current table. Its GDS extends 0.125 um past both side edges with the p+ implant of the VSS rail, so that run P3 gives sense_amp.area_um2 = 203.16, which is 6.09 x 33.36 um. The cell sits at the core's side margin like the column mux and the write driver, so that DL and DLB lie on the tracks where the column mux leaves them, and its VDD and VSS tracks on the strap column's supply lines.
+The cell is 5.840 um wide, the two bitcell columns and the last strap column of column16, and 33.360 um high at the current table. Its GDS extends 0.125 um past both side edges with the p+ implant of the VSS rail, so that run P3 gives sense_amp.area_um2 = 203.16, which is 6.09 x 33.36 um. The cell sits at column 0, past the first strap column, like the column mux and the write driver, so that DL and DLB lie on the tracks where the column mux leaves them, and its VDD and VSS tracks on the supply lines of the last strap column.
 
 .. list-table:: Pins of sense_amp, in port order
    :header-rows: 1

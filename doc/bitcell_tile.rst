@@ -100,7 +100,7 @@ Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate
 Strap
 ~~~~~
 
-A strap column sits on each side of the bitcells of its rows, and the straps carry every tap of a row. It holds a row of p-tap contacts in the access strip for BODY, a row of p-tap contacts on the pull-down centre line for VSS, one column of n-tap contacts in the pull-up n-well and one n-tap on the separator. It also carries VDD on metal2 at x = 0.48 and VSS on metal2 at x = 0.88 along the column.
+A strap column sits on each side of the bitcells of its rows, and the straps carry every tap of a row. Each strap holds a row of p-tap contacts in the access strip for BODY, a row of p-tap contacts on the pull-down centre line for VSS, one column of n-tap contacts in the pull-up n-well and one n-tap on the separator. It also carries VDD on metal2 at x = 0.48 and VSS on metal2 at x = 0.88 along the column.
 
 Write assist
 ~~~~~~~~~~~~

@@ -11,8 +11,8 @@ XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_typ
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 # core.tcl, guard_ring.tcl, periphery.tcl, sense.tcl and slice.tcl are proc libraries of the generators
-LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16
-SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16
+LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16 body_driver
+SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16 body_driver
 CONFIG = signoff/sram16x16.toml
 
 .PHONY: all layout netlists figures test unit signoff sizing clean
@@ -31,7 +31,7 @@ build/mag/bitcell_tile.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitc
 build/mag/column16.mag: layout/slice.tcl layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag \
 	build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag build/mag/sense_amp.mag
 
-build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag: layout/periphery.tcl
+build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag build/mag/body_driver.mag: layout/periphery.tcl
 build/mag/sense_amp.mag: layout/sense.tcl layout/periphery.tcl
 
 # schematics

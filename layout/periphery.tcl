@@ -805,3 +805,28 @@ proc write_driver_floorplan {} {
             {rail VDD n}
         }
 }
+
+# The body driver stands beside a row, left of its guard ring. VBB leaves at
+# the bottom edge and BODY at the top, and VDD shares the VBB track position
+# above the pass device.
+proc body_driver_floorplan {} {
+    set spine [periphery_spine_track]
+    dict create \
+        width 2.24 \
+        tracks [list SELB $spine VSS 0.8 BODY 1.4 VBB 2.0 VDD 2.0] \
+        pins {BODY top VBB bottom} \
+        ports {SEL BODY VBB VDD VSS} \
+        bands {
+            {rail VSS p}
+            {group SELB n {
+                {MCLAMP VSS BODY bd_clamp_w bd_l}}}
+            {gate SELB bar}
+            {group SEL n {
+                {MPASS VBB BODY bd_pass_w bd_l}
+                {MINV_N VSS SELB bd_inv_n_w bd_l}}}
+            {gate SEL rail}
+            {group SEL p {
+                {MINV_P VDD SELB bd_inv_p_w bd_l}}}
+            {rail VDD n}
+        }
+}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MINV_P
-L=0.15
+L="tcleval($::size(bd_l))"
 W="tcleval($::size(bd_inv_p_w))"
 nf=1
 mult=1
@@ -19,7 +19,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=MINV_N
-L=0.15
+L="tcleval($::size(bd_l))"
 W="tcleval($::size(bd_inv_n_w))"
 nf=1
 mult=1
@@ -51,7 +51,7 @@ C {lab_pin.sym} 300 -500 3 0 {name=l6 sig_type=std_logic lab=SELB}
 N 380 -500 380 -410 {lab=SELB}
 N 380 -410 460 -410 {lab=SELB}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -560 0 0 {name=MPASS
-L=0.15
+L="tcleval($::size(bd_l))"
 W="tcleval($::size(bd_pass_w))"
 nf=1
 mult=1
@@ -65,7 +65,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 480 -410 0 0 {name=MCLAMP
-L=0.15
+L="tcleval($::size(bd_l))"
 W="tcleval($::size(bd_clamp_w))"
 nf=1
 mult=1

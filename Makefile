@@ -11,8 +11,8 @@ XSCHEM = xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc --tcl 'set undo_typ
 	--preinit 'source $(SIZING_PATH); append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 # core.tcl, guard_ring.tcl, periphery.tcl, sense.tcl and slice.tcl are proc libraries of the generators
-LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16 body_driver
-SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16 body_driver
+LAYOUTS = bitcell strap write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16 body_driver row16
+SCHEMATICS = bitcell strap guard_ring write_assist bitcell_tile predischarge column_mux write_driver sense_amp column16 body_driver row16
 CONFIG = signoff/sram16x16.toml
 
 .PHONY: all layout netlists figures test unit signoff sizing clean
@@ -30,6 +30,8 @@ build/mag/%.mag: layout/%.tcl layout/common.tcl $(SIZING)
 build/mag/bitcell_tile.mag: layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag
 build/mag/column16.mag: layout/slice.tcl layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag \
 	build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag build/mag/sense_amp.mag
+build/mag/row16.mag: layout/slice.tcl layout/core.tcl layout/guard_ring.tcl build/mag/bitcell.mag build/mag/strap.mag build/mag/write_assist.mag \
+	build/mag/body_driver.mag
 
 build/mag/predischarge.mag build/mag/column_mux.mag build/mag/write_driver.mag build/mag/body_driver.mag: layout/periphery.tcl
 build/mag/sense_amp.mag: layout/sense.tcl layout/periphery.tcl
@@ -51,6 +53,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SIZING)
 
 build/xschem/bitcell_tile.spice: $(foreach cell,bitcell strap guard_ring write_assist,xschem/$(cell).sch xschem/$(cell).sym)
 build/xschem/column16.spice: $(foreach cell,bitcell strap guard_ring write_assist predischarge column_mux write_driver sense_amp,xschem/$(cell).sch xschem/$(cell).sym)
+build/xschem/row16.spice: $(foreach cell,bitcell strap guard_ring write_assist body_driver,xschem/$(cell).sch xschem/$(cell).sym)
 
 # testbenches, exported as the decks that signoff runs
 # The export stops at the end of the top level, because signoff supplies

@@ -679,6 +679,7 @@ proc periphery_draw {name spec} {
         }
     }
     property height [format %.3f $height]
+    property width [format %.3f $width]
 
     finish_cell $name
     foreach device $periphery(devices) {

@@ -162,7 +162,7 @@ mc500: layout netlists benches
 		$(MC500_ROWS) > $(MC500)/report.rst
 	mv $(MC500)/report.rst doc/mc500.rst
 
-# own layout checks of the built tile and column16
+# own layout checks of the built tile, column16 and row16
 .PHONY: checks check_taps check_guard_ring
 
 checks: check_taps check_guard_ring
@@ -170,12 +170,15 @@ checks: check_taps check_guard_ring
 check_taps: layout
 	$(PYTHON_EXE) checks/tap_distance.py build/mag/bitcell_tile.mag build/mag
 	$(PYTHON_EXE) checks/tap_distance.py build/mag/column16.mag build/mag
+	$(PYTHON_EXE) checks/tap_distance.py build/mag/row16.mag build/mag
 
-# The periphery of column16 lies outside its ring, where the ring check would
-# refuse its devices, so the check reads the core cell inside column16.
+# The periphery of column16 and the body drivers of row16 lie outside their
+# rings, where the ring check would refuse their devices, so the check reads
+# the core cells inside them.
 check_guard_ring: layout
 	$(PYTHON_EXE) checks/guard_ring.py build/mag/bitcell_tile.mag build/mag
 	$(PYTHON_EXE) checks/guard_ring.py build/mag/column16_core.mag build/mag
+	$(PYTHON_EXE) checks/guard_ring.py build/mag/row16_core.mag build/mag
 
 test: unit checks signoff
 

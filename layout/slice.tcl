@@ -89,13 +89,13 @@ proc rail_to_line {name net y_cell edge x} {
 # so that the BODY line of driver 1 passes over the end of that of driver 0.
 # The drivers keep the n-well spacing between them, and their n-wells the
 # keep-out of the core's deep n-well.
-proc row_driver_plan {} {
+proc row_driver_plan {{folder .}} {
     global plan rule place ring_offset drivers cell_pins
     array unset drivers
     if {[llength $place(row_y)] != 2} {
         error "row_driver_plan: the core has [llength $place(row_y)] rows, not 2"
     }
-    set height [read_cell_pins body_driver]
+    set height [read_cell_pins body_driver $folder]
     if {![info exists cell_pins(body_driver,width)] || ![string is double -strict $cell_pins(body_driver,width)]
             || $cell_pins(body_driver,width) <= 0} {
         error "body_driver.mag carries no width; rebuild it"

@@ -1,6 +1,11 @@
 # test case for the layout generators: write assist at header 22, clamp 20, pull-down 0.84/6 um, other keys of the sizing table
 set size(ax_l) 0.4
 set size(ax_w) 0.42
+set size(bd_clamp_w) 1.0
+set size(bd_inv_n_w) 0.42
+set size(bd_inv_p_w) 0.84
+set size(bd_l) 0.15
+set size(bd_pass_w) 1.0
 set size(eq_l) 0.15
 set size(eq_w) 1.0
 set size(mux_l) 0.15

@@ -1,6 +1,11 @@
 # test case for the layout generators: write assist at the largest sizes of the cell-ratio search, header 40, clamp 24, pull-down 0.84/12 um
 set size(ax_l) 0.4
 set size(ax_w) 0.42
+set size(bd_clamp_w) 1.0
+set size(bd_inv_n_w) 0.42
+set size(bd_inv_p_w) 0.84
+set size(bd_l) 0.15
+set size(bd_pass_w) 1.0
 set size(eq_l) 0.15
 set size(eq_w) 1.0
 set size(mux_l) 0.15

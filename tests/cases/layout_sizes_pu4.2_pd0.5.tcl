@@ -1,6 +1,11 @@
 # test case for the layout generators: size sweep point pu_w 4.2, pd_l 0.5
 set size(ax_l) 0.15
 set size(ax_w) 0.42
+set size(bd_clamp_w) 1.0
+set size(bd_inv_n_w) 0.42
+set size(bd_inv_p_w) 0.84
+set size(bd_l) 0.15
+set size(bd_pass_w) 1.0
 set size(eq_l) 0.15
 set size(eq_w) 1.0
 set size(mux_l) 0.15

@@ -95,7 +95,7 @@ proc row16 {name} {
     }
     set half [expr {$rule(mcon) / 2.0 + $rule(m1_mcon)}]
     foreach {net x_cell} [list Q $plan(x2) QB $plan(x6)] {
-        set x [expr {$side + $x_cell}]
+        set x [expr {[lindex $place(column_x) 0] + $x_cell}]
         set y [expr {$foot + $plan(node_c)}]
         pin_label $net metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }

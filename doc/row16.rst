@@ -19,6 +19,9 @@ row16 is the slice on which the body-bias driver is signed off. It holds 2 rows 
    * - U1
      - ``tclsh tests/run.tcl`` on commit 9a22bac
      - Fri Dec 25 12:56:04 UTC 2026
+   * - R2
+     - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 4`` and ``make checks`` on the build by ``make layout netlists benches`` of the merge of row16 with the strap column before column 0
+     - Fri Dec 25 13:30:52 UTC 2026
 
 Body driver
 -----------
@@ -80,7 +83,7 @@ layout/body_driver.tcl draws the cell from body_driver_floorplan in layout/perip
 Floorplan
 ---------
 
-The origin is the lower left corner of the core box. The core is drawn as in column16, with row 0 on the write-assist row and row 1 mirrored onto it. Strap columns follow columns 3, 7, 11 and 15. The guard ring extends 2.015 um beyond the core box on every side. The drivers stand side by side left of the ring. Driver 0, which drives row 0, ends 5.53 um left of the core box, which is the deep n-well offset of the ring plus the kit's 4.5 um spacing from deep n-well to n-well. Driver 1 stands left of driver 0, 1.27 um away, so that their n-wells keep the n-well spacing. Both tops lie 0.3 um under the centre of the BODY line of row 0.
+The origin is the lower left corner of the core box. The core is drawn as in column16, with row 0 on the write-assist row and row 1 mirrored onto it. Strap columns stand before column 0 and after columns 3, 7, 11 and 15, at x = 0.205, 10.525, 20.845, 31.165 and 41.485. The guard ring extends 2.015 um beyond the core box on every side. The drivers stand side by side left of the ring. Driver 0, which drives row 0, ends 5.53 um left of the core box, which is the deep n-well offset of the ring plus the kit's 4.5 um spacing from deep n-well to n-well. Driver 1 stands left of driver 0, 1.27 um away, so that their n-wells keep the n-well spacing. Both tops lie 0.3 um under the centre of the BODY line of row 0.
 
 .. list-table:: Floorplan of row16, um
    :header-rows: 1
@@ -91,17 +94,17 @@ The origin is the lower left corner of the core box. The core is drawn as in col
      - Bottom y
      - Extent
    * - write-assist row
-     - 0.205
+     - 1.565
      - 0
      - 19.095 high
    * - rows 0 and 1
-     - 0.205
+     - 1.565
      - 19.095
      - 2 rows of 5.285, to y 29.665
    * - core box
      - 0
      - 0
-     - 41.690 wide, 30.000 high
+     - 43.050 wide, 30.000 high
    * - driver 0
      - -7.770
      - 16.950
@@ -113,9 +116,9 @@ The origin is the lower left corner of the core box. The core is drawn as in col
    * - row16
      - -11.280
      - -2.015
-     - 54.985 wide, 34.030 high
+     - 56.345 wide, 34.030 high
 
-Run R1 gives row16.area_um2 = 1886.9 and row16.wiring_fF = 658.1.
+Run R2 gives row16.area_um2 = 1933.4.
 
 Wiring
 ------
@@ -165,8 +168,8 @@ The ports, in the order of the schematic, the symbol and the configuration, are 
 Sign-off
 --------
 
-body_driver and row16 are cells of the sign-off configuration. In run R1 body_driver passed DRC in Magic and KLayout, LVS with 4 devices and 5 ports, and extraction. row16 passed DRC, LVS with 248 devices and 75 ports, with BODY0 and BODY1 distinct nets, and extraction. The other cells of the configuration passed as well.
+body_driver and row16 are cells of the sign-off configuration. In run R2 body_driver passed DRC in Magic and KLayout, LVS and extraction, and row16 passed DRC, LVS with BODY0 and BODY1 distinct nets, and extraction. The other cells of the configuration passed as well. Run R1 found 4 devices and 5 ports in body_driver and 248 devices and 75 ports in row16, before the strap column before column 0, which holds no device.
 
-In run K1 the tap-distance check passed on row16 and the guard-ring check on its core cell row16_core. The farthest point of each access strip from a contacted BODY tap lies 9.505 um from it, at the strip's left end, where columns 0 to 3 have no strap before them. The write-assist p-well reaches 5.345 um at most.
+In run R2 the tap-distance check passed on row16 and the guard-ring check on its core cell row16_core. The farthest point of each access strip from a contacted BODY tap lies 4.820 um from it, midway between two strap columns. The write-assist p-well reaches 5.345 um at most.
 
 The planning of the driver places, the body driver floorplan and their limits have unit tests in tests/test_row16.tcl, which passed in run U1.

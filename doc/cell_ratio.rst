@@ -228,7 +228,7 @@ VDDC is shared by the 16 cells of a column, so each write puts the unselected ce
 Cell area
 ---------
 
-The bitcell pitch is set by the bitcell generator, and its floor plan gives the area that ranks the cells. The pull-up is drawn as two fingers, so pu_w sets the cell height. The access and pull-down lengths add to it as well. The chosen cell is 2.24 um wide and 5.285 um high, 11.84 um2, and misses the 10 um2 of the stretch row bitcell_area. The bitcell_tile of C3 measures 356.9 um2. Its extracted netlist draws the two 18 um headers as 26 fingers of 1.38 to 1.385 um and the two 20 um clamps as 28 fingers of 1.425 to 1.43 um.
+The bitcell pitch is set by the bitcell generator, and its floor plan gives the area that ranks the cells. The pull-up is drawn as two fingers, so pu_w sets the cell height. The access and pull-down lengths add to it as well. The chosen cell is 2.24 um wide and 5.285 um high, 11.84 um2, and misses the 10 um2 of the stretch row bitcell_area. The bitcell_tile, with a strap column on each side of its two columns, measures 403.4 um2 in the sign-off extraction. Its extracted netlist draws the two 18 um headers as 26 fingers of 1.38 to 1.385 um and the two 20 um clamps as 28 fingers of 1.425 to 1.43 um.
 
 Early point
 -----------

@@ -57,7 +57,7 @@ The document Design review of the architecture gives fifteen findings in three g
      - The narrowed pull-up fault named a row that would still pass.
      - high
      - The fault names spec:read_snm_corners and is sized from the final table.
-     - The fault narrowed_pullup narrows the pull-up of the sizing table from 2.4 to 2.25 um. The extracted tile then reads 79.3 mV at sf -40 C against 80 mV, and run C3 catches the fault by spec:read_snm_corners.
+     - The fault narrowed_pullup narrows the pull-up of the sizing table from 2.4 to 2.24 um. The extracted tile with a strap column on each side then reads 78.9 mV at sf -40 C against 80 mV, so spec:read_snm_corners fails on the fault.
    * - L3
      - A signed offset against a lone max fails half the clean samples, and a sigma statistic hides the fault's systematic offset.
      - high

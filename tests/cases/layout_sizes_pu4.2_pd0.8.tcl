@@ -17,15 +17,6 @@ set size(pre_l) 0.15
 set size(pre_w) 1.0
 set size(pu_l) 0.15
 set size(pu_w) 4.2
-set size(sa_in_l) 0.5
-set size(sa_in_w) 4.0
-set size(sa_l) 0.15
-set size(sa_latch_n_w) 2.0
-set size(sa_latch_p_w) 2.0
-set size(sa_out_n_w) 0.5
-set size(sa_out_p_w) 1.0
-set size(sa_rst_w) 0.42
-set size(sa_tail_w) 4.0
 set size(vbb) 0.45
 set size(vddc_write) 1.3
 set size(wa_clamp_l) 0.15

@@ -103,7 +103,8 @@ sizing:
 
 # size sweep of the layout generators, outside CI
 # Each table is built in a copy of the tree under build/sweep, so that the
-# shared build folder, which other runs read, stays as it is.
+# shared build folder, which other runs read, stays as it is. The sweep
+# judges the tile alone, so it builds the tile and the cells inside it.
 SWEEP = build/sweep
 SWEEP_TABLES = $(SIZING) $(sort $(wildcard tests/cases/layout_sizes_*.tcl))
 
@@ -118,7 +119,7 @@ size_sweep:
 	for table in $(SWEEP_TABLES); do \
 		name=$$(basename $$table .tcl | sed 's/^layout_sizes_//'); \
 		rm -rf $(SWEEP)/tree/build; \
-		if ! $(MAKE) -C $(SWEEP)/tree SIZING=$(CURDIR)/$$table layout netlists > $(SWEEP)/$$name.make 2>&1; then \
+		if ! $(MAKE) -C $(SWEEP)/tree SIZING=$(CURDIR)/$$table build/mag/bitcell_tile.mag build/xschem/bitcell_tile.spice > $(SWEEP)/$$name.make 2>&1; then \
 			printf '%-14s build failed, see %s\n' $$name $(SWEEP)/$$name.make; status=1; continue; \
 		fi; \
 		(cd $(SWEEP)/tree && signoff run signoff/size_sweep.toml --only drc,lvs,pex) > $(SWEEP)/$$name.signoff 2>&1; \

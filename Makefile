@@ -65,11 +65,21 @@ BENCH_TCL = --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/x
 
 .PHONY: benches
 
-benches: $(BENCHES:%=bench/%.spice) bench/read.spice
+benches: $(BENCHES:%=bench/%.spice) bench/read.spice bench/body_settle.spice bench/body_current.spice
 
 # The read deck takes its edges from the sizing table.
 bench/read.spice: bench/read.tcl $(SIZING)
 	tclsh bench/read.tcl deck
+
+# The body decks take the strip ladder from row16_core.mag, which the row16
+# rule writes, and the cells to hold from the row16 schematic.
+BODY_DECK_INPUTS = bench/body_settle.tcl bench/strip.tcl bench/transient.tcl build/mag/row16.mag build/xschem/row16.spice $(SIZING)
+
+bench/body_settle.spice: $(BODY_DECK_INPUTS)
+	tclsh bench/body_settle.tcl deck
+
+bench/body_current.spice: bench/body_current.tcl $(BODY_DECK_INPUTS)
+	tclsh bench/body_current.tcl deck
 
 bench/%.spice: xschem/bench/%.sch xschem/bitcell_tile.sym $(SIZING)
 	mkdir -p build/bench $(HOME)/.xschem
@@ -97,6 +107,7 @@ sizing:
 	tclsh sizing/cell_ratio.tcl
 	$(MAKE) layout
 	tclsh sizing/predischarge.tcl
+	tclsh sizing/body_driver.tcl
 	tclsh sizing/sense.tcl -split 0
 	$(MAKE) layout netlists
 	tclsh sizing/sense.tcl -offset 0

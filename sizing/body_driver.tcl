@@ -9,14 +9,16 @@ namespace eval body_driver {
 
     # command line
     #
-    # The margin is the share of the reset time that the later of the rise
-    # and the fall must leave free, for the BODY rail and the driver's
-    # wiring, which this load does not hold.
+    # Each point is a corner of the limits file and a temperature. fs 100 C
+    # joins ss, since its reset time is shorter and the extracted row16
+    # settles there as late as at ss. The margin is the share of the reset
+    # time that the later of the rise and the fall must leave free, for the
+    # BODY rail and the driver's wiring, which this load does not hold; the
+    # extracted row16 rose 37% later than this load at ss 100 C.
     variable settings [dict create \
-        corner ss \
-        temperatures {100 -40} \
+        points {{ss 100} {ss -40} {fs 100}} \
         jobs 2 \
-        margin 0.25 \
+        margin 0.35 \
         work build/body_driver/run \
         table sizing/sizing.tcl \
         limits signoff/sram16x16.limits.toml \
@@ -56,13 +58,13 @@ proc body_driver::parse_arguments {arguments} {
     if {![string is double -strict $margin] || $margin < 0 || $margin >= 1} {
         error "body_driver: -margin must be a fraction from 0 to below 1, not '$margin'"
     }
-    foreach temperature [dict get $result temperatures] {
-        if {![string is double -strict $temperature]} {
-            error "body_driver: temperature '$temperature'"
+    foreach point [dict get $result points] {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 1]]} {
+            error "body_driver: a point is a corner and a temperature, not '$point'"
         }
     }
-    if {![llength [dict get $result temperatures]]} {
-        error "body_driver: -temperatures names none"
+    if {![llength [dict get $result points]]} {
+        error "body_driver: -points names none"
     }
     if {[dict get $result write] ni {0 1}} {
         error "body_driver: -write is 0 or 1"
@@ -158,6 +160,28 @@ proc body_driver::nearest {nodes x} {
 
 # decks
 
+# the header of a run without mismatch, as the sign-off writes it
+proc body_driver::header {corner temperature} {
+    set models [file join $sense::pdk_root sky130A libs.tech combined]
+    set process [dict get $corner process]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]
+    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1" \
+        ".include [file join $models continuous parameters_fet_$process.spice]" \
+        ".include [file join $models continuous parameters_res_[expr {$res eq "typical" ? "nom" : $res}].spice]" \
+        ".include [file join $models continuous parameters_cap_[expr {$cap eq "typical" ? "nom" : $cap}].spice]"]
+    foreach file {models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
+        lappend lines ".include [file join $models continuous $file.spice]"
+    }
+    lappend lines ".include [file join $models corners $process.spice]" \
+        ".include [file join $models corners $process specialized_cells.spice]" \
+        ".include [file join $models rescap res_${res}__cap_$cap.spice]" \
+        ".include [file join $models rescap res_${res}__cap_${cap}__lin.spice]" \
+        ".option seed=1" ".temp $temperature" ".param vdd=[dict get $corner vdd]"
+    join $lines \n
+}
+
 proc body_driver::deck {corner temperature driver load vbb} {
     set timing $body_settle::timing
     set edge [dict get $timing edge]
@@ -165,9 +189,7 @@ proc body_driver::deck {corner temperature driver load vbb} {
     set finish [expr {$access + [dict get $timing window]}]
     set stop [expr {$finish + [dict get $timing after]}]
     set far [dict get $load far node]
-    # sense::header writes a mismatch sample, and these runs have none
-    set header [string map {MC_MM_SWITCH=1 MC_MM_SWITCH=0} [sense::header $corner $temperature 1]]
-    set body [list $header \
+    set body [list [header $corner $temperature] \
         ".subckt body_driver [dict get $driver ports]" {*}[dict get $driver lines] .ends "" \
         "vvdd vdd 0 {vdd}" "vvbb vbb 0 $vbb"]
     foreach net {sel0 wl0} {
@@ -185,8 +207,10 @@ proc body_driver::place {decks folder name slot} {
     list $deck [file join [file dirname $deck] run.log]
 }
 
-# rise, fall and slack of one trial at each temperature
-proc body_driver::trial {settings sizes load corner log} {
+# Rise, fall and the slack left past the bound of each point of a trial,
+# keyed by corner and temperature. A strip point that never settles within
+# the record misses, and the search goes on to the next width.
+proc body_driver::trial {settings sizes load log} {
     set table [path $settings table]
     set name [format "pass%s_clamp%s" [dict get $sizes bd_pass_w] [dict get $sizes bd_clamp_w]]
     set folder [file join [path $settings work] $name]
@@ -198,73 +222,74 @@ proc body_driver::trial {settings sizes load corner log} {
     if {$failed} {
         return -options $options $exported
     }
-    set vbb [dict get $values vbb]
+    set corners [predischarge::read_corners [path $settings limits]]
     set decks {}
-    foreach temperature [dict get $settings temperatures] {
-        dict set decks t$temperature [deck $corner $temperature [dict get $exported body_driver] $load $vbb]
+    foreach point [dict get $settings points] {
+        lassign $point corner temperature
+        dict set decks ${corner}_$temperature [deck [predischarge::corner $corners $corner] $temperature \
+            [dict get $exported body_driver] $load [dict get $values vbb]]
     }
     set results [ngspice::run_pool [dict keys $decks] [dict get $settings jobs] \
         [list [namespace current]::place $decks $folder] body_driver]
     set figures {}
-    foreach temperature [dict get $settings temperatures] {
-        set result [dict get $results t$temperature]
+    foreach point [dict get $settings points] {
+        lassign $point corner temperature
+        set result [dict get $results ${corner}_$temperature]
         set text [ngspice::read_log [dict get $result log] body_driver]
         if {[dict get $result status] ne "" || [llength [ngspice::error_lines $text]]} {
-            error "body_driver: run t$temperature of $name failed: [dict get $result status] [lindex [ngspice::error_lines $text] 0]"
+            error "body_driver: run ${corner}_$temperature of $name failed: [dict get $result status] [lindex [ngspice::error_lines $text] 0]"
         }
-        # a strip point that never settles within the record misses, and the
-        # search goes on to the next width
         set record [file join [file dirname [dict get $result deck]] body_settle.dat]
-        if {[catch {body_settle::figures $record $table [dict get $corner name]} item]} {
+        set bound [expr {[body_settle::reset_ns $table $corner] * (1 - [dict get $settings margin])}]
+        if {[catch {body_settle::figures $record $table $corner} item]} {
             if {![string match "*farthest strip point is*" $item]} {
                 error $item
             }
-            puts $log [format "%-22s %5s C  %s" $name $temperature [string range $item 13 end]]
-            set item [dict create rise_ns Inf fall_ns Inf slack_ns -Inf]
+            puts $log [format "%-22s %s %4s C  %s" $name $corner $temperature [string range $item 13 end]]
+            set item [dict create rise_ns Inf fall_ns Inf]
         } else {
-            puts $log [format "%-22s %5s C  rise %.4f ns  fall %.4f ns  slack %.4f ns" $name $temperature \
-                [dict get $item rise_ns] [dict get $item fall_ns] [dict get $item slack_ns]]
+            puts $log [format "%-22s %s %4s C  rise %.4f ns  fall %.4f ns  bound %.4f ns" $name $corner $temperature \
+                [dict get $item rise_ns] [dict get $item fall_ns] $bound]
         }
-        dict set figures $temperature $item
+        dict set item bound $bound
+        dict set figures $point $item
     }
     flush $log
     return $figures
 }
 
-# the latest of one edge over the temperatures of a trial
-proc body_driver::latest {figures edge} {
-    set latest ""
-    dict for {temperature item} $figures {
-        set value [dict get $item ${edge}_ns]
-        if {$latest eq "" || $value > $latest} {
-            set latest $value
+# 1 where EDGE meets its bound at every point of a trial
+proc body_driver::meets {figures edge} {
+    dict for {point item} $figures {
+        if {[dict get $item ${edge}_ns] > [dict get $item bound]} {
+            return 0
         }
     }
-    return $latest
+    return 1
 }
 
 # The smallest width of the list whose EDGE meets the bound, with the other
 # device at OTHER. The pass sets the rise and the clamp the fall.
-proc body_driver::search {settings load corner edge other bound log} {
+proc body_driver::search {settings load edge other log} {
     variable widths
     foreach width $widths {
         set sizes [expr {$edge eq "rise" ? [trial_sizes $width $other] : [trial_sizes $other $width]}]
-        set figures [trial $settings $sizes $load $corner $log]
-        if {[latest $figures $edge] <= $bound} {
-            return [list $width $figures]
+        if {[meets [trial $settings $sizes $load $log] $edge]} {
+            return $width
         }
     }
-    error [format "body_driver: no width up to %s um brings the %s within %.4f ns" [lindex $widths end] $edge $bound]
+    error "body_driver: no width up to [lindex $widths end] um brings the $edge within its bound"
 }
 
 # distance of the farthest strip point from VBB just before the wordline
-# starts to fall, in V, at each temperature of a trial
-proc body_driver::floor {settings sizes load corner log} {
-    set figures [trial $settings $sizes $load $corner $log]
+# starts to fall, in V, at each point of a trial
+proc body_driver::floor {settings sizes load log} {
+    trial $settings $sizes $load $log
     set name [format "pass%s_clamp%s" [dict get $sizes bd_pass_w] [dict get $sizes bd_clamp_w]]
     set result {}
-    foreach temperature [dict get $settings temperatures] {
-        set path [file join [path $settings work] $name t$temperature body_settle.dat]
+    foreach point [dict get $settings points] {
+        lassign $point corner temperature
+        set path [file join [path $settings work] $name ${corner}_$temperature body_settle.dat]
         set record [transient::read_record $path $body_settle::vectors]
         set times [dict get $record time]
         set vdd [lindex [dict get $record vdd] 0]
@@ -274,32 +299,29 @@ proc body_driver::floor {settings sizes load corner log} {
         }
         set fall [expr {$fall - [dict get $body_settle::timing edge]}]
         set gap [expr {[transient::level_at $times [dict get $record vbb] $fall] - [transient::level_at $times [dict get $record far] $fall]}]
-        puts $log [format "junctions along the strip, %5s C: the farthest point is %.1f mV below VBB before WL0 falls" $temperature [expr {1e3 * $gap}]]
-        dict set result $temperature $gap
+        puts $log [format "junctions along the strip, %s %4s C: the farthest point is %.1f mV below VBB before WL0 falls" \
+            $corner $temperature [expr {1e3 * $gap}]]
+        dict set result $point $gap
     }
     return $result
 }
 
 proc body_driver::main {arguments} {
+    variable first_clamp
     set settings [parse_arguments $arguments]
     set log stdout
     set table [path $settings table]
-    set corners [predischarge::read_corners [path $settings limits]]
-    set corner [predischarge::corner $corners [dict get $settings corner]]
-    set reset [body_settle::reset_ns $table [dict get $settings corner]]
-    set bound [expr {$reset * (1 - [dict get $settings margin])}]
     set load [load [path $settings core] $table taps]
-    puts $log [format "reset time %.3f ns at %s, bound %.4f ns; %d access devices; farthest strip point %s, %.3f um from a tap" \
-        $reset [dict get $settings corner] $bound [dict get $load devices] [dict get $load far node] [dict get $load far distance]]
+    puts $log [format "margin %.2f of the reset time; %d access devices; farthest strip point %s, %.3f um from a tap" \
+        [dict get $settings margin] [dict get $load devices] [dict get $load far node] [dict get $load far distance]]
 
-    variable first_clamp
-    lassign [search $settings $load $corner rise $first_clamp $bound $log] pass
-    lassign [search $settings $load $corner fall $pass $bound $log] clamp
+    set pass [search $settings $load rise $first_clamp $log]
+    set clamp [search $settings $load fall $pass $log]
     set sizes [trial_sizes $pass $clamp]
-    set figures [trial $settings $sizes $load $corner $log]
+    set figures [trial $settings $sizes $load $log]
     foreach edge {rise fall} {
-        if {[latest $figures $edge] > $bound} {
-            error [format "body_driver: the chosen pair misses the %s bound, %.4f ns" $edge [latest $figures $edge]]
+        if {![meets $figures $edge]} {
+            error "body_driver: the chosen pair misses the $edge bound"
         }
     }
     puts $log "chosen: [join [lmap {key value} $sizes {format %s=%s $key $value}] {, }]"
@@ -307,7 +329,7 @@ proc body_driver::main {arguments} {
     # the same sizes with the junctions where they sit, which the bench
     # cannot see, for the record
     dict set settings work [file join [dict get $settings work] strip]
-    floor $settings $sizes [load [path $settings core] $table strip] $corner $log
+    floor $settings $sizes [load [path $settings core] $table strip] $log
     if {[dict get $settings write]} {
         table_write $table $sizes
         puts $log "wrote [dict get $settings table]"

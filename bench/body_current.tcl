@@ -178,7 +178,9 @@ proc body_current::deck {vbb ladder cells diffusions title} {
     foreach item $diffusions {
         set area [expr {$area + [dict get $item area]}]
     }
-    set lines [list "* $title" "" ".param vbb=$vbb" "vvdd vdd 0 {vdd}" "vvbb vbb 0 {vbb}" \
+    # Gear integration, since the trapezoidal rule left the current of the
+    # VBB source ringing from one step to the next by three times its mean.
+    set lines [list "* $title" "" ".options method=gear" ".param vbb=$vbb" "vvdd vdd 0 {vdd}" "vvbb vbb 0 {vbb}" \
         "vsel0 sel0 0 $rise" "vwl0 wl0 0 $rise" \
         "xrow [join [body_settle::ports]] row16" "" \
         "* p-well strips, from bench/strip.tcl on the layout" {*}[dict get $ladder lines] "" \

@@ -241,7 +241,25 @@ proc body_settle::figures {record_path table corner} {
     set fall_ns [expr {1e9 * ($fallen - $fall)}]
     set later [expr {$fall_ns > $rise_ns ? "fall" : "rise"}]
     dict create rise_ns $rise_ns fall_ns $fall_ns reset_ns $reset \
-        slack_ns [expr {$reset - max($rise_ns, $fall_ns)}] later $later
+        slack_ns [expr {$reset - max($rise_ns, $fall_ns)}] later $later lag_ps [lag $record $vbb]
+}
+
+# Delay of the farthest point behind the tap at half of VBB, on the rise
+# and on the fall, in ps. Where the tap moves slowly against the strip,
+# it is the Elmore delay of the strip from the tap to that point.
+proc body_settle::lag {record vbb} {
+    set times [dict get $record time]
+    set half [expr {$vbb / 2.0}]
+    set result {}
+    foreach sense {1 -1} {
+        set tap [transient::edges $times [dict get $record body0] $half $sense]
+        set far [transient::edges $times [dict get $record far] $half $sense]
+        if {[llength $tap] != 1 || [llength $far] != 1} {
+            error "body_settle: the tap or the farthest point crosses half of VBB more than once in one sense"
+        }
+        lappend result [expr {1e12 * ([lindex $far 0] - [lindex $tap 0])}]
+    }
+    return $result
 }
 
 proc body_settle::report {figures} {
@@ -249,7 +267,8 @@ proc body_settle::report {figures} {
         [format "rise_ns = %.4f" [dict get $figures rise_ns]] \
         [format "fall_ns = %.4f" [dict get $figures fall_ns]] \
         [format "slack_ns = %.4f" [dict get $figures slack_ns]] \
-        "the [dict get $figures later] sets the slack against a reset time of [dict get $figures reset_ns] ns"] \n
+        "the [dict get $figures later] sets the slack against a reset time of [dict get $figures reset_ns] ns" \
+        [format "the farthest point lags the tap by %.1f ps rising and %.1f ps falling at half of VBB" {*}[dict get $figures lag_ps]]] \n
 }
 
 proc body_settle::main {arguments} {

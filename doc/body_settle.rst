@@ -63,7 +63,7 @@ Between two taps a span hangs from BODY at both ends, and an end piece beyond th
 
 The sheet resistance is sw_pw_rs of the kit's sky130_fd_pr__res_iso_pw, 3816 Ohm per square at the nominal resistor corner and 4850 and 2800 at the high and low ones, which the corner's header sets. The resistor takes the model's temperature law about 30 C and its pinch term with the strip at ground under a deep n-well at VDD, the largest the term gets. The Magic tech file gives 3050 Ohm per square for the same layer, so the ladder is the slower of the two.
 
-The kit's pw2dn model gives its series resistance as 900e-12 Ohm m2, which ngspice turns into about a nanohm for a diode of 1 um2. In run X1 a chain of eight such diodes stopped on a time step too small at 0.70 ns, and ran to its end with the series resistance at zero. The decks therefore zero it with altermod on every strip diode, since the ladder carries the well's resistance itself.
+signoff's header includes the kit's continuous/models_diodes.spice, which defines the diode as a subcircuit, so the decks instantiate it by name and carry no model file of their own. The kit's pw2dn model gives its series resistance as 900e-12 Ohm m2, which ngspice turns into about a nanohm for a diode of 1 um2. In run X1 a chain of eight such diodes stopped on a time step too small at 0.70 ns, and ran to its end with the series resistance at zero. The decks therefore zero it with altermod on every strip diode, since the ladder carries the well's resistance itself.
 
 Benches
 -------
@@ -340,4 +340,4 @@ body_settle probes row 0 alone and leaves row 1 released at ground. body_current
 Tests
 -----
 
-tests/test_body_strip.tcl builds core layouts from the cells in tests/cases/body_cells, with straps after the columns alone, before column 0 as well, at unequal spacings in both orders and on a mirrored row. It checks the farthest point and the ladder's totals of area, perimeter and squares, and that a layout without straps, a broken strip, a missing, garbled or truncated layout, a row without its label and an odd section count fail. tests/test_body_settle.tcl puts the rise and the fall just within and just past the reset time, the later edge in both orders, a point that leaves the band and returns, and fails a point that has not settled, records that end early, missing, empty, garbled and narrow records, a second wordline pulse, a stale VBB, an unknown corner and a garbled table. tests/test_body_current.tcl puts the window's halves 1.9% and 2.1% apart and the NPN areas 1% and 3% off the extraction, and fails a missing deck, netlist or record, a short or garbled record and an extraction without access devices on BODY0. tests/test_body_driver.tcl checks the inverter's ratio and the choice of a width against the bound at each point.
+tests/test_body_strip.tcl reads the generated tile of tests/fixtures/bitcell_tile, whose strip runs free for 4.82 um before its one strap, and builds core layouts from the cells in tests/cases/body_cells, with straps after the columns alone, before column 0 as well, at unequal spacings in both orders and on a mirrored row. It checks the farthest point and the ladder's totals of area, perimeter and squares, and that a layout without straps, a broken strip, a missing, garbled or truncated layout, a row without its label and an odd section count fail. tests/test_body_settle.tcl puts the rise and the fall just within and just past the reset time, the later edge in both orders, a point that leaves the band and returns, and fails a point that has not settled, records that end early, missing, empty, garbled and narrow records, a second wordline pulse, a stale VBB, an unknown corner and a garbled table. tests/test_body_current.tcl puts the window's halves 1.9% and 2.1% apart and the NPN areas 1% and 3% off the extraction, and fails a missing deck, netlist or record, a short or garbled record and an extraction without access devices on BODY0. tests/test_body_driver.tcl checks the inverter's ratio and the choice of a width against the bound at each point.

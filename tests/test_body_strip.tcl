@@ -110,6 +110,17 @@ check "strip: a tap at the very end leaves no end piece there" {
     expr {[llength [strip::pieces $info]] == 1}
 }
 
+# The tile of tests/fixtures/bitcell_tile, generated before the strap
+# column before column 0, has one strap after its two columns: its strip
+# runs free for the margin, two cells and the strap's edge before the tap.
+check "strip: the generated tile with one strap after its columns has its far point at the free end" {
+    global test_root
+    set rows [strip::rows [file join $test_root fixtures bitcell_tile bitcell_tile.mag]]
+    set far [dict get [strip::ladder $rows] farthest 1]
+    expr {[llength $rows] == 2 && [strip_near [dict get $far distance] [expr {0.205 + 2 * 2.24 + 0.135}]]
+        && [dict get $far tied] eq "right" && [llength [dict get [lindex $rows 1] taps]] == 1}
+}
+
 # ladder
 
 # The sections of each piece add up to its squares, and the diodes to the

@@ -19,6 +19,9 @@ row16 is the slice on which the body-bias driver is signed off. It holds 2 rows 
    * - U1
      - ``tclsh tests/run.tcl`` on commit 9a22bac
      - Fri Dec 25 12:56:04 UTC 2026
+   * - R3
+     - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 6`` on the build by ``make layout netlists benches`` of the merge of the body benches, with the sizes of sizing/body_driver.tcl
+     - Fri Dec 25 13:53:37 UTC 2026
    * - R2
      - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 4`` and ``make checks`` on the build by ``make layout netlists benches`` of the merge of row16 with the strap column before column 0
      - Fri Dec 25 13:30:52 UTC 2026
@@ -51,7 +54,7 @@ The body driver sets a row's isolated p-well strip. While the row select SEL is 
      - metal1
      - ground, on the substrate tap rail at the bottom of the cell
 
-The schematic and the generator take their sizes from the sizing table sizing/sizing.tcl. The widths there are starting sizes that no script writes.
+The schematic and the generator take their sizes from the sizing table sizing/sizing.tcl. sizing/body_driver.tcl writes the widths, as the page Body settling and body current describes.
 
 .. list-table:: Sizes of body_driver, um
    :header-rows: 1
@@ -63,22 +66,22 @@ The schematic and the generator take their sizes from the sizing table sizing/si
      - Length
    * - MPASS
      - SEL
-     - bd_pass_w, 1.0
+     - bd_pass_w, 8.0
      - bd_l, 0.15
    * - MCLAMP
      - SELB
-     - bd_clamp_w, 1.0
+     - bd_clamp_w, 4.0
      - bd_l, 0.15
    * - MINV_N
      - SEL
-     - bd_inv_n_w, 0.42
+     - bd_inv_n_w, 1.68
      - bd_l, 0.15
    * - MINV_P
      - SEL
-     - bd_inv_p_w, 0.84
+     - bd_inv_p_w, 3.36
      - bd_l, 0.15
 
-layout/body_driver.tcl draws the cell from body_driver_floorplan in layout/periphery.tcl, as the other periphery cells are drawn. From the bottom edge up, it holds the VSS tap rail, the clamp, the SELB gate band, the pass device and the inverter NFET, the SEL gate band, the inverter PFET and the VDD tap rail under the n-well. Each device is one finger at the starting widths. A wider device takes more fingers and makes the cell taller. The cell is 2.24 um wide and 6.64 um high. Run R1 gives body_driver.area_um2 = 16.534 and body_driver.wiring_fF = 4.345.
+layout/body_driver.tcl draws the cell from body_driver_floorplan in layout/periphery.tcl, as the other periphery cells are drawn. From the bottom edge up, it holds the VSS tap rail, the clamp, the SELB gate band, the pass device and the inverter NFET, the SEL gate band, the inverter PFET and the VDD tap rail under the n-well. Each device is drawn as fingers of at most 1.12 um, the pass device as eight of 1.0 um, the clamp as four of 1.0 um, the inverter NFET as two of 0.84 um and the PFET as three of 1.12 um. The cell is 2.24 um wide and 12.23 um high, and run R3 gives body_driver.area_um2 = 30.453.
 
 Floorplan
 ---------
@@ -107,12 +110,12 @@ The origin is the lower left corner of the core box. The core is drawn as in col
      - 43.050 wide, 30.000 high
    * - driver 0
      - -7.770
-     - 16.950
-     - 2.240 wide, 6.640 high
+     - 11.360
+     - 2.240 wide, 12.230 high
    * - driver 1
      - -11.280
-     - 16.950
-     - 2.240 wide, 6.640 high
+     - 11.360
+     - 2.240 wide, 12.230 high
    * - row16
      - -11.280
      - -2.015

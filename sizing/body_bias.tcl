@@ -1168,7 +1168,7 @@ proc bias::document {data} {
         set row_current [expr {64e6 * ([injected $point] - [dict get $point collector])}]
         set sentences [list "Two stretch rows of the specification depend on this level."]
         lappend sentences "Row read_current_gain asks for 30% at tt, which the chosen level [expr {$gain >= 30 ? "reaches" : "does not reach"}] with [format %.1f $gain]%, and the highest level of the sweep, [lindex $levels end] V, gives [format %.1f $top]%."
-        lappend sentences "Row body_current allows 2 uA per accessed row at tt. Counting 64 diffusions per row (16 cells with two access devices of two diffusions each), the junction and NPN base currents at tt 27 C come to [format %.2g $row_current] uA at $vbb V, [expr {$row_current <= 2 ? "within" : "above"}] the row's limit. The row stays in signoff/pending as unbuilt:bench:body_current until its bench is written."
+        lappend sentences "Row body_current allows 2 uA per accessed row at tt. Counting 64 diffusions per row (16 cells with two access devices of two diffusions each), the junction and NPN base currents at tt 27 C come to [format %.2g $row_current] uA at $vbb V, [expr {$row_current <= 2 ? "within" : "above"}] the row's limit. That count is an upper bound. The page Body settling and body current explains why and gives the figure of the bench body_current on the extracted row16. The locked row names the macro and stays in signoff/pending until the macro's bench is written."
         lappend page [join $sentences " "] ""
     }
 

@@ -28,6 +28,9 @@ A cycle of sram16x16 has an access phase and a reset phase. The rising edge of C
    * - W1
      - ``signoff sim signoff/sram16x16.toml write_time -j 2`` on commit 68df957, with the same earlier widths, the source of the write time fixture
      - Fri Dec 25 08:48:15 UTC 2026
+   * - B1
+     - ``signoff sim signoff/sram16x16.toml body_settle body_current -j 2`` on the extracted row16 with the driver sizes of sizing/body_driver.tcl, run S2 of the page Body settling and body current
+     - Fri Dec 25 13:31:56 UTC 2026
    * - S1
      - ngspice alone on copies of run folders of ``signoff sim``, the recovery deck at tt 27 C and the write_time deck at fs 100 C with steps of at most 5, 20, 50 and 100 ps
      - Fri Dec 25 2026, from 07:52 to 08:46 UTC
@@ -59,12 +62,19 @@ Budget
      - every bitline and data line within 10 mV of ground and of its pair, every VDDC within 10 mV of VDD
      - one figure for each corner
      - the reset timer, from sizing/predischarge.tcl
+   * - row body
+     - wordline 50%, rising or falling
+     - the strip point farthest from a BODY tap within 10 mV of VBB, or of ground
+     - the reset time of the corner, either edge
+     - the body driver, from sizing/body_driver.tcl
 
 The write window is 2.0 ns from the wordline's 50% point to the start of the reset phase, and the write replica is to deliver it at every corner. It lies within the read access limit of 3.0 ns that the specification sets at ss 1.62 V 100 C, so the access phase of a write is no longer than that of a read at the slowest corner. The rows write_time and write_time_mc hold the flip time of the written cell within the window.
 
 The sense-enable delay is the figure size(sae_delay_ns) of the sizing table. sizing/sense.tcl sets it at ss 100 C, the slowest read, where the split of the data lines must reach twice the offset limit of 30 mV plus the residual of the lines. The read bench of the page Sense path holds it at every corner, and in its run D3 the least split at sense enable is 68.37 mV against a need of 62.53 mV, in the read of 1 at ss. The other corners split from 77.39 mV (fs) to 245.95 mV (ff).
 
 The reset time of each corner is the figure size(reset_ns_CORNER) of the sizing table, and the row recovery measures the residuals at exactly that time after the start of the reset phase. sizing/predischarge.tcl writes it as the slowest settling time of the corner's three temperatures on its own load with a margin of 50%, which the page Predischarge sizing describes. The row then measures on the rc extraction, whose settling times are longer than those of the script's load.
+
+The body of the selected row rises with the wordline and falls with it. The fall must be over within the reset phase, whose end finds every released row at ground, and the rise is held to the same bound, so that the row body_settle on the extracted row16 requires both edges within the reset time of the corner. sizing/body_driver.tcl sizes the driver for that bound less 35% at ss and fs 100 C and at ss -40 C. In run B1 the least slack is 0.0698 ns at fs 100 C, where the farthest strip point takes 0.380 ns to rise and 0.372 ns to fall, and at ss 100 C the two edges take 0.393 and 0.398 ns against 0.51 ns. The bench puts the junctions of the access devices at the taps, as the extraction does. With them on the strip instead, the farthest point stays 12.2 mV below VBB at ss 100 C, as the page Body settling and body current shows.
 
 .. list-table:: Timing of each corner, ns
    :header-rows: 1

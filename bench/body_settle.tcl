@@ -12,7 +12,7 @@ namespace eval body_settle {
     # Edges in seconds, SEL0 and WL0 rising at access and falling a window
     # later. Steps of at most 20 ps kept the rise and fall within 2 ps of a
     # run in 5 ps steps at tt 27 C, at a quarter of its time.
-    variable timing [dict create access 0.6e-9 window 1.2e-9 after 1.0e-9 edge 50e-12 step 20e-12]
+    variable timing [dict create access 0.2e-9 window 0.8e-9 after 0.8e-9 edge 50e-12 step 20e-12]
 
     # the strip point counts as settled within this distance of its level, in V
     variable limit 0.010

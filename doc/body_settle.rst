@@ -16,6 +16,9 @@ Each row of the array has its access devices in an isolated p-well strip inside 
    * - S2
      - ``signoff sim signoff/sram16x16.toml body_settle body_current -j 2`` after ``make -j 2 layout netlists benches`` on the sizes of run D2
      - Fri Dec 25 13:31:56 UTC 2026
+   * - S3
+     - ``signoff sim signoff/sram16x16.toml body_settle --corner fs -j 3`` with the edges of body_settle 0.4 ns earlier and the record 1.0 ns shorter than in run S2
+     - Fri Dec 25 13:55:13 UTC 2026
    * - G1
      - ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -j 2`` on the build of run S2
      - Fri Dec 25 13:49:24 UTC 2026
@@ -91,7 +94,7 @@ bench/body_settle.tcl and bench/body_current.tcl write the decks bench/body_sett
    * - VSS
      - ground
 
-Every cell of both rows holds a zero, set by .ic as in the recovery deck. In body_settle, SEL0 and WL0 rise through half of VDD at 0.6 ns and fall through it at 1.8 ns, with edges of 50 ps, and the record runs to 2.8 ns in steps of at most 20 ps. In run T1 those steps put the rise and fall at tt 27 C within 2 ps of a run in 5 ps steps, at a quarter of its time.
+Every cell of both rows holds a zero, set by .ic as in the recovery deck. In body_settle, SEL0 and WL0 rise through half of VDD at 0.2 ns and fall through it at 1.0 ns, with edges of 50 ps, and the record runs to 1.8 ns in steps of at most 20 ps. Run S3 with these edges gives the same rise and fall at fs as run S2, whose edges came 0.4 ns later, with a record of 2.8 ns. In run T1 those steps put the rise and fall at tt 27 C within 2 ps of a run in 5 ps steps, at a quarter of its time.
 
 .. list-table:: Figures of bench body_settle
    :header-rows: 1
@@ -328,7 +331,7 @@ The row body_current_row16 is met with 0.0697 uA at tt 27 C against 2 uA. The st
 
 The locked stretch row body_current names sram16x16, so run S2 prints it as not measured.
 
-In run S2 the 15 body_settle runs took 1531 s in all and the 6 body_current runs 393 s, one thread each, about 100 s and 65 s a run.
+In run S2 the 15 body_settle runs took 1531 s in all and the 6 body_current runs 393 s, one thread each, about 100 s and 65 s a run, while other simulations shared the machine. The three body_settle runs of S3, with the shorter record, took 193 s of processor time.
 
 Limits of the benches
 ---------------------

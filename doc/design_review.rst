@@ -150,8 +150,8 @@ A second reading of the architecture and the specification gives five more cases
    * - S2
      - Body settling was read at a fast node near a strap and never reached the macro.
      - medium
-     - body_settle reads the point of the strip farthest from any BODY tap, and the macro's decks add the strip's pw2dn diode and p-well ladder.
-     - Not built yet, held by unbuilt:primitive:body_driver and unbuilt:bench:body_current.
+     - body_settle reads the point of the strip farthest from any BODY tap, found from the strap placements of the generated row16, with the strip's pw2dn diodes and p-well ladder added. The core puts a strap column before column 0 as well, so that no strip point lies more than two columns from a tap.
+     - The row body_settle, met at all 15 points with a least slack of 0.0698 ns at fs 100 C in run S2 of the page Body settling and body current. The macro's decks are not built yet and stay in signoff/pending as unbuilt:bench:access, unbuilt:bench:pattern and unbuilt:bench:body_current.
    * - S3
      - The recovery row could not fail, since the reset phase ended where the residuals fell within 10 mV.
      - medium

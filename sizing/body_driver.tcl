@@ -162,24 +162,7 @@ proc body_driver::nearest {nodes x} {
 
 # the header of a run without mismatch, as the sign-off writes it
 proc body_driver::header {corner temperature} {
-    set models [file join $sense::pdk_root sky130A libs.tech combined]
-    set process [dict get $corner process]
-    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
-    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]
-    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1" \
-        ".include [file join $models continuous parameters_fet_$process.spice]" \
-        ".include [file join $models continuous parameters_res_[expr {$res eq "typical" ? "nom" : $res}].spice]" \
-        ".include [file join $models continuous parameters_cap_[expr {$cap eq "typical" ? "nom" : $cap}].spice]"]
-    foreach file {models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
-        lappend lines ".include [file join $models continuous $file.spice]"
-    }
-    lappend lines ".include [file join $models corners $process.spice]" \
-        ".include [file join $models corners $process specialized_cells.spice]" \
-        ".include [file join $models rescap res_${res}__cap_$cap.spice]" \
-        ".include [file join $models rescap res_${res}__cap_${cap}__lin.spice]" \
-        ".option seed=1" ".temp $temperature" ".param vdd=[dict get $corner vdd]"
-    join $lines \n
+    ngspice::header [file join $sense::pdk_root sky130A libs.tech combined] $corner $temperature 1 0
 }
 
 proc body_driver::deck {corner temperature driver load vbb} {

@@ -23,6 +23,30 @@ proc ngspice::deck {title models body who} {
     return [join [list "* $title" {*}$models {*}$body .end] \n]\n
 }
 
+# Model header of one corner, as the sign-off writes it. MISMATCH 1 turns on
+# the local mismatch of the kit with SEED. A typical resistor or capacitor
+# corner still needs the nominal parameter file, which defines sw_rdp and the
+# other sheet values.
+proc ngspice::header {models corner temperature seed mismatch} {
+    set process [dict get $corner process]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]
+    set lines [list ".param MC_MM_SWITCH=[expr {$mismatch ? 1 : 0}]" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1" \
+        ".include [file join $models continuous parameters_fet_$process.spice]" \
+        ".include [file join $models continuous parameters_res_[expr {$res eq "typical" ? "nom" : $res}].spice]" \
+        ".include [file join $models continuous parameters_cap_[expr {$cap eq "typical" ? "nom" : $cap}].spice]"]
+    foreach file {models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
+        lappend lines ".include [file join $models continuous $file.spice]"
+    }
+    lappend lines ".include [file join $models corners $process.spice]" \
+        ".include [file join $models corners $process specialized_cells.spice]" \
+        ".include [file join $models rescap res_${res}__cap_$cap.spice]" \
+        ".include [file join $models rescap res_${res}__cap_${cap}__lin.spice]" \
+        ".option seed=$seed" ".temp $temperature" ".param vdd=[dict get $corner vdd]"
+    join $lines \n
+}
+
 # ngspice reads .spiceinit from the folder it runs in, and the kit's models
 # need the settings of the kit's start-up file there; one thread is added.
 proc ngspice::prepare {folder name text who} {

@@ -357,32 +357,7 @@ proc sense::stated_delay {figures} {
 # the header of one mismatch sample, as the sign-off writes it
 proc sense::header {corner temp seed} {
     variable models
-    set process [dict get $corner process]
-    set lines [list ".param MC_MM_SWITCH=1" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
-    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]
-    lappend lines ".include [file join $models continuous parameters_fet_$process.spice]"
-    if {$res ne "typical"} {
-        lappend lines ".include [file join $models continuous parameters_res_$res.spice]"
-    }
-    if {$cap ne "typical"} {
-        lappend lines ".include [file join $models continuous parameters_cap_$cap.spice]"
-    }
-    foreach file {models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
-        lappend lines ".include [file join $models continuous $file.spice]"
-    }
-    lappend lines ".include [file join $models corners $process.spice]" \
-        ".include [file join $models corners $process specialized_cells.spice]"
-    if {$res ne "typical" || $cap ne "typical"} {
-        lappend lines ".include [file join $models rescap res_${res}__cap_$cap.spice]" \
-            ".include [file join $models rescap res_${res}__cap_${cap}__lin.spice]"
-    } else {
-        lappend lines ".include [file join $models rescap res_typical__cap_typical.spice]" \
-            ".include [file join $models rescap res_typical__cap_typical__lin.spice]"
-    }
-    lappend lines ".option seed=$seed" ".temp $temp" ".param vdd=[dict get $corner vdd]"
-    join $lines \n
+    ngspice::header $models $corner $temp $seed 1
 }
 
 # schematic netlist of sense_amp, exported by xschem with the trial sizes

@@ -185,6 +185,13 @@ check "header of a mismatch sample at ss" {
           && [string match "*parameters_res_high.spice*" $text] && [string match "*.param vdd=1.62" $text]}
 }
 
+check "header of the typical corner carries the nominal resistor and capacitor parameters" {
+    set corner [predischarge::corner [predischarge::read_corners [file join $project_root signoff sram16x16.limits.toml]] tt]
+    set text [sense::header $corner 27 1]
+    expr {[string match "*parameters_res_nom.spice*" $text] && [string match "*parameters_cap_nom.spice*" $text]
+          && [string match "*res_typical__cap_typical.spice*" $text]}
+}
+
 foreach {name arguments} {
     "odd options" {-samples}
     "unknown option" {-sample 5}

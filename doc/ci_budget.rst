@@ -16,6 +16,12 @@ CI runs .ci/run on a clean clone. It checks the tools, builds the layouts, netli
    * - C11
      - ``git clone . /work/ci12 && cd /work/ci12 && HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` on commit 2756ef0, held to two cores of this machine. Run C10 used the other cores in the first ten minutes of C11, and nothing else ran after that
      - Fri Dec 25 14:19:23 UTC 2026
+   * - K1
+     - ``signoff sim signoff/sram16x16.toml assist_hold --samples 0 -j 3`` in a clone of commit 1a40103 whose assist hold testbench sweeps in 10 mV steps, while another CI run used the machine
+     - Fri Dec 25 15:35:03 UTC 2026
+   * - K2
+     - ``signoff sim signoff/sram16x16.toml body_settle -j 4`` in the same clone with the body_settle record in steps of at most 40 ps, while another CI run used the machine
+     - Fri Dec 25 15:37:11 UTC 2026
 
 Run C10 ended green in 1824 s on eight cores and run C11 in 4073 s on two, both SIGNOFF OPEN with every open item in signoff/pending. On two cores CI therefore takes 68 minutes, 8 minutes over the limit.
 
@@ -185,3 +191,5 @@ Budget
 The architecture puts the loading of the kit's models at about 4.5 s a run, so the 410 runs of the spec group spend about 31 CPU-minutes before they simulate anything. The slice benches take twice their estimate, and the assist hold row alone takes 16 CPU-minutes, since each of its 35 runs sweeps the tile four times in 5 mV steps. In the faults group the shortened sense pair reruns the 50 offset samples, each with up to 20 bisection steps since its offset lies far outside the first range, for 553 s, and the narrowed predischarge reruns the 15 recovery points for 463 s.
 
 With the array benches still to come, CI does not fit on two cores. The places to cut, in order of their yield, are the assist hold sweeps, the record of body_settle, the hot points of the stretch row body_current_row16_hot, which gate nothing, and the read bench, each of whose five runs simulates two copies of column16 for 5.9 ns. A change of sweep step or time step is held against the figures of this page's runs before it is taken. The array benches take the fallbacks of the architecture (a trimmed array for the pattern, C-only extraction).
+
+Two of those cuts were tried. With the assist hold sweeps in 10 mV steps, run K1 gives 0.01 to 1.45 mV less hold SNM at the 15 points than run C11, always less, since a coarser sweep can only shrink the largest square, and each run took 17 s against 28 s in C11 although another CI run shared the machine. With steps of at most 40 ps, run K2 moves the rise and fall of body_settle by up to 9.5 ps and raises the least slack from 0.0697 to 0.0733 ns, a figure on the wrong side, so that step is not fit for the row. Neither change is in the benches yet.

@@ -48,3 +48,26 @@ proc check {name body} {
 proc fails {body} {
     expr {[catch {uplevel 1 $body}] != 0}
 }
+
+# a test input written to FOLDER, returned as its path
+proc case_file {folder name text} {
+    file mkdir $folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# the level of a piecewise-linear trace of time and level pairs at TIME
+proc trace_level {trace time} {
+    foreach {t0 v0} [lrange $trace 0 end-2] {t1 v1} [lrange $trace 2 end] {
+        if {$t1 eq ""} {
+            break
+        }
+        if {$time >= $t0 && $time <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    lindex $trace end
+}

@@ -3,16 +3,6 @@ source [file join $project_root bench body_current.tcl]
 set current_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] body_current_[pid]]
 set current_cases [file join $test_root cases]
 
-proc current_write {name text} {
-    global current_root
-    file mkdir $current_root
-    set path [file join $current_root $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # Record of body_current.dat up to END ns in steps of 20 ps: the VBB source
 # current settles from -10 uA to -LEVEL uA and from 2.5 ns, where the
 # averaging window begins, moves by SLOPE uA per ns.
@@ -32,7 +22,7 @@ proc current_record {level {slope 0.0} {end 3.0}} {
 
 proc current_figures {name text {deck body_current_deck.spice} {cells body_current_cells.spice}} {
     global current_cases
-    body_current::figures [current_write $name.dat $text] [file join $current_cases $deck] [file join $current_cases $cells]
+    body_current::figures [case_file $::current_root $name.dat $text] [file join $current_cases $deck] [file join $current_cases $cells]
 }
 
 # the figure
@@ -98,7 +88,7 @@ check "body_current: an extraction without access devices on BODY0 fails" {
     global current_cases
     set text [string map {BODY0 BODY7} [read [set handle [open [file join $current_cases body_current_cells.spice]]]]]
     close $handle
-    fails { current_figures no_body [current_record 0.16] body_current_deck.spice [current_write cells_no_body.spice $text] }
+    fails { current_figures no_body [current_record 0.16] body_current_deck.spice [case_file $::current_root cells_no_body.spice $text] }
 }
 
 # layout

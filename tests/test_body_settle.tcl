@@ -3,29 +3,6 @@ source [file join $project_root bench body_settle.tcl]
 set settle_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] body_settle_[pid]]
 set settle_sizes [file join $test_root cases body_settle_sizes.tcl]
 
-proc settle_write {name text} {
-    global settle_root
-    file mkdir $settle_root
-    set path [file join $settle_root $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-# the level of a piecewise-linear trace of time and level pairs at TIME
-proc settle_level {trace time} {
-    foreach {t0 v0} [lrange $trace 0 end-2] {t1 v1} [lrange $trace 2 end] {
-        if {$t1 eq ""} {
-            break
-        }
-        if {$time >= $t0 && $time <= $t1} {
-            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-    }
-    lindex $trace end
-}
-
 # Record of body_settle.dat. WL0 rises through half of VDD at 0.6 ns and
 # falls through it at 1.8 ns over 50 ps, and WL0 leaves its top 1% at
 # 1.7755 ns. The farthest point rises in a straight line from 0.6 ns to
@@ -44,7 +21,7 @@ proc settle_record {ramp_up ramp_down {changes {}} {end 2.8} {vbb 0.5}} {
         set time [expr {$index * 0.005}]
         set line {}
         foreach name $body_settle::vectors {
-            lappend line [format %.10e [expr {1e-9 * $time}]] [format %.10e [settle_level [dict get $traces $name] $time]]
+            lappend line [format %.10e [expr {1e-9 * $time}]] [format %.10e [trace_level [dict get $traces $name] $time]]
         }
         append text " [join $line {  }] \n"
     }
@@ -56,7 +33,7 @@ proc settle_figures {name text {corner tt} {table ""}} {
     if {$table eq ""} {
         set table $settle_sizes
     }
-    body_settle::figures [settle_write $name.dat $text] $table $corner
+    body_settle::figures [case_file $::settle_root $name.dat $text] $table $corner
 }
 
 proc settle_near {a b {tolerance 2e-4}} {

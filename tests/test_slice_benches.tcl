@@ -11,29 +11,6 @@ proc slice_file {path} {
     return $text
 }
 
-proc slice_write {name text} {
-    global slice_root
-    file mkdir $slice_root
-    set path [file join $slice_root $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-# the level of a piecewise-linear trace of time and level pairs at TIME
-proc slice_level {trace time} {
-    foreach {t0 v0} [lrange $trace 0 end-2] {t1 v1} [lrange $trace 2 end] {
-        if {$t1 eq ""} {
-            break
-        }
-        if {$time >= $t0 && $time <= $t1} {
-            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-    }
-    lindex $trace end
-}
-
 # wrdata text of TRACES, each a piecewise-linear list in ns and V, sampled
 # every STEP ns up to END ns, with the time beside every vector
 proc slice_record {names traces end {step 0.01}} {
@@ -43,7 +20,7 @@ proc slice_record {names traces end {step 0.01}} {
         set time [expr {$index * $step}]
         set line {}
         foreach name $names {
-            lappend line [format %.10e [expr {1e-9 * $time}]] [format %.10e [slice_level [dict get $traces $name] $time]]
+            lappend line [format %.10e [expr {1e-9 * $time}]] [format %.10e [trace_level [dict get $traces $name] $time]]
         }
         append text " [join $line {  }] \n"
     }
@@ -70,7 +47,7 @@ proc recovery_traces {{changes {}} {supply 1.8}} {
 }
 
 proc recovery_case {name changes {end 3.2}} {
-    slice_write $name.dat [slice_record $recovery::vectors [recovery_traces $changes] $end]
+    case_file $::slice_root $name.dat [slice_record $recovery::vectors [recovery_traces $changes] $end]
 }
 
 proc recovery_figures {name changes {corner tt} {table ""}} {
@@ -165,7 +142,7 @@ check recovery_short_line_fails {
     set text [slice_record $recovery::vectors [recovery_traces] 3.2]
     set lines [split [string trimright $text \n] \n]
     lset lines 100 [lrange [lindex $lines 100] 0 end-2]
-    set path [slice_write short_line.dat "[join $lines \n]\n"]
+    set path [case_file $::slice_root short_line.dat "[join $lines \n]\n"]
     fails {recovery::figures $path $slice_sizes tt}
 }
 
@@ -278,7 +255,7 @@ proc write_traces {flip {supply 1.8}} {
 }
 
 proc write_case {name traces end} {
-    slice_write $name.dat [slice_record $write_time::vectors $traces $end 0.005]
+    case_file $::slice_root $name.dat [slice_record $write_time::vectors $traces $end 0.005]
 }
 
 proc write_flip {name traces end} {
@@ -330,7 +307,7 @@ check write_time_empty_record_fails {
 check write_time_garbled_record_fails {
     set lines [split [string trimright [slice_record $write_time::vectors [write_traces 1.5] 2.6 0.005] \n] \n]
     lset lines 200 [lreplace [lindex $lines 200] 3 3 1.2.3]
-    set path [slice_write garbled_write.dat "[join $lines \n]\n"]
+    set path [case_file $::slice_root garbled_write.dat "[join $lines \n]\n"]
     fails {transient::read_record $path $write_time::vectors}
 }
 

@@ -71,3 +71,28 @@ proc trace_level {trace time} {
     }
     lindex $trace end
 }
+
+# A child interpreter of tclsh that has sourced LIBRARY under layout/ with
+# the sizing table TABLE, and then the changes to size(), each a key and a
+# value or "unset". The generators read the table as they are sourced.
+proc layout_interp {table changes {library common.tcl}} {
+    global env project_root
+    set saved [array get env SIZING_TABLE]
+    set env(SIZING_TABLE) $table
+    set child [interp create]
+    set status [catch {$child eval [list source [file join $project_root layout $library]]} message]
+    unset env(SIZING_TABLE)
+    array set env $saved
+    if {$status} {
+        interp delete $child
+        error $message
+    }
+    foreach {key value} $changes {
+        if {$value eq "unset"} {
+            $child eval [list unset -nocomplain size($key)]
+        } else {
+            $child eval [list set size($key) $value]
+        }
+    }
+    return $child
+}

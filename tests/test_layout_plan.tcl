@@ -5,28 +5,6 @@ proc layout_case {name} {
     file join $test_root cases layout_sizes_$name.tcl
 }
 
-proc layout_interp {table changes} {
-    global env project_root
-    set saved [array get env SIZING_TABLE]
-    set env(SIZING_TABLE) $table
-    set child [interp create]
-    set status [catch {$child eval [list source [file join $project_root layout common.tcl]]} message]
-    unset env(SIZING_TABLE)
-    array set env $saved
-    if {$status} {
-        interp delete $child
-        error $message
-    }
-    foreach {key value} $changes {
-        if {$value eq "unset"} {
-            $child eval [list unset -nocomplain size($key)]
-        } else {
-            $child eval [list set size($key) $value]
-        }
-    }
-    return $child
-}
-
 # geometry of the table with changes, as a dict, or the error it raised
 proc layout_plan {table {changes {}} {procedure bitcell_plan}} {
     set child [layout_interp $table $changes]

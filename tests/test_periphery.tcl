@@ -1,30 +1,16 @@
 # periphery_plan is plain Tcl, so each case runs it in a child interpreter
 # with a sizing table and changes to it or to the floorplan, without Magic.
 proc periphery_case_plan {cell {changes {}} {edit {}}} {
-    global env project_root
-    set saved [array get env SIZING_TABLE]
-    set env(SIZING_TABLE) [file join $project_root sizing sizing.tcl]
-    set child [interp create]
-    set status [catch {$child eval [list source [file join $project_root layout periphery.tcl]]} message]
-    unset env(SIZING_TABLE)
-    array set env $saved
-    if {!$status} {
-        foreach {key value} $changes {
-            if {$value eq "unset"} {
-                $child eval [list unset -nocomplain size($key)]
-            } else {
-                $child eval [list set size($key) $value]
-            }
+    global project_root
+    set child [layout_interp [file join $project_root sizing sizing.tcl] $changes periphery.tcl]
+    set status [catch {
+        set spec [$child eval ${cell}_floorplan]
+        if {$edit ne ""} {
+            set spec [apply $edit $spec]
         }
-        set status [catch {
-            set spec [$child eval ${cell}_floorplan]
-            if {$edit ne ""} {
-                set spec [apply $edit $spec]
-            }
-            $child eval [list periphery_plan $spec]
-            $child eval {array get periphery}
-        } message]
-    }
+        $child eval [list periphery_plan $spec]
+        $child eval {array get periphery}
+    } message]
     interp delete $child
     if {$status} {
         error $message
@@ -198,18 +184,15 @@ check "an n-well over an NFET group is refused" {
 }
 
 check "every size table of the sweep builds all three floorplans" {
-    global env project_root
+    global test_root
     set built 0
     foreach table [glob [file join $test_root cases layout_sizes_*.tcl]] {
-        set env(SIZING_TABLE) $table
-        set child [interp create]
-        $child eval [list source [file join $project_root layout periphery.tcl]]
+        set child [layout_interp $table {} periphery.tcl]
         foreach cell {predischarge column_mux write_driver} {
             $child eval [list periphery_plan [$child eval ${cell}_floorplan]]
             incr built
         }
         interp delete $child
-        unset env(SIZING_TABLE)
     }
     expr {$built == 33}
 }

@@ -97,24 +97,12 @@ check "row drivers: a BODY pin short of the top edge fails" {
 
 # the body driver's floorplan through periphery_plan
 proc body_driver_case {{changes {}}} {
-    global env project_root
-    set saved [array get env SIZING_TABLE]
-    set env(SIZING_TABLE) [file join $project_root sizing sizing.tcl]
-    set child [interp create]
+    global project_root
+    set child [layout_interp [file join $project_root sizing sizing.tcl] $changes periphery.tcl]
     set status [catch {
-        $child eval [list source [file join $project_root layout periphery.tcl]]
-        foreach {key value} $changes {
-            if {$value eq "unset"} {
-                $child eval [list unset -nocomplain size($key)]
-            } else {
-                $child eval [list set size($key) $value]
-            }
-        }
         $child eval {periphery_plan [body_driver_floorplan]}
         $child eval {array get periphery}
     } result]
-    unset env(SIZING_TABLE)
-    array set env $saved
     interp delete $child
     if {$status} {
         error $result
@@ -159,16 +147,13 @@ check "body driver: a garbled width is refused" {
 }
 
 check "body driver: every size table of the sweep builds its floorplan" {
-    global env project_root
+    global test_root
     set built 0
     foreach table [glob [file join $test_root cases layout_sizes_*.tcl]] {
-        set env(SIZING_TABLE) $table
-        set child [interp create]
-        $child eval [list source [file join $project_root layout periphery.tcl]]
+        set child [layout_interp $table {} periphery.tcl]
         $child eval {periphery_plan [body_driver_floorplan]}
         incr built
         interp delete $child
-        unset env(SIZING_TABLE)
     }
     expr {$built == 11}
 }

@@ -242,7 +242,7 @@ check "strip: a cell drawn in another process fails" {
     set text [read $handle]
     close $handle
     set handle [open $path w]
-    puts -nonewline $handle [string map {"tech sky130A" "tech gf180mcuD"} $text]
+    puts -nonewline $handle [string map {"tech sky130A" "tech nokit"} $text]
     close $handle
     fails { strip::rows $path }
 }

@@ -331,7 +331,7 @@ check "geometry fails on a garbled magscale" {
 }
 
 check "geometry fails on another technology" {
-    set text [string map {"tech sky130A" "tech gf180mcuD"} [geometry_read $geometry_fixture]]
+    set text [string map {"tech sky130A" "tech nokit"} [geometry_read $geometry_fixture]]
     geometry_fails "knows the scale of sky130A only" [geometry_text other_tech $text]
 }
 

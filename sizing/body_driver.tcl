@@ -39,17 +39,7 @@ namespace eval body_driver {
 
 proc body_driver::parse_arguments {arguments} {
     variable settings
-    if {[llength $arguments] % 2} {
-        error "body_driver: options come in pairs, -name value"
-    }
-    set result $settings
-    foreach {name value} $arguments {
-        set key [string range $name 1 end]
-        if {[string index $name 0] ne "-" || ![dict exists $settings $key]} {
-            error "body_driver: unknown option '$name', expected one of -[join [dict keys $settings] { -}]"
-        }
-        dict set result $key $value
-    }
+    set result [ngspice::options $settings $arguments body_driver]
     set jobs [dict get $result jobs]
     if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
         error "body_driver: -jobs is 1 or 2, not '$jobs'"

@@ -14,6 +14,24 @@ namespace eval ngspice {
     variable line_limit 100000
 }
 
+# command line
+
+# SETTINGS with the -name value pairs of ARGUMENTS over them
+proc ngspice::options {settings arguments who} {
+    if {[llength $arguments] % 2} {
+        error "$who: options come in pairs, -name value"
+    }
+    set result $settings
+    foreach {name value} $arguments {
+        set key [string range $name 1 end]
+        if {[string index $name 0] ne "-" || ![dict exists $settings $key]} {
+            error "$who: unknown option '$name', expected one of -[join [dict keys $settings] { -}]"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
 # decks
 
 proc ngspice::deck {title models body who} {

@@ -82,17 +82,7 @@ namespace eval predischarge {
 
 proc predischarge::parse_arguments {arguments} {
     variable settings
-    if {[llength $arguments] % 2} {
-        error "predischarge: options come in pairs, -name value"
-    }
-    set result $settings
-    foreach {name value} $arguments {
-        set key [string range $name 1 end]
-        if {[string index $name 0] ne "-" || ![dict exists $settings $key]} {
-            error "predischarge: unknown option '$name', expected one of -[join [dict keys $settings] { -}]"
-        }
-        dict set result $key $value
-    }
+    set result [ngspice::options $settings $arguments predischarge]
     foreach key {steps jobs} {
         set value [dict get $result $key]
         if {![string is integer -strict $value] || $value < 1} {

@@ -60,17 +60,7 @@ namespace eval sense {
 
 proc sense::parse_arguments {arguments} {
     variable settings
-    if {[llength $arguments] % 2} {
-        error "sense: options come in pairs, -name value"
-    }
-    set result $settings
-    foreach {name value} $arguments {
-        set key [string range $name 1 end]
-        if {[string index $name 0] ne "-" || ![dict exists $settings $key]} {
-            error "sense: unknown option '$name', expected one of -[join [dict keys $settings] { -}]"
-        }
-        dict set result $key $value
-    }
+    set result [ngspice::options $settings $arguments sense]
     foreach key {samples first_seed jobs} {
         set value [dict get $result $key]
         if {![string is integer -strict $value] || $value < 1} {

@@ -2,19 +2,14 @@
 # case runs it in a child interpreter of tclsh, without Magic. The bitcell of
 # the table pu3.1_pd0.5 is 2.240 x 5.385 um and its strap 1.360 um wide.
 proc core_plan {rows columns {assist_height 19.095}} {
-    global env project_root
-    set saved [array get env SIZING_TABLE]
-    set env(SIZING_TABLE) [file join $project_root tests cases layout_sizes_pu3.1_pd0.5.tcl]
-    set child [interp create]
+    global test_root
+    set child [layout_interp [file join $test_root cases layout_sizes_pu3.1_pd0.5.tcl] {} core.tcl]
     set status [catch {
-        $child eval [list source [file join $project_root layout core.tcl]]
         if {$assist_height ne ""} {
             $child eval [list set assist_cell(height) $assist_height]
         }
         $child eval [list core_pitches $rows $columns]
     } message]
-    unset env(SIZING_TABLE)
-    array set env $saved
     if {!$status} {
         set result [$child eval {concat [array get pitch] [array get place]}]
     }

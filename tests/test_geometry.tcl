@@ -186,17 +186,12 @@ check "geometry hand calculation gives 2.240 x 5.285 um" {
 
 check "geometry hand calculation equals bitcell_plan at the same sizes" {
     lassign [geometry_hand] width height
-    set saved [array get env SIZING_TABLE]
-    set env(SIZING_TABLE) [file join $test_root cases geometry_sizes.tcl]
-    set child [interp create]
+    set child [layout_interp [file join $test_root cases geometry_sizes.tcl] {}]
     set status [catch {
-        $child eval [list source [file join $project_root layout common.tcl]]
         $child eval bitcell_plan
         list [$child eval {set plan(width)}] [$child eval {set plan(height)}]
     } plan]
     interp delete $child
-    unset env(SIZING_TABLE)
-    array set env $saved
     expr {!$status && abs([lindex $plan 0] - $width) < 1e-9 && abs([lindex $plan 1] - $height) < 1e-9}
 }
 

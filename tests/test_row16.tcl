@@ -3,20 +3,15 @@
 # the table pu3.1_pd0.5 is 5.385 um tall with its BODY line centred 4.895 um
 # above the row's edge, and the driver cell under tests/cases is 2.24 x 6.64 um.
 proc row_driver_case {folder {edit {}} {rows 2}} {
-    global env project_root
-    set saved [array get env SIZING_TABLE]
-    set env(SIZING_TABLE) [file join $project_root tests cases layout_sizes_pu3.1_pd0.5.tcl]
-    set child [interp create]
+    global test_root project_root
+    set child [layout_interp [file join $test_root cases layout_sizes_pu3.1_pd0.5.tcl] {} slice.tcl]
     set status [catch {
-        $child eval [list source [file join $project_root layout slice.tcl]]
         $child eval [list set assist_cell(height) 19.095]
         $child eval [list core_pitches $rows 16]
         $child eval $edit
         $child eval [list row_driver_plan [file join $project_root tests cases $folder]]
         $child eval {array get drivers}
     } result]
-    unset env(SIZING_TABLE)
-    array set env $saved
     interp delete $child
     if {$status} {
         error $result

@@ -1,30 +1,16 @@
 # sense_plan is plain Tcl, so each case runs it in a child interpreter with
 # the sizing table and changes to it or to the floorplan, without Magic.
 proc sense_case {{changes {}} {edit {}} {script {array get sense}}} {
-    global env project_root
-    set saved [array get env SIZING_TABLE]
-    set env(SIZING_TABLE) [file join $project_root sizing sizing.tcl]
-    set child [interp create]
-    set status [catch {$child eval [list source [file join $project_root layout sense.tcl]]} message]
-    unset env(SIZING_TABLE)
-    array set env $saved
-    if {!$status} {
-        foreach {key value} $changes {
-            if {$value eq "unset"} {
-                $child eval [list unset -nocomplain size($key)]
-            } else {
-                $child eval [list set size($key) $value]
-            }
+    global project_root
+    set child [layout_interp [file join $project_root sizing sizing.tcl] $changes sense.tcl]
+    set status [catch {
+        set spec [$child eval sense_amp_floorplan]
+        if {$edit ne ""} {
+            set spec [apply $edit $spec]
         }
-        set status [catch {
-            set spec [$child eval sense_amp_floorplan]
-            if {$edit ne ""} {
-                set spec [apply $edit $spec]
-            }
-            $child eval [list sense_plan $spec]
-            $child eval $script
-        } message]
-    }
+        $child eval [list sense_plan $spec]
+        $child eval $script
+    } message]
     interp delete $child
     if {$status} {
         error $message

@@ -19,6 +19,9 @@ bitcell_tile is the sign-off block of the SRAM cell. It holds a 2x2 block of bit
    * - G4
      - the steps of ``make size_sweep`` for each table, with the build limited to ``build/mag/bitcell_tile.mag build/xschem/bitcell_tile.spice``, held to two cores by ``taskset -c 0,1``
      - Fri Dec 25 12:59:45 UTC 2026
+   * - L1
+     - ``make layout netlists``, then ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -v`` with bitcell and strap as cells of their own
+     - Sat Dec 26 01:31:39 UTC 2026
 
 The dimensions, pin places and tracks on this page are those of the layout that run G1 built from the current sizing table, on which its sign-off run passed drc, lvs and pex.
 
@@ -97,10 +100,14 @@ Bitcell
 
 Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 3.84 to 4.24 and is contacted to its metal1 strap once per cell, beside the BLB access device. The bitcell has no taps of its own, so it is only placed in a row with a strap.
 
+The bitcell labels its ports in the order of its schematic. BL, BLB and VDDC sit on their metal2 columns at the top edge, WL, BODY and VSS on their metal1 rows at the left edge, and VDD on the pull-up n-well, which has no metal of its own in the cell. In run L1 signoff extracts the bitcell alone with these pins. The lone cell fails DRC, since it holds half of the separator and no tap, and LVS, since without the strap's taps and the core's deep n-well its four NFET bodies lie on the substrate apart from BODY and VSS. signoff/pending holds each of these items.
+
 Strap
 ~~~~~
 
 A strap column sits on each side of the bitcells of its rows, and the straps carry every tap of a row. Each strap holds a row of p-tap contacts in the access strip for BODY, a row of p-tap contacts on the pull-down centre line for VSS, one column of n-tap contacts in the pull-up n-well and one n-tap on the separator. It also carries VDD on metal2 at x = 0.48 and VSS on metal2 at x = 0.88 along the column.
+
+The strap cell holds the strap of one row, and the core places it once more, mirrored, on the odd row of each pair. Its schematic stands for both rows, with the ports BODY0, BODY1, VDD and VSS. The cell labels BODY0 on its metal1 body row at the left edge and VDD and VSS on their metal2 lines at the top edge, and BODY1 has no shape in it. Alone the strap passes DRC in run L1. signoff refuses its LVS, since its schematic holds no device, and can't extract it, since BODY1 has no label and its BODY and ground taps share the substrate. signoff/pending holds both items.
 
 Write assist
 ~~~~~~~~~~~~

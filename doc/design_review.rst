@@ -159,3 +159,19 @@ A second reading of the architecture and the specification gives five more cases
      - The row recovery, met with 6.447 mV at most in run R2 of the page Timing of a cycle, and the fault narrowed_predischarge, which the row catches with 16.0 to 134.0 mV in run F2 of that page.
 
 The review's checks that were not counted as faults give a retention voltage of 0.4 V or less without mismatch. On the extracted tile the nominal retention voltage is 0.43 V at fs 100 C, as Benches of bitcell_tile gives in its section Figures of the extracted tile. The row retention_mc allows 0.9 V, and its worst sample in run C3 is 0.48 V at fs.
+
+Findings of the project's own issues
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - bitcell and strap had no port labels and were never compared alone.
+     - Both generators label each port that has a shape. Both are sign-off cells.
+     - Run L1 of Bitcell tile. The lone cells' failures stay in signoff/pending.

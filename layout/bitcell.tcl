@@ -128,6 +128,18 @@ proc bitcell {name} {
     }
     paint_centered via1 $cx $pu_c $via $via
 
+    # ports, in the order of the schematic
+    set pin 0.3
+    foreach {net x} [list BL $x2 BLB $x6] {
+        pin_label $net metal2 [expr {$x - $via}] [expr {$height - $pin}] [expr {$x + $via}] $height
+    }
+    pin_label WL metal1 0 $wl_bot $pin $wl_top
+    pin_label BODY metal1 0 $body_bot $pin $body_top
+    pin_label VDDC metal2 [expr {$cx - $via}] [expr {$height - $pin}] [expr {$cx + $via}] $height
+    # no VDD metal in the cell, so its pin is the pull-up n-well
+    pin_label VDD nwell 0 $nwell_bot $pin $nwell_top
+    pin_label VSS metal1 0 [expr {-$vss_half}] $pin $vss_half
+
     finish_cell $name
 }
 

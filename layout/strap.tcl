@@ -113,6 +113,12 @@ proc strap {name} {
     paint_rect metal2 [expr {$vdd_x - $via}] [expr {-$reach}] [expr {$vdd_x + $via}] [expr {$height + $reach}]
     paint_rect metal2 [expr {$vss_x - $via}] [expr {-$reach}] [expr {$vss_x + $via}] [expr {$height + $reach}]
 
+    # ports of the one row that the cell holds
+    set pin 0.3
+    pin_label BODY0 metal1 0 $body_bot $pin $body_top
+    pin_label VDD metal2 [expr {$vdd_x - $via}] [expr {$height - $pin}] [expr {$vdd_x + $via}] $height
+    pin_label VSS metal2 [expr {$vss_x - $via}] [expr {$height - $pin}] [expr {$vss_x + $via}] $height
+
     finish_cell $name
 }
 

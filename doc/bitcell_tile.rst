@@ -54,7 +54,7 @@ MCLAMP  pfet_01v8  20/0.15   wa_clamp_w, wa_clamp_l  VDDC VDDC VDD VDD    Diode 
 MPULL   nfet_01v8  0.84/4    wa_pull_w, wa_pull_l    VDDC WA VSS VSS      Pulls VDDC down to the clamp level during a write
 ======  =========  ========  ======================  ===================  ==============================================================
 
-The write-assist level that the sizing script chose is size(vddc_write), 1.219 V at present. The keys vbb and vddc_write are bias levels for the benches, and no generator reads them. The strap and guard ring have no devices. Their schematics only carry their ports, and LVS treats the taps as wires.
+The key size(vddc_write), 1.219 V, is the highest level at which VDDC settles in the sizing script's written column, at tt 100 C, as the page Cell ratio defines it, and not the VDDC of a write. In run C3 of that page the write assist of the extracted tile settles between 0.681 V at sf -40 C and 1.255 V at tt 100 C, and within the write window of 2.0 ns VDDC falls only to 1.29 to 1.45 V, as the page Timing of a cycle gives. The keys vbb and vddc_write are bias levels for the benches, and no generator reads them. The strap and guard ring have no devices. Their schematics only carry their ports, and LVS treats the taps as wires.
 
 Wells
 ~~~~~

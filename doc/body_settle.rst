@@ -103,7 +103,7 @@ Every cell of both rows holds a zero, set by .ic as in the recovery deck. In bod
    * - Figure
      - Measurement
    * - rise_ns
-     - from WL0 rising through half of VDD to the farthest strip point entering for good the band of 10 mV about VBB
+     - from WL0 rising through half of VDD to the farthest node of the strip ladder entering for good the band of 10 mV about VBB
    * - fall_ns
      - from WL0 falling through half of VDD to that point entering for good the band of 10 mV about ground
    * - slack_ns
@@ -198,7 +198,7 @@ A pass device of 6.0 um rose in 0.2989 ns at fs 100 C, past its bound. The pass 
 Results
 -------
 
-In run S2 the row body_settle is met at all 15 points. The least slack is 0.0698 ns at fs 100 C, where the rise sets it.
+In run S2 the row body_settle is met at all 15 points, at the farthest node of the strip ladder. The least slack is 0.0698 ns at fs 100 C, where the rise sets it. The extracted BODY0 nodes that carry the access devices do not settle within the reset time at fs 100 C, as Limits of the benches sets out.
 
 .. list-table:: body_settle on the extracted row16, ns, run S2
    :header-rows: 1
@@ -336,7 +336,7 @@ In run S2 the 15 body_settle runs took 1531 s in all and the 6 body_current runs
 Limits of the benches
 ---------------------
 
-The extraction ties the bulk of every access device to BODY0 itself, so the benches put the access junctions at the taps, and only the strip's own pw2dn diodes load the ladder. Run D2 repeats the chosen sizes with each access device's bulk on the ladder node nearest its gate. There the farthest point stands 12.2 mV below VBB at ss 100 C and 10.4 mV below it at fs 100 C before the wordline falls, with every diffusion forward-biased by the whole of VBB, and never enters the 10 mV band. At ss -40 C it reaches VBB. The junction current of the half span flowing through the strip sets that offset, and no driver width removes it. The bench body_settle cannot see it.
+Extraction puts the bulk of every access device on a node of the extracted BODY0 net, and the benches hang the strip ladder from BODY0 beside it, so only the strip's own pw2dn diodes load the ladder. body_settle probes the ladder's farthest node, which carries no access junction, and the row body_settle is met there. The extracted BODY0 nodes that carry the access devices' bulks draw the row's junction current. Probed in the same bench on the extracted row16 at fs 1.62 V 100 C, the one farthest from the driver enters the 10 mV band only after the reset time of 0.45 ns, on the rise and on the fall, and settles below VBB. These strip nodes therefore do not settle within the reset time at fs 100 C, on either edge. No row of the project probes them yet. Run D2 repeats the chosen sizes with each access device's bulk on the ladder node nearest its gate. There the farthest point stands 12.2 mV below VBB at ss 100 C and 10.4 mV below it at fs 100 C before the wordline falls, with every diffusion forward-biased by the whole of VBB, and never enters the 10 mV band. At ss -40 C it reaches VBB. The junction current of the half span flowing through the strip sets that offset, and no driver width removes it. The bench body_settle cannot see it.
 
 body_settle probes row 0 alone and leaves row 1 released at ground. body_current counts the NPN of each diffusion from the layout and takes the storage nodes at the supply rails, not at their levels in the read. The sizing step's load lacks the BODY rail and the driver's wiring, which the margin covers.
 

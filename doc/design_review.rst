@@ -175,3 +175,7 @@ Findings of the project's own issues
      - bitcell and strap had no port labels and were never compared alone.
      - Both generators label each port that has a shape. Both are sign-off cells.
      - Run L1 of Bitcell tile. The lone cells' failures stay in signoff/pending.
+   * - P2
+     - The write-assist level, split at sense enable, reset time after a read and row body settling were stated beyond their benches.
+     - The pages state each figure's conditions and the failing cases.
+     - Documents only. No bench runs the failing cases yet.

@@ -1,7 +1,7 @@
 Predischarge sizing
 ===================
 
-The reset phase returns the bit slice to its resting state after an access. The predischarge pair pulls BL and BLB to ground and the equalizer joins them, the write driver's reset NFETs pull DL and DLB to ground, and the write-assist header brings VDDC back to VDD. sizing/predischarge.tcl sizes the periphery devices of that path on the extracted load of column16 and states for each corner the reset time, after which every bit line and data line lies within 10 mV of ground and of its pair and every VDDC within 10 mV of VDD. It writes the widths and the five reset times into sizing/sizing.tcl. The recovery bench measures the residuals at exactly the stated time on the rc extraction of column16.
+The reset phase returns the bit slice to its resting state after an access. The predischarge pair pulls BL and BLB to ground and the equalizer joins them, the write driver's reset NFETs pull DL and DLB to ground, and the write-assist header brings VDDC back to VDD. sizing/predischarge.tcl sizes the periphery devices of that path on the extracted load of column16 and states for each corner the reset time, after which, following a write with WA falling together with RST, every bit line and data line lies within 10 mV of ground and of its pair and every VDDC within 10 mV of VDD. It writes the widths and the five reset times into sizing/sizing.tcl. The recovery bench measures the residuals at exactly the stated time on the rc extraction of column16.
 
 .. list-table:: Runs cited on this page
    :header-rows: 1

@@ -200,6 +200,8 @@ For each value the post script prints split_mv, the split at the SAE 50% point i
 
 The row read_split is met at all five corners in D3. The least margin is that of the read of 1 at ss, 68.37 mV against 62.53 mV. The corners run at their own supply and temperature, ss at 100 C, ff and sf at -40 C, fs at 100 C and tt at 27 C.
 
+These splits hold for column16 as the read bench drives it, alone, with ideal edges of 50 ps, RST falling 0.1 ns before the wordline and BODY0 stepping with the wordline. A row's wordline is slower. With the whole extracted row16 on the same wordline, driven through sky130_fd_sc_hd__buf_8, and the body from row16's own body_driver, the read of 1 at ss 1.62 V 100 C falls short of the need at 0.17 ns, although the output still comes out right. No bench of the project runs that case yet. The access bench of the macro, which unbuilt:bench:access holds in signoff/pending, is to cover it. RST's 50% point must lead the wordline's by at least 0.1 ns. A later fall of RST lowers the split further, and the fall itself leaves DL below DLB as the wordline rises while D is high, which the residual, taken before RST falls, leaves out.
+
 .. list-table:: Split at sense enable, 0.17 ns after the wordline's 50% point, from D3
    :header-rows: 1
    :widths: 12 12 16 16 16 14 14

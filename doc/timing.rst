@@ -59,7 +59,7 @@ Budget
      - the read replica, from sizing/sense.tcl
    * - reset time
      - start of the reset phase
-     - every bitline and data line within 10 mV of ground and of its pair, every VDDC within 10 mV of VDD
+     - every bitline and data line within 10 mV of ground and of its pair, every VDDC within 10 mV of VDD, after a write with WA falling together with RST
      - one figure for each corner
      - the reset timer, from sizing/predischarge.tcl
    * - row body
@@ -70,11 +70,11 @@ Budget
 
 The write window is 2.0 ns from the wordline's 50% point to the start of the reset phase, and the write replica is to deliver it at every corner. It lies within the read access limit of 3.0 ns that the specification sets at ss 1.62 V 100 C, so the access phase of a write is no longer than that of a read at the slowest corner. The rows write_time and write_time_mc hold the flip time of the written cell within the window.
 
-The sense-enable delay is the figure size(sae_delay_ns) of the sizing table. sizing/sense.tcl sets it at ss 100 C, the slowest read, where the split of the data lines must reach twice the offset limit of 30 mV plus the residual of the lines. The read bench of the page Sense path holds it at every corner, and in its run D3 the least split at sense enable is 68.37 mV against a need of 62.53 mV, in the read of 1 at ss. The other corners split from 77.39 mV (fs) to 245.95 mV (ff).
+The sense-enable delay is the figure size(sae_delay_ns) of the sizing table. sizing/sense.tcl sets it at ss 100 C, the slowest read, where the split of the data lines must reach twice the offset limit of 30 mV plus the residual of the lines. The read bench of the page Sense path holds it at every corner, and in its run D3 the least split at sense enable is 68.37 mV against a need of 62.53 mV, in the read of 1 at ss. The other corners split from 77.39 mV (fs) to 245.95 mV (ff). These splits are those of column16 alone with ideal edges. The section Read split of that page gives the case of a row's wordline, in which the read of 1 at ss 100 C falls short of the need, and the lead of RST that the split requires.
 
 The reset time of each corner is the figure size(reset_ns_CORNER) of the sizing table, and the row recovery measures the residuals at exactly that time after the start of the reset phase. sizing/predischarge.tcl writes it as the slowest settling time of the corner's three temperatures on its own load with a margin of 50%, which the page Predischarge sizing describes. The row then measures on the rc extraction, whose settling times are longer than those of the script's load.
 
-The body of the selected row rises with the wordline and falls with it. The fall must be over within the reset phase, whose end finds every released row at ground, and the rise is held to the same bound, so that the row body_settle on the extracted row16 requires both edges within the reset time of the corner. sizing/body_driver.tcl sizes the driver for that bound less 35% at ss and fs 100 C and at ss -40 C. In run B1 the least slack is 0.0698 ns at fs 100 C, where the farthest strip point takes 0.380 ns to rise and 0.372 ns to fall, and at ss 100 C the two edges take 0.393 and 0.398 ns against 0.51 ns. The bench puts the junctions of the access devices at the taps, as the extraction does. With them on the strip instead, the farthest point stays 12.2 mV below VBB at ss 100 C, as the page Body settling and body current shows.
+The body of the selected row rises with the wordline and falls with it. The fall must be over within the reset phase, whose end finds every released row at ground, and the rise is held to the same bound, so that the row body_settle on the extracted row16 requires both edges within the reset time of the corner. sizing/body_driver.tcl sizes the driver for that bound less 35% at ss and fs 100 C and at ss -40 C. In run B1 the least slack is 0.0698 ns at fs 100 C, where the farthest node of the bench's strip ladder takes 0.380 ns to rise and 0.372 ns to fall, and at ss 100 C the two edges take 0.393 and 0.398 ns against 0.51 ns. The bound is met at that node, which carries no access junction. The nodes of the extracted BODY0 net that carry the access devices' bulks do not settle within the reset time at fs 100 C, on either edge, as the page Body settling and body current sets out in its section Limits of the benches.
 
 .. list-table:: Timing of each corner, ns
    :header-rows: 1
@@ -209,6 +209,8 @@ In run R2 the row recovery is met at all 15 points, and VDD less VDDC0 sets the 
      - 5.691
 
 The worst point is ff 100 C, 6.447 mV against the limit of 10 mV.
+
+The bench shows the reset time after a write, with SAE never raised and WA falling together with RST. It holds for that case alone. After a read, with SAE falling at the start of the reset phase, the extracted sense amplifier has not reset by the reset time, and its reset pulls DL, DLB and the selected bitlines below ground late in the reset phase. At the reset time of every corner they then lie more than 10 mV below ground, although the two lines of each pair stay within 10 mV of each other. After a write whose WA falls about 50 ps after RST's 50% point, VDDC stays more than 10 mV below VDD at the reset time at ss, ff, sf and fs. No bench of the project runs either case yet.
 
 During the write, the cell of row 0 in column 1 is read, and its access device raises BLB1 to between 0.76 and 1.0 V by the end of the window in run R1, on the earlier widths. Column 1 is not selected by the mux, so in the reset phase BLB1 drains through the predischarge cell of column 1 alone. The write assist lowers VDDC0 to between 1.29 and 1.45 V during the write.
 

@@ -174,10 +174,10 @@ mc500: layout netlists benches
 		$(MC500_ROWS) > $(MC500)/report.rst
 	mv $(MC500)/report.rst doc/mc500.rst
 
-# own layout checks of the built tile, column16 and row16
-.PHONY: checks check_taps check_guard_ring
+# own layout checks of the built tile, column16, row16 and strap
+.PHONY: checks check_taps check_guard_ring check_strap
 
-checks: check_taps check_guard_ring
+checks: check_taps check_guard_ring check_strap
 
 check_taps: layout
 	$(PYTHON_EXE) checks/tap_distance.py build/mag/bitcell_tile.mag build/mag
@@ -191,6 +191,15 @@ check_guard_ring: layout
 	$(PYTHON_EXE) checks/guard_ring.py build/mag/bitcell_tile.mag build/mag
 	$(PYTHON_EXE) checks/guard_ring.py build/mag/column16_core.mag build/mag
 	$(PYTHON_EXE) checks/guard_ring.py build/mag/row16_core.mag build/mag
+
+# signoff's lvs refuses the strap's schematic, which holds no device, so the
+# ports of the lone strap are compared with it here
+check_strap: layout netlists
+	rm -rf build/checks/strap
+	mkdir -p build/checks/strap
+	cd build/checks/strap && CELL=strap LAYOUT_PATH=$(CURDIR)/build/mag $(MAGIC) $(CURDIR)/checks/extract.tcl > extract.out 2>&1 \
+		|| { tail -5 extract.out; exit 1; }
+	tclsh checks/tap_cell.tcl strap build/checks/strap/strap.ext build/xschem/strap.spice
 
 test: unit checks signoff
 

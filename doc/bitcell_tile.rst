@@ -20,8 +20,11 @@ bitcell_tile is the sign-off block of the SRAM cell. It holds a 2x2 block of bit
      - the steps of ``make size_sweep`` for each table, with the build limited to ``build/mag/bitcell_tile.mag build/xschem/bitcell_tile.spice``, held to two cores by ``taskset -c 0,1``
      - Fri Dec 25 12:59:45 UTC 2026
    * - L1
-     - ``make layout netlists``, then ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -v`` with bitcell and strap as cells of their own
+     - ``make layout netlists``, then ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -v`` on commit b5afbc3, with bitcell and strap as cells of their own
      - Sat Dec 26 01:31:39 UTC 2026
+   * - L2
+     - ``make layout netlists``, then ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -v`` and ``make check_strap``
+     - Sat Dec 26 04:50:24 UTC 2026
 
 The dimensions, pin places and tracks on this page are those of the layout that run G1 built from the current sizing table, on which its sign-off run passed drc, lvs and pex.
 
@@ -59,7 +62,7 @@ The key size(vddc_write), 1.219 V, is the highest level at which VDDC settles in
 Wells
 ~~~~~
 
-Wells run along the row. From its bottom edge to its top edge a cell holds half of the grounded pull-down p-well, the pull-up n-well, the access strip and half of the n-well separator. Rows are mirrored in pairs, so two neighbouring rows share either a pull-down p-well or a separator that keeps their access strips apart. The guard ring's deep n-well lies under the whole core, so the pull-down p-well is isolated as well and is tied to VSS by its own taps.
+Wells run along the row. From its bottom edge to its top edge a cell holds half of the grounded pull-down p-well, the pull-up n-well, the access strip and half of the n-well separator. Rows are mirrored in pairs, so two neighbouring rows share either a pull-down p-well or a separator that keeps their access strips apart. The guard ring's deep n-well lies under the whole core, so the pull-down p-well is isolated as well and is tied to VSS by its own taps. Each bitcell and strap also draws the piece of deep n-well under itself, which the guard ring's takes in.
 
 =============================  ==============  ====  ==================================================
 Band                           y (um)          Net   Tapped in
@@ -100,14 +103,18 @@ Bitcell
 
 Along x, the pull-up row holds VDDC, a gate, Q, a gate, VDDC, a gate, QB, a gate and VDDC, with the two pull-ups mirrored about the centre line. The pull-downs lie below on one diffusion with the VSS contact in the middle. The access devices stand at x = 0.69 (BL side) and 1.55 (BLB side), in line with the bitline columns above them. The wordline poly crosses the cell at y = 3.84 to 4.24 and is contacted to its metal1 strap once per cell, beside the BLB access device. The bitcell has no taps of its own, so it is only placed in a row with a strap.
 
-The bitcell labels its ports in the order of its schematic. BL, BLB and VDDC sit on their metal2 columns at the top edge, WL, BODY and VSS on their metal1 rows at the left edge, and VDD on the pull-up n-well, which has no metal of its own in the cell. In run L1 signoff extracts the bitcell alone with these pins. The lone cell fails DRC, since it holds half of the separator and no tap, and LVS, since without the strap's taps and the core's deep n-well its four NFET bodies lie on the substrate apart from BODY and VSS. signoff/pending holds each of these items.
+The bitcell labels its ports in the order of its schematic. BL, BLB and VDDC sit on their metal2 columns at the top edge, WL, BODY and VSS on their metal1 rows at the left edge, and VDD on the pull-up n-well, which has no metal of its own in the cell. BODY and VSS are labelled once more on the access strip and on the pull-down p-well, in 0.2 um squares, since the cell has no tap that joins a p-well to its rail. The sign-off configuration names both ports as joined by the level above.
+
+In run L2 the lone bitcell passes LVS, with the access bodies on BODY and the pull-down bodies on VSS, and extraction. It fails DRC on its half of the separator (nwell.1), on its untapped wells (nwell.4, LU.2.1, LU.3) and on its piece of deep n-well, which is narrower than 3 um and has no n-well ring of its own (dnwell.1 and dnwell.2, nwell.5a and nwell.7). In a tile the mirrored row completes the separator and the strap's taps and the guard ring meet the other rules, and signoff/pending holds each item.
 
 Strap
 ~~~~~
 
 A strap column sits on each side of the bitcells of its rows, and the straps carry every tap of a row. Each strap holds a row of p-tap contacts in the access strip for BODY, a row of p-tap contacts on the pull-down centre line for VSS, one column of n-tap contacts in the pull-up n-well and one n-tap on the separator. It also carries VDD on metal2 at x = 0.48 and VSS on metal2 at x = 0.88 along the column.
 
-The strap cell holds the strap of one row, and the core places it once more, mirrored, on the odd row of each pair. Its schematic stands for both rows, with the ports BODY0, BODY1, VDD and VSS. The cell labels BODY0 on its metal1 body row at the left edge and VDD and VSS on their metal2 lines at the top edge, and BODY1 has no shape in it. Alone the strap passes DRC in run L1. signoff refuses its LVS, since its schematic holds no device, and can't extract it, since BODY1 has no label and its BODY and ground taps share the substrate. signoff/pending holds both items.
+The strap cell holds the strap of one row, and the core places it once more, mirrored, on the odd row of each pair. Its schematic holds the same row, with the ports BODY, VDD and VSS, and the schematics of the tiles place one strap for each row. The cell labels BODY on its metal1 body row at the left edge and VDD and VSS on their metal2 lines at the top edge. Its piece of deep n-well covers its wells and its ground tap.
+
+In run L2 signoff extracts the lone strap with BODY, VDD and VSS as three nets. signoff refuses its LVS, since its schematic holds no device, so ``make check_strap`` stands in for it, as the page Layout checks describes, and finds each port a net of its own with a tap. The lone strap fails DRC on its piece of deep n-well in the same four rules as the bitcell, and signoff/pending holds these items and the refused LVS.
 
 Write assist
 ~~~~~~~~~~~~
@@ -300,7 +307,7 @@ Hazards
 P-well rebuild near the separator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic writes no p-well into the GDS. When it reads a GDS, it rebuilds p-well from the p-taps, grown by the p-tap to n-well spacing of 0.13 um, and it closes gaps of up to the n-well width of 0.84 um. The separator between two access strips is exactly 0.84 um wide. A BODY tap at the least spacing from it would therefore bridge the separator in the rebuilt p-well and join BODY0 to BODY1, although the drawn layout keeps them apart. The strap keeps its BODY tap 0.02 um further from the separator (rule entry well_gap in layout/common.tcl), which leaves a gap of 0.88 um. Any new cell that taps an access strip, such as an array strap or a body driver at the array edge, has to keep the same 0.15 um from the separator, or widen the separator.
+Magic writes no p-well into the GDS. When it reads a GDS, it rebuilds p-well from the p-taps, grown by the p-tap to n-well spacing of 0.13 um, and it closes gaps of up to the n-well width of 0.84 um. The separator between two access strips is exactly 0.84 um wide. A BODY tap at the least spacing from it would therefore bridge the separator in the rebuilt p-well and join BODY0 to BODY1, although the drawn layout keeps them apart. The strap keeps its BODY tap 0.02 um further from the separator (rule entry well_gap in layout/common.tcl), which leaves a gap of 0.88 um. Magic also adds p-well pin shapes to the rebuilt p-well, so the bitcell's p-well labels are small squares in the middle of their wells. Any new cell that taps an access strip, such as an array strap or a body driver at the array edge, has to keep the same 0.15 um from the separator, or widen the separator.
 
 Access width limit
 ~~~~~~~~~~~~~~~~~~

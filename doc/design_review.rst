@@ -179,3 +179,7 @@ Findings of the project's own issues
      - The write-assist level, split at sense enable, reset time after a read and row body settling were stated beyond their benches.
      - The pages state each figure's conditions and the failing cases.
      - Documents only. No bench runs the failing cases yet.
+   * - P3
+     - Lone bitcell and strap did not keep BODY apart from VSS, and the strap's schematic held two rows.
+     - Each draws its own deep n-well, and the strap's schematic holds one row.
+     - Run L2 of Bitcell tile and make check_strap.

@@ -1,7 +1,7 @@
 Layout checks
 =============
 
-Besides the kit's DRC and LVS that signoff runs, the project checks two things of the tile's layout that no kit rule asks for in full. The tap-distance check holds every isolated p-well within the kit's latch-up distance of a contacted tap of its own. The guard-ring check holds the core inside deep n-well with closed tap rings around it. Both are KLayout Python scripts under checks/ that read Magic's .mag files directly.
+Besides the kit's DRC and LVS that signoff runs, the project checks two things of the tile's layout that no kit rule asks for in full. The tap-distance check holds every isolated p-well within the kit's latch-up distance of a contacted tap of its own. The guard-ring check holds the core inside deep n-well with closed tap rings around it. Both are KLayout Python scripts under checks/ that read Magic's .mag files directly. A third check stands in for the LVS of the strap, which signoff refuses because the strap's schematic holds no device.
 
 .. list-table::
    :header-rows: 1
@@ -13,8 +13,10 @@ Besides the kit's DRC and LVS that signoff runs, the project checks two things o
      - builds the layout if needed and runs checks/tap_distance.py on build/mag/bitcell_tile.mag and build/mag/column16.mag
    * - ``make check_guard_ring``
      - builds the layout if needed and runs checks/guard_ring.py on build/mag/bitcell_tile.mag and on the core cell of column16, build/mag/column16_core.mag
+   * - ``make check_strap``
+     - builds the layout and netlists if needed, extracts the lone strap with Magic and runs checks/tap_cell.tcl on its .ext file and schematic
    * - ``make checks``
-     - runs both, and ``make test`` runs it between the unit tests and the sign-off run
+     - runs all three, and ``make test`` runs it between the unit tests and the sign-off run
 
 Each check prints a line for each part that it judges and ends with a line that starts with the check's name and pass or FAIL. It exits 1 on any failure.
 
@@ -34,9 +36,9 @@ Runs
    * - B
      - ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs,faults -v`` on the tile that ``make layout netlists benches`` built from the generators and sizing table of commit 0d831e1, with a strap column on the right only
      - Fri Dec 25 05:06:34 UTC 2026
-   * - C
-     - each patch of tests/faults/ applied with ``patch -p1`` to a copy of the tree, then ``make layout netlists benches``, ``signoff run signoff/sram16x16.toml -j 2 --only drc,lvs -v`` and ``make checks``. The last of these copies also had the four ring vias of the strap supplies removed from layout/bitcell_tile.tcl.
-     - Fri Dec 25 2026, from 05:07:15 to 05:07:57 UTC
+   * - F1
+     - the patches strap_to_substrate, body_tap_removed, guard_ring_missing and strap_dnwell_missing, each applied with ``patch -p1`` to a clone of the tree, then ``make layout netlists``, ``signoff run signoff/sram16x16.toml --only drc,lvs,pex -v`` and ``make checks``
+     - Sat Dec 26 2026, from 04:49:06 to 04:49:55 UTC
 
 Reading the layout
 ------------------
@@ -130,7 +132,7 @@ The guard-ring check holds the tile to the ring that the Guard ring section of B
    * - Substrate p-tap ring
      - One merged p-tap shape closes around the outline of the n-well ring without touching n-well or deep n-well, and its contacts also form a closed ring around it
 
-The widths and enclosures of these bands are left to the kit's DRC. The n-well overlap of the deep n-well, 0.4 um outside and 1.03 um inside, is nwell.5a, which Magic checks. The kit's decks have no rule that asks for the tap rings. With the whole ring left out, as in the guard_ring_missing fault below, drc finds nothing but the via landings that the ring leaves behind.
+The widths and enclosures of these bands are left to the kit's DRC. The n-well overlap of the deep n-well, 0.4 um outside and 1.03 um inside, is nwell.5a, which Magic checks. The kit's decks have no rule that asks for the tap rings. With the whole ring left out, as in the guard_ring_missing fault below, drc finds the via landings that the ring leaves behind and the bitcells' and straps' own pieces of deep n-well, which are too narrow without the ring's, but no rule names the missing ring.
 
 .. list-table:: Guard ring of bitcell_tile in run G1, um
    :header-rows: 1
@@ -157,8 +159,36 @@ The widths and enclosures of these bands are left to the kit's DRC. The n-well o
 
 Every part passed. The outer edges are those of the guard ring bands in Bitcell tile, 1.03, 1.43, 1.25 and 1.97 um outward from the 7.61 by 30 um core box. The core starts at y = 0.18 um because the lowest device, the header of the write-assist cell, starts there.
 
+Strap ports
+-----------
+
+The strap holds taps and no device. signoff's lvs refuses such a schematic, and netgen calls the pin lists of two such cells equivalent even when one of them lacks a port, so checks/tap_cell.tcl reads the ports from Magic's .ext file of the lone strap instead. checks/extract.tcl writes that file, and the schematic is build/xschem/strap.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Result
+     - Condition
+   * - pass
+     - the port is labelled in the layout, no equiv record joins it to another port, and its net holds tap area, in the n-tap or p-tap resistance class
+   * - has no label in the layout
+     - a port of the schematic is not a port of the .ext file
+   * - is one net with
+     - an equiv record, or a chain of them, joins two ports, as Magic writes for ports shorted through the substrate
+   * - reaches no tap
+     - the port's net holds no tap area
+   * - is a port of the layout, not of the schematic
+     - the .ext file has a port that the schematic lacks
+
+The check fails with its reason when the .ext file or the schematic is missing, when the schematic has no such subcircuit or holds a device, when the .ext file holds a device, a subcell or a record it does not know, when a line is not a list of fields, and when the resistance classes are not those of sky130A. It prints a line for each port and ends with ``tap cell PASS`` or ``tap cell FAIL``.
+
+The check reads neither the wells nor the taps' places, so a tap in the wrong well passes as long as its net is the right port. In the strap the BODY tap lies in the access strip and the ground tap on the pull-down centre line, as the section Strap of Bitcell tile describes.
+
 Tests
 -----
+
+tests/test_tap_cell.tcl gives checks/tap_cell.tcl small .ext files written by the test. The cases are a strap with three tapped ports, which passes in either port order, ports shorted by one equiv record in either order and by a chain of two, a tap area of one unit, which passes, and of none, which fails, a tap reached through an equiv name, a port missing from either side, a device on either side, a subcell, another style's resistance classes, and a node with a missing or non-numeric area. An unbalanced line, an empty file, a missing file, a schematic without the subcircuit or without .ends all fail, and the command exits 1 on shorted ports and on a missing file.
 
 tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layouts under tests/cases/ and on a copy of an earlier build of the tile in tests/fixtures/bitcell_tile/, whose core is 6.25 by 30 um with a strap column on the right only. ``tclsh tests/run.tcl`` runs it with the other unit tests.
 
@@ -196,7 +226,7 @@ tests/test_layout_checks.tcl runs both scripts through PYTHON_EXE on small layou
 Faults
 ------
 
-Three faults of signoff/sram16x16.toml plant layout errors in a copy of the tree. The faults check of run B caught each of them, and run C shows which other checks see each one.
+Four faults of signoff/sram16x16.toml plant layout errors in a copy of the tree. The faults check of run B caught the first three. The faults check runs the fourth with ``make check_strap``, which caught it in run F1, and run F1 shows which other checks see each of the four.
 
 .. list-table::
    :header-rows: 1
@@ -205,18 +235,22 @@ Three faults of signoff/sram16x16.toml plant layout errors in a copy of the tree
    * - Fault
      - Patch
      - Caught in the faults check by
-     - Also seen in run C by
+     - Also seen in run F1 by
    * - strap_to_substrate
      - a via1 on a metal1 pad joins the BODY strap of the strap cell to its VSS metal2 column
      - lvs, with BODY0, BODY1 and VSS shorted
-     - no other check. drc and both layout checks pass.
+     - ``make check_strap``, with VSS one net with BODY, and pex of the tiles and of the lone strap, which find the same short. drc and the other two layout checks pass.
    * - body_tap_removed
      - the BODY tap of the strap cell is drawn with tap diffusion in place of its row of three contacts
      - ``make check_taps``, which reports both access strips with no contacted tap
-     - lvs, with the strips apart from BODY0 and BODY1, and drc, on Magic's LU.2.1
+     - lvs, with the strips apart from BODY0 and BODY1, drc, on Magic's LU.2.1, and ``make check_strap``, run alone on the copy, with BODY reaching no tap
    * - guard_ring_missing
      - the tile leaves out the place_cell of its guard ring
-     - ``make check_guard_ring``, which reports a tile with no deep n-well
-     - lvs, with BODY0 and BODY1 shorted through the substrate, and drc, only on the four via1 landings of the strap supplies whose ring metal1 is gone
+     - ``make check_guard_ring``, which reports the core outside the deep n-well
+     - lvs, with bodies and diffusions of VDD and VSS on nets of their own, pex, and drc, on the via1 landings of the strap supplies whose ring metal1 is gone and on the leaf cells' pieces of deep n-well
+   * - strap_dnwell_missing
+     - the strap generator leaves out the strap's own piece of deep n-well
+     - ``make check_strap``, which reports VSS as one net with BODY
+     - pex of the lone strap, which finds BODY and VSS shorted. The tiles, which lie in the guard ring's deep n-well, pass drc, lvs, pex and both other layout checks.
 
-The kit's DRC does not see the missing ring itself. With the ring's vias also removed, drc passed in run C while lvs still failed, so the fault names the guard-ring check. The body_tap_removed patch deletes the whole contact row of the BODY tap, because a single contact of three is out of every check's reach, as the Tap distance section explains.
+The kit's DRC does not name the missing ring, so the fault names the guard-ring check. The body_tap_removed patch deletes the whole contact row of the BODY tap, because a single contact of three is out of every check's reach, as the Tap distance section explains.

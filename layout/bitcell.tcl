@@ -29,6 +29,11 @@ proc bitcell {name} {
     paint_rect pwell 0 $nwell_top $width $strip_top
     paint_rect nwell 0 $strip_top $width $height
 
+    # The cell draws its own piece of the row's deep n-well, so that a lone
+    # cell keeps its access strip apart from the pull-down p-well. In an
+    # array it lies inside the guard ring's deep n-well.
+    paint_rect dnwell 0 0 $width $height
+
     # diffusion
     paint_rect ndiff $pd_left $pd_bot $pd_right $pd_top
     paint_rect pdiff $pu_left $pu_bot $pu_right $pu_top
@@ -139,6 +144,17 @@ proc bitcell {name} {
     # no VDD metal in the cell, so its pin is the pull-up n-well
     pin_label VDD nwell 0 $nwell_bot $pin $nwell_top
     pin_label VSS metal1 0 [expr {-$vss_half}] $pin $vss_half
+
+    # The cell has no tap, so BODY and VSS are labelled a second time on the
+    # p-wells that the strap taps in a row. The labels stay small and away
+    # from the separator, because Magic grows p-well labels read from a GDS
+    # by half the n-well width and would bridge two mirrored strips.
+    set strip_c [expr {($nwell_top + $strip_top) / 2.0}]
+    set well_pin 0.2
+    pin_label BODY pwell [expr {$cx - $well_pin / 2.0}] [expr {$strip_c - $well_pin / 2.0}] \
+        [expr {$cx + $well_pin / 2.0}] [expr {$strip_c + $well_pin / 2.0}]
+    pin_label VSS pwell 0 [expr {$nwell_bot / 2.0 - $well_pin / 2.0}] \
+        $well_pin [expr {$nwell_bot / 2.0 + $well_pin / 2.0}]
 
     finish_cell $name
 }

@@ -60,6 +60,9 @@ proc strap {name} {
     paint_rect pwell 0 $nwell_top $width $strip_top
     paint_rect nwell 0 $strip_top $width [expr {2 * $height - $strip_top}]
 
+    # own piece of the row's deep n-well, over the wells and the ground tap
+    paint_rect dnwell 0 [expr {-$half_tap}] $width [expr {2 * $height - $strip_top}]
+
     # rails that pass through
     paint_rect poly 0 $gate_bot $width $gate_top
     paint_rect metal1 0 [expr {-$vss_half}] $width $vss_half
@@ -113,9 +116,9 @@ proc strap {name} {
     paint_rect metal2 [expr {$vdd_x - $via}] [expr {-$reach}] [expr {$vdd_x + $via}] [expr {$height + $reach}]
     paint_rect metal2 [expr {$vss_x - $via}] [expr {-$reach}] [expr {$vss_x + $via}] [expr {$height + $reach}]
 
-    # ports of the one row that the cell holds
+    # ports
     set pin 0.3
-    pin_label BODY0 metal1 0 $body_bot $pin $body_top
+    pin_label BODY metal1 0 $body_bot $pin $body_top
     pin_label VDD metal2 [expr {$vdd_x - $via}] [expr {$height - $pin}] [expr {$vdd_x + $via}] $height
     pin_label VSS metal2 [expr {$vss_x - $via}] [expr {$height - $pin}] [expr {$vss_x + $via}] $height
 

@@ -175,9 +175,8 @@ C {lab_pin.sym} 1420 220 0 0 {name=l42 sig_type=std_logic lab=BODY1}
 C {lab_pin.sym} 1580 180 0 1 {name=l43 sig_type=std_logic lab=VDDC1}
 C {lab_pin.sym} 1580 220 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 260 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {strap.sym} 1900 -300 0 0 {name=xstrap_right}
-C {lab_pin.sym} 1820 -320 0 0 {name=l46 sig_type=std_logic lab=BODY0}
-C {lab_pin.sym} 1820 -280 0 0 {name=l47 sig_type=std_logic lab=BODY1}
+C {strap.sym} 1900 -300 0 0 {name=xstrap_right[1:0]}
+C {lab_pin.sym} 1820 -320 0 0 {name=l46 sig_type=std_logic lab=BODY1,BODY0}
 C {lab_pin.sym} 1980 -320 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -280 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {write_assist.sym} 1900 -100 0 0 {name=xassist0}
@@ -203,8 +202,7 @@ C {lab_pin.sym} 1140 -180 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 -320 0 1 {name=l67 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1230 -320 0 0 {name=l68 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 700 -420 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {strap.sym} 2300 -300 0 0 {name=xstrap_left}
-C {lab_pin.sym} 2220 -320 0 0 {name=l70 sig_type=std_logic lab=BODY0}
-C {lab_pin.sym} 2220 -280 0 0 {name=l71 sig_type=std_logic lab=BODY1}
+C {strap.sym} 2300 -300 0 0 {name=xstrap_left[1:0]}
+C {lab_pin.sym} 2220 -320 0 0 {name=l70 sig_type=std_logic lab=BODY1,BODY0}
 C {lab_pin.sym} 2380 -320 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -280 0 1 {name=l73 sig_type=std_logic lab=VSS}

@@ -215,9 +215,8 @@ C {lab_pin.sym} 1980 -360 0 1 {name=l80 sig_type=std_logic lab=BLB1}
 C {lab_pin.sym} 1980 -320 0 1 {name=l81 sig_type=std_logic lab=VDDC1}
 C {lab_pin.sym} 1980 -280 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -240 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {strap.sym} 1500 -50 0 0 {name=xstrap_right[7:0]}
-C {lab_pin.sym} 1420 -70 0 0 {name=l84 sig_type=std_logic lab=BODY14,BODY12,BODY10,BODY8,BODY6,BODY4,BODY2,BODY0}
-C {lab_pin.sym} 1420 -30 0 0 {name=l85 sig_type=std_logic lab=BODY15,BODY13,BODY11,BODY9,BODY7,BODY5,BODY3,BODY1}
+C {strap.sym} 1500 -50 0 0 {name=xstrap_right[15:0]}
+C {lab_pin.sym} 1420 -70 0 0 {name=l84 sig_type=std_logic lab=BODY15,BODY14,BODY13,BODY12,BODY11,BODY10,BODY9,BODY8,BODY7,BODY6,BODY5,BODY4,BODY3,BODY2,BODY1,BODY0}
 C {lab_pin.sym} 1580 -70 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 -30 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {write_assist.sym} 1500 150 0 0 {name=xassist0}
@@ -265,8 +264,7 @@ C {lab_pin.sym} 2380 390 0 1 {name=l122 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 2380 430 0 1 {name=l123 sig_type=std_logic lab=SOB}
 C {lab_pin.sym} 2380 470 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 510 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {strap.sym} 1500 350 0 0 {name=xstrap_left[7:0]}
-C {lab_pin.sym} 1420 330 0 0 {name=l126 sig_type=std_logic lab=BODY14,BODY12,BODY10,BODY8,BODY6,BODY4,BODY2,BODY0}
-C {lab_pin.sym} 1420 370 0 0 {name=l127 sig_type=std_logic lab=BODY15,BODY13,BODY11,BODY9,BODY7,BODY5,BODY3,BODY1}
+C {strap.sym} 1500 350 0 0 {name=xstrap_left[15:0]}
+C {lab_pin.sym} 1420 330 0 0 {name=l126 sig_type=std_logic lab=BODY15,BODY14,BODY13,BODY12,BODY11,BODY10,BODY9,BODY8,BODY7,BODY6,BODY5,BODY4,BODY3,BODY2,BODY1,BODY0}
 C {lab_pin.sym} 1580 330 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 370 0 1 {name=l129 sig_type=std_logic lab=VSS}

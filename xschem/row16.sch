@@ -236,9 +236,8 @@ C {lab_pin.sym} 1980 -360 0 1 {name=l80 sig_type=std_logic lab=BLB15,BLB14,BLB13
 C {lab_pin.sym} 1980 -320 0 1 {name=l81 sig_type=std_logic lab=VDDC15,VDDC14,VDDC13,VDDC12,VDDC11,VDDC10,VDDC9,VDDC8,VDDC7,VDDC6,VDDC5,VDDC4,VDDC3,VDDC2,VDDC1,VDDC0}
 C {lab_pin.sym} 1980 -280 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -240 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {strap.sym} 1500 -50 0 0 {name=xstrap[4:0]}
-C {lab_pin.sym} 1420 -70 0 0 {name=l84 sig_type=std_logic lab=BODY0}
-C {lab_pin.sym} 1420 -30 0 0 {name=l85 sig_type=std_logic lab=BODY1}
+C {strap.sym} 1500 -50 0 0 {name=xstrap[9:0]}
+C {lab_pin.sym} 1420 -70 0 0 {name=l84 sig_type=std_logic lab=BODY1,BODY0,BODY1,BODY0,BODY1,BODY0,BODY1,BODY0,BODY1,BODY0}
 C {lab_pin.sym} 1580 -70 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 -30 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {guard_ring.sym} 1900 -50 0 0 {name=xring}

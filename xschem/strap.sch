@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 -300 0 0 {name=p1 lab=BODY0}
-C {iopin.sym} 40 -270 0 0 {name=p2 lab=BODY1}
-C {iopin.sym} 40 -240 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 40 -210 0 0 {name=p4 lab=VSS}
+C {iopin.sym} 40 -300 0 0 {name=p1 lab=BODY}
+C {iopin.sym} 40 -270 0 0 {name=p2 lab=VDD}
+C {iopin.sym} 40 -240 0 0 {name=p3 lab=VSS}

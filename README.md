@@ -16,7 +16,7 @@ The project needs Magic, netgen, KLayout with its Python module, xschem, ngspice
 |---|---|
 | `make` | builds the layouts and netlists of the tile and prints its read SNM and write margin at tt |
 | `make test` | runs the unit tests, the layout checks and `signoff run signoff/sram16x16.toml` |
-| `make checks` | runs the project's tap-distance and guard-ring checks on the built tile, column16 and row16 (`make check_taps`, `make check_guard_ring`) |
+| `make checks` | runs the project's tap-distance and guard-ring checks on the built tile, column16 and row16 and its port check of the lone strap (`make check_taps`, `make check_guard_ring`, `make check_strap`) |
 | `make sizing` | reruns the sizing scripts, outside CI, and rewrites sizing/sizing.tcl; the predischarge and body driver scripts run on the layouts built from the table that the others wrote |
 | `make benches` | exports the testbenches under xschem/bench/ to the decks under bench/ |
 | `make mc500` | runs the mismatch rows of the tile and of column16 with 500 samples through `signoff sim`, outside CI, and writes doc/mc500.rst |
